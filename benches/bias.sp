@@ -16,16 +16,16 @@ Xb pd vcm smp vref_lna vref_buf ib1 ib2 ib3 VDD 0 sirdop_bias
 Vp1 ib1 ib1l 0
 Vp2 ib2 ib2l 0
 Vp3 ib3 ib3l 0
-Xl vin vg vref_lna vlna iout pd pd ib1l VDD 0 sirdop_lna
+Xl vin vg vg vref_lna vlna iout pd pd ib1l VDD 0 sirdop_lna
 Cvin vin 0 200p
 Rio iout vref_lna 1k
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 * DAC buffer in reset; its Cfo on a 10 pF stand-in for the LNA's virtual ground at its reference
-Xbf vgb vref_buf fo hi pd ib2l VDD 0 sirdop_dacbuf
+Xbf vgb vref_buf fo hi pd ib2l bfo bfo VDD 0 sirdop_dacbuf
 XCvg fo vref_lna sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * boxcar: cell A connected and auto-zeroed, B idle, output amplifier reset; iin from a 5 pF Cro
-Xbx bin res refh hi lo lo lo lo hi hi hi pd ib3l VDD 0 sirdop_boxcar
+Xbx bin res refh hi lo lo lo lo hi hi hi pd ib3l boa boa bob bob res VDD 0 sirdop_boxcar
 XCro bin vref_lna sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 .ic v(vcm)=0 v(vref_lna)=0 v(vref_buf)=0
 .control

@@ -38,14 +38,18 @@ Iibb VDD ibb 10u
 Iibl VDD ibl 10u
 
 * ---- boxcar, its loads ----------------------------------------------------------------------------
-Xdut iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b 0 ibb VDD 0 sirdop_boxcar
+Xdut iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b 0 ibb oa oda ob odb odo VDD 0 sirdop_boxcar
+* the three loop-break pairs (each OTA's drain against its output): Tian's voltage probes
+Vlta oda oa 0
+Vltb odb ob 0
+Vlto odo res 0
 * system ADC input
 Cadc res 0 2p
 * comparator, precharging (clk low) while RES settles
 Xcmp res ref_hold 0 q qb VDD 0 sirdop_comp
 
 * ---- LNA (real), integrating (rst low) ----------------------------------------------------------
-Xlna vin vg vref vlna iin 0 0 ibl VDD 0 sirdop_lna
+Xlna vin vg vg vref vlna iin 0 0 ibl VDD 0 sirdop_lna
 * transducer: C0 200 pF || (500 Ohm, 79.6 uH, 318 pF); 10 MOhm DC path
 C0 vin 0 200p
 Rm vin bm1 500
@@ -62,18 +66,18 @@ Rref vrefs vref 1k
 Cref vref 0 2p
 
 * ---- DC paths of the floating nodes (auto-zeroed state) ------------------------------------------
-Rdc_xa xdut.xa.x xdut.xa.o 1G
+Rdc_xa xdut.xa.x oa 1G
 Rdc_ga xdut.xa.gn xdut.vbn 1G
-Rdc_xb xdut.xb.x xdut.xb.o 1G
+Rdc_xb xdut.xb.x ob 1G
 Rdc_gb xdut.xb.gn xdut.vbn 1G
 Rdc_xo xdut.xo.xo res 1G
 Rdc_go xdut.xo.gp xdut.vbp 1G
 Rdc_h ref_hold res 1G
 
 * ---- Tian current injections (voltage injection: the cells' Vlt) -----------------------------------
-Iia 0 xdut.xa.od dc 0 ac 0
-Iib 0 xdut.xb.od dc 0 ac 0
-Iio 0 xdut.xo.od dc 0 ac 0
+Iia 0 oda dc 0 ac 0
+Iib 0 odb dc 0 ac 0
+Iio 0 odo dc 0 ac 0
 
 .control
 set num_threads=1
@@ -150,18 +154,18 @@ foreach ph 1 2 3
   end
   * three loops in each phase: cell A (a), cell B (b), output amplifier (o)
   foreach lp a b o
-    alter @v.xdut.x{$lp}.vlt[acmag]=1
+    alter @vlt{$lp}[acmag]=1
     ac dec 20 1e4 1e10
     set p1 = $curplot
-    alter @v.xdut.x{$lp}.vlt[acmag]=0
+    alter @vlt{$lp}[acmag]=0
     alter @ii{$lp}[acmag]=1
     ac dec 20 1e4 1e10
     set p2 = $curplot
     alter @ii{$lp}[acmag]=0
-    let iv = {$p1}.i(v.xdut.x{$lp}.vlt)
-    let vv = {$p1}.v(xdut.x{$lp}.od)
-    let ii = {$p2}.i(v.xdut.x{$lp}.vlt)
-    let vi = {$p2}.v(xdut.x{$lp}.od)
+    let iv = {$p1}.i(vlt{$lp})
+    let vv = {$p1}.v(od{$lp})
+    let ii = {$p2}.i(vlt{$lp})
+    let vi = {$p2}.v(od{$lp})
     let tl = 1/(1/(2*(iv*vi-vv*ii)+vv+ii)-1)
     let tdb = vdb(tl)
     let tph = 180/pi*cph(tl)

@@ -88,14 +88,14 @@ Rb0 sb0 b0 1k
 * ---- the DAC, an ammeter (0 V, no circuit function), the buffer and the LNA ---------------------
 XD t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 idac pdl VDD 0 sirdop_dac
 Vmeas idac vg 0
-XB vg vrefb fo rst pdl ibb VDD 0 sirdop_dacbuf
+XB vg vrefb fo rst pdl ibb bout bout VDD 0 sirdop_dacbuf
 * the LNA's virtual ground in reset (outside the gate), as the DC load of Cfo: its reset switch
 * (~1.2 kOhm) to the LNA's held reference
 XRlvg fo vrefl 0 sky130_fd_pr__res_high_po W=1 L=3.5
 
 * starting point of every code's solution (signoff's HSPICE-compatible mode solves each point of a
 * DC sweep from its nodesets; without them each point needs gmin stepping, 20x slower)
-.nodeset v(vg)={vdd/2} v(xb.out)={vdd/2} v(xb.odrv)={vdd/2} v(xb.x)={vdd-0.87} v(xb.d1)={vdd-0.9}
+.nodeset v(vg)={vdd/2} v(bout)={vdd/2} v(xb.x)={vdd-0.87} v(xb.d1)={vdd-0.9}
 + v(xb.ncz)={vdd-0.87} v(xb.cs)={vdd/2-0.64} v(xb.g7)=0.65 v(xb.vbt)=0.65 v(ibb)=0.65
 + v(xb.s3)={vdd-0.08} v(xb.s4)={vdd-0.08} v(xb.prf)={vdd/2} v(fo)={vdd/2}
 

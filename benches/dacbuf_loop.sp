@@ -70,8 +70,10 @@ Rb0 lo b0 1k
 
 * ---- the DAC, the buffer under test, the LNA ------------------------------------------------------
 XD t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vg pdl VDD 0 sirdop_dac
-XB vg vrefb fo rst pdl ibb VDDB 0 sirdop_dacbuf
-XL vin fo vrefl vlna liout lrst pdl ibl VDD 0 sirdop_lna
+XB vg vrefb fo rst pdl ibb out odrv VDDB 0 sirdop_dacbuf
+* the buffer's loop-break pair (out, odrv): Tian's voltage probe
+Vstb out odrv 0
+XL vin fo fo vrefl vlna liout lrst pdl ibl VDD 0 sirdop_lna
 * transducer (bench BVD model, off chip): C0 200 pF || 500 Ohm + 79.6 uH + 318 pF, DC bias 10 MOhm
 C0 vin 0 200p
 Rm vin m1 500
@@ -83,14 +85,14 @@ XRbx liout vrefl 0 sky130_fd_pr__res_high_po W=1 L=15
 
 * starting point of each operating point (signoff's HSPICE-compatible mode solves every op from its
 * nodesets; without them each op needs gmin stepping)
-.nodeset v(vg)={vdd/2} v(xb.out)={vdd/2} v(xb.odrv)={vdd/2} v(xb.x)={vdd-0.87} v(xb.d1)={vdd-0.9}
+.nodeset v(vg)={vdd/2} v(out)={vdd/2} v(odrv)={vdd/2} v(xb.x)={vdd-0.87} v(xb.d1)={vdd-0.9}
 + v(xb.ncz)={vdd-0.87} v(xb.cs)={vdd/2-0.64} v(xb.g7)=0.65 v(xb.vbt)=0.65 v(ibb)=0.65
 + v(xb.s3)={vdd-0.08} v(xb.s4)={vdd-0.08} v(xb.prf)={vdd/2} v(fo)={vdd/2} v(vlna)={vdd/2}
 
 * ---- bench currents: DC nulls at the two virtual grounds, Tian's injection into odrv --------------
 Inull 0 vg dc 0
 Inulll 0 fo dc 0
-Ii 0 xb.odrv dc 0 ac 0
+Ii 0 odrv dc 0 ac 0
 
 .control
 set num_threads=1
@@ -112,7 +114,7 @@ let grn = 0
 let grp = 0
 * ---- 1. reset levels, both integrators reset -------------------------------------------------------
 op
-let const.vres = v(xb.out)
+let const.vres = v(out)
 let const.lres = v(vlna)
 let const.iq = -i(vddb)
 let const.ilo = i(vrst)
@@ -124,11 +126,11 @@ let const.ilo = -200e-9
 let const.ihi = 200e-9
 alter inull dc = const.ilo
 op
-let const.dlo = v(xb.out) - const.vres
+let const.dlo = v(out) - const.vres
 destroy all
 alter inull dc = const.ihi
 op
-let const.dhi = v(xb.out) - const.vres
+let const.dhi = v(out) - const.vres
 destroy all
 if const.dlo lt 0
   let const.ok = 0
@@ -141,7 +143,7 @@ while const.n lt 30
   let const.im = (const.ilo + const.ihi)/2
   alter inull dc = const.im
   op
-  let const.dv = v(xb.out) - const.vres
+  let const.dv = v(out) - const.vres
   destroy all
   if const.dv gt 0
     let const.ilo = const.im
@@ -189,7 +191,7 @@ let inl = (ilo + ihi)/2
 alter inulll dc = inl
 * ---- 4. the operating point ----------------------------------------------------------------------------
 op
-let const.dv = v(xb.out) - const.vres
+let const.dv = v(out) - const.vres
 let const.dlo = v(vlna) - const.lres
 let const.iq = -i(vddb)
 let const.gpa = @m.xb.xmpa.msky130_fd_pr__pfet_01v8[gds]
@@ -217,13 +219,13 @@ if ok eq 0
   quit
 end
 * ---- 5. Tian's two runs ------------------------------------------------------------------------------
-alter @v.xb.vstb[acmag] = 1
+alter @vstb[acmag] = 1
 ac dec 40 1e4 1e9
-let tv = -v(xb.odrv)/v(xb.out)
-alter @v.xb.vstb[acmag] = 0
+let tv = -v(odrv)/v(out)
+alter @vstb[acmag] = 0
 alter ii acmag = 1
 ac dec 40 1e4 1e9
-let ir = -i(v.xb.vstb)
+let ir = -i(vstb)
 let ti = -(ir - 1)/ir
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)

@@ -15,7 +15,9 @@ Vdd VDD 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Xafe vin res cmp_q lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo lo lo lo lo
-+ lo hi hi hi lo lo lo lo hi hi lo lo lo VDD 0 sirdop_afe
++ lo hi hi hi lo lo lo lo hi hi lo lo lo vg vgi bo bo boa boa bob bob res VDD 0 sirdop_afe_open
+* the loop broken at the LNA's pair (vg summing node, vgi the OTA's gates): Tian's voltage probe
+Vlb vg vgi 0
 * lines: t14..t0 (t7..t0 high: code 512), b5..b0 low, lna_rst buf_rst ref_smp int_a int_b xfer_a
 *        xfer_b az rst_sh rst_a rst_b comp_clk pd
 XCadc res 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
@@ -27,26 +29,26 @@ C0 vin 0 200p
 * the transducer's DC return (its bias resistor): gives vin a DC level, 10 MOhm
 Rvin vin 0 10meg
 * Tian's current probe into the summing node (vg is the + side of Vlb)
-Ip 0 xafe.vg dc 0 ac 0
+Ip 0 vg dc 0 ac 0
 .control
 set num_threads=1
 op
 let off_lna = abs(v(xafe.vlna) - v(xafe.vref_lna))*1000
-let off_buf = abs(v(xafe.xbuf.out) - v(xafe.vref_buf))*1000
+let off_buf = abs(v(bo) - v(xafe.vref_buf))*1000
 let op_offset_mv = off_lna
 if off_buf > off_lna
   let op_offset_mv = off_buf
 end
-print off_lna off_buf v(xafe.vlna) v(xafe.vref_lna) v(xafe.xbuf.out)
-alter @v.xafe.xlna.vlb[acmag] = 1
+print off_lna off_buf v(xafe.vlna) v(xafe.vref_lna) v(bo)
+alter @vlb[acmag] = 1
 ac dec 40 1e4 1e9
-alter @v.xafe.xlna.vlb[acmag] = 0
+alter @vlb[acmag] = 0
 alter @ip[acmag] = 1
 ac dec 40 1e4 1e9
-let av1 = ac1.v(xafe.vg)
-let ai1 = ac1.i(v.xafe.xlna.vlb)
-let av2 = ac2.v(xafe.vg)
-let ai2 = ac2.i(v.xafe.xlna.vlb)
+let av1 = ac1.v(vg)
+let ai1 = ac1.i(vlb)
+let av2 = ac2.v(vg)
+let ai2 = ac2.i(vlb)
 let tl = -1/(1-1/(2*(ai1*av2-av1*ai2)+av1+ai2))
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)

@@ -30,25 +30,25 @@ C0 vin 0 200p
 Rvin vin 0 10meg
 * References held (ref_smp = 0), as through the gate: the held levels carry no in-band noise of the
 * VCM divider. Their hold nodes have no DC path, so two more DC-only servos set them to vcm.
-Esl esl 0 xafe.vcm xafe.vref_lna 1
+Esl esl 0 xafe.xc.vcm xafe.xc.vref_lna 1
 Rsl esl efl 1
 Csl efl 0 1e6
-Gsl 0 xafe.vref_lna efl 0 1e-3
-Esb esb 0 xafe.vcm xafe.vref_buf 1
+Gsl 0 xafe.xc.vref_lna efl 0 1e-3
+Esb esb 0 xafe.xc.vcm xafe.xc.vref_buf 1
 Rsb esb efb 1
 Csb efb 0 1e6
-Gsb 0 xafe.vref_buf efb 0 1e-3
+Gsb 0 xafe.xc.vref_buf efb 0 1e-3
 * DC servo on the buffer's VG (bench only, see above)
-Esv es 0 xafe.xbuf.out xafe.vref_buf 1
+Esv es 0 xafe.buf_out xafe.xc.vref_buf 1
 Rsv es ef 1
 Csv ef 0 1e6
-Gsv 0 xafe.idac ef 0 1e-4
+Gsv 0 xafe.xc.idac ef 0 1e-4
 .control
 set num_threads=1
 set filetype=ascii
 op
-let off_lna_mv = abs(v(xafe.vlna) - v(xafe.vref_lna))*1000
-let off_buf_mv = abs(v(xafe.xbuf.out) - v(xafe.vref_buf))*1000
+let off_lna_mv = abs(v(xafe.xc.vlna) - v(xafe.xc.vref_lna))*1000
+let off_buf_mv = abs(v(xafe.buf_out) - v(xafe.xc.vref_buf))*1000
 let null_na = v(ef)*1e-4*1e9
 let op_offset_mv = off_lna_mv
 if off_buf_mv > op_offset_mv
@@ -59,17 +59,17 @@ if op_offset_mv > 50
   echo "noise: an integrator sits more than 50 mV from its reset level; no figure"
   quit 1
 end
-noise v(xafe.vlna, xafe.iout) Vemf lin 21 0.5e6 1.5e6 1
+noise v(xafe.xc.vlna, xafe.xc.iout) Vemf lin 21 0.5e6 1.5e6 1
 setplot noise1
 write noise_inband.raw all
 ac lin 21 0.5e6 1.5e6
-let h = v(xafe.vlna, xafe.iout)/v(vin)
+let h = v(xafe.xc.vlna, xafe.xc.iout)/v(vin)
 write ac_inband.raw h
-noise v(xafe.vlna, xafe.iout) Vemf dec 25 1e4 2.2e8
+noise v(xafe.xc.vlna, xafe.xc.iout) Vemf dec 25 1e4 2.2e8
 setplot noise3
 write noise_wide.raw onoise_spectrum
 ac dec 25 1e4 2.2e8
-let h = v(xafe.vlna, xafe.iout)/v(vin)
+let h = v(xafe.xc.vlna, xafe.xc.iout)/v(vin)
 write ac_wide.raw h
 .endc
 .end

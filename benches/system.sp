@@ -75,11 +75,11 @@ set num_threads=1
 * XSPICE lowers trtol to 1 for the whole circuit; the default 7 is kept (the charge accuracy comes
 * from reltol 1e-4, and the figure is checked against a halved step: doc/notes.md)
 set xtrtol=7
-save v(VDD) i(Vdd) v(res) v(xafe.ref_hold) v(xafe.comp_clk_i) v(trig) v(lk) v(pd) v(pdr) v(vin) v(sq)
-+ v(xafe.vlna) v(xafe.vref_lna) v(xafe.xbuf.out) v(xafe.vref_buf) v(cvalid)
+save v(VDD) i(Vdd) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig) v(lk) v(pd) v(pdr) v(vin) v(sq)
++ v(xafe.xc.vlna) v(xafe.xc.vref_lna) v(xafe.buf_out) v(xafe.xc.vref_buf) v(cvalid)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(cidx0) v(cidx1) v(cidx2)
 tran 0.5n 71.8u 0 10n uic
-wrdata system.dat v(VDD) i(Vdd) v(res) v(xafe.ref_hold) v(xafe.comp_clk_i) v(trig) v(lk) v(pd) v(pdr) v(vin) v(sq) v(xafe.vlna) v(xafe.vref_lna) v(xafe.xbuf.out) v(xafe.vref_buf) v(cvalid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cidx0) v(cidx1) v(cidx2)
+wrdata system.dat v(VDD) i(Vdd) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig) v(lk) v(pd) v(pdr) v(vin) v(sq) v(xafe.xc.vlna) v(xafe.xc.vref_lna) v(xafe.buf_out) v(xafe.xc.vref_buf) v(cvalid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cidx0) v(cidx1) v(cidx2)
 .endc
 .end

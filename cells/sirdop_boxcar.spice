@@ -1,6 +1,6 @@
 * sirdop_boxcar: ping-pong boxcar integrator of the Sirdop receive channel (SKY130, schematic).
 *
-* Ports: iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib VDD VSS
+* Ports: iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib o_a od_a o_b od_b od_res VDD VSS
 *   iin       virtual-ground input; the LNA's Cro (5 pF) lands here
 *   res       held residue (output amplifier), to the system ADC (2 pF) and the comparator's inp
 *   ref_hold  RES sampled while az is high (auto-zero level), to the comparator's inn
@@ -28,7 +28,8 @@
 *   output amplifier: NMOS input, diode-connected by rst_sh (trip Vgs_n = 0.65-0.72 V: RES's
 *          reset level, which centres its +-0.5 V at 1.62 V); PMOS from the vbp mirror with its
 *          gate AC-coupled from the input (Cc 1 pF, set to vbp while rst_sh is high): class AB.
-* Vlt_* are 0 V loop-test points (wires): benches/boxcar_loop.sp injects Tian's AC voltage there.
+* Loop-break port pairs (joined by the AFE top): o_a/od_a and o_b/od_b, each cell's output node and
+* its OTA's drain; od_res, the output amplifier's drain, joins res. benches/boxcar_loop.sp breaks them.
 *
 * Capacitors: cap_mim_m3_1, ~2.0 fF/um2 (simulated: 10 x 10 um -> 206 fF at tt). The second
 * terminal is written as the M3 bottom plate; its parasitic to substrate (~2%) is in the Cw_
@@ -39,7 +40,7 @@
 
 * ==================================================================================================
 * One integrating cell: PMOS-input OTA with cascoded NMOS source, Cbox, int / rst / xfer gates.
-.subckt sirdop_boxcar_cell iin m int intb rst rstb xfer xferb vbn vcn pdb VDD VSS
+.subckt sirdop_boxcar_cell iin m int intb rst rstb xfer xferb vbn vcn pdb o od VDD VSS
 * ---- OTA -----------------------------------------------------------------------------------------
 * PMOS input, diode-connected in reset: 55 uA in weak inversion, gm ~ 0.86 mS (the guard's
 * settling of Cro through the diode: (Cro + 1.1 pF)/gm ~ 7 ns), gm/gds ~ 500 at L 1
@@ -56,7 +57,6 @@ XMn nc gn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=55 nf=1 ad=15.95 as=15.95 pd=110
 XMgn gn rst vbn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgnd gn rstb gn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XCh gn VSS sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
-Vlt od o 0
 * Cbox: 0.484 pF drawn (15.4 um square) + the PMOS's gate-drain overlap (~16 fF, simulated) =
 * 0.5 pF: window gain Cro/Cbox = 10
 XCb x o sky130_fd_pr__cap_mim_m3_1 W=15.4 L=15.4
@@ -91,7 +91,7 @@ Cw_gn gn VSS 5f
 
 * ==================================================================================================
 * Output amplifier: NMOS-input class-AB OTA, Cs from m, Csh to res, rst_sh, az and the hold capacitor.
-.subckt sirdop_boxcar_amp m res ref_hold rst_sh rst_shb az azb vbp pd pdb VDD VSS
+.subckt sirdop_boxcar_amp m res ref_hold rst_sh rst_shb az azb vbp pd pdb od VDD VSS
 * ---- capacitors ----------------------------------------------------------------------------------
 * Cs 0.5 pF = 5 units of 0.1 pF (6.92 um square), bottom plates on m (driven by the cell)
 XCs1 xo m sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
@@ -107,7 +107,6 @@ XMn od xo VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.
 * PMOS: 9.5 x the vbp diode (W 4, L 0.5, 10 uA) in reset -> ~80 uA (the wide device runs ~15%
 * below the ratio); gate AC-coupled from xo
 XMp od gp VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=38 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
-Vlt od res 0
 * Cc 1 pF against ~0.1 pF of PMOS gate; bottom plate on gp (keeps xo's parasitic low)
 XCc xo gp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 * ---- switches ------------------------------------------------------------------------------------
@@ -152,7 +151,7 @@ Cw_od od VSS 2f
 .ends sirdop_boxcar_amp
 
 * ==================================================================================================
-.subckt sirdop_boxcar iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib VDD VSS
+.subckt sirdop_boxcar iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib o_a od_a o_b od_b od_res VDD VSS
 * ---- bias ----------------------------------------------------------------------------------------
 * ib enters through 29 kOhm of res_high_po (W 1, L 85; ~340 Ohm/sq simulated) into the NMOS diode:
 * the diode's gate is vbn (the cells' sources are 5.5 of it, W 10 L 2) and the port itself is vcn,
@@ -191,9 +190,9 @@ XIp8 azb az VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XIn9 pdb pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=0.65 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XIp9 pdb pd VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- cells and output amplifier ------------------------------------------------------------------
-Xa iin m int_a int_ab rst_a rst_ab xfer_a xfer_ab vbn ib pdb VDD VSS sirdop_boxcar_cell
-Xb iin m int_b int_bb rst_b rst_bb xfer_b xfer_bb vbn ib pdb VDD VSS sirdop_boxcar_cell
-Xo m res ref_hold rst_sh rst_shb az azb vbp pd pdb VDD VSS sirdop_boxcar_amp
+Xa iin m int_a int_ab rst_a rst_ab xfer_a xfer_ab vbn ib pdb o_a od_a VDD VSS sirdop_boxcar_cell
+Xb iin m int_b int_bb rst_b rst_bb xfer_b xfer_bb vbn ib pdb o_b od_b VDD VSS sirdop_boxcar_cell
+Xo m res ref_hold rst_sh rst_shb az azb vbp pd pdb od_res VDD VSS sirdop_boxcar_amp
 * ---- power-down: bias nodes to rails -------------------------------------------------------------
 XMpd1 ib pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd3 vbn pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,6 @@
 * sirdop_dacbuf: DAC buffer of the Sirdop receive channel (SKY130, schematic).
 *
-* Ports: iin vref_in out_fo rst pd ib VDD VSS
+* Ports: iin vref_in out_fo rst pd ib out odrv VDD VSS
 *   iin     the buffer's virtual ground (VG): the DAC current arrives here (OTA inverting input)
 *   vref_in held reference vref_buf (VDD/2) for the OTA's non-inverting input; it sees the pair's
 *           gate (Cgg ~2.7 pF at tt), so its hold capacitor should be >= 10 pF
@@ -8,7 +8,7 @@
 *   rst     high = Cfi shorted (integrator reset); the complement is made here
 *   pd      high = powered down
 *   ib      10 uA sourced into the cell by sirdop_bias (sunk by the NMOS diode Mb0)
-* No port beyond the plan's.
+* Ports beyond the plan's: out and odrv, the loop-break pair (joined in the AFE top).
 *
 * Function: inverting integrator of the DAC current on Cfi = 33 pF; its output drives Cfo = 12 pF
 * into the LNA's VG, so a code above 512 (current into iin) makes out fall and pulls charge out of
@@ -36,8 +36,8 @@
 * Wake-up: out within 1 mV of its reset level 2.5 us after ib appears (ss_cold), with rst high.
 * DC path when the reset is open: MOS pseudo-resistor across Cfi (> 1e12 Ohm, noiseless in band);
 * the VG's DC level is then set by the DAC's R_th, and the benches null the DC current.
-* Loop-break probe: Vstb (0 V, a wire like a simulator's stability probe) sits between the output
-* devices (odrv) and the output net (out); benches/dacbuf_loop.sp injects there (Tian's method).
+* Loop-break port pair: out (the output net) and odrv (the output devices' drains) are two ports
+* that the AFE top joins; benches/dacbuf_loop.sp breaks the loop there (Tian's method).
 *
 * Power-down (pd high): ib pulled to VSS, so tail and Mn7 carry nothing; the refresh switches tie g7
 * and vbt to ib (VSS); x and d1 pulled to VDD (Mp6, Mp3, Mp4 off); iin pulled to VSS, and the reset
@@ -51,7 +51,7 @@
 * Cfi and Cfo, ~22000 um2 at ~0.03 fF/um2, plus routing), out_fo 30 fF (route to the LNA), iin
 * 30 fF, 10-20 fF on the internal nodes, 20 fF on each reset gate line.
 
-.subckt sirdop_dacbuf iin vref_in out_fo rst pd ib VDD VSS
+.subckt sirdop_dacbuf iin vref_in out_fo rst pd ib out odrv VDD VSS
 
 * ---- bias: the 10 uA from sirdop_bias lands in the NMOS diode Mb0 ------------------------------------
 * L=0.5 like the tail and Mn7 it sets; 10 uA at W/L=20 (1 uA/sq) keeps Vgs ~0.6-0.7 V
@@ -146,9 +146,6 @@ XCfo1 out_fo out sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6
 XCfo2 out_fo out sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6
 XCfo3 out_fo out sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6
 XCfo4 out_fo out sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6
-
-* ---- loop-break probe (0 V: a wire; see header) ------------------------------------------------------
-Vstb out odrv 0
 
 * ---- estimated wire loads ------------------------------------------------------------------------------
 Cw_out out VSS 0.8p

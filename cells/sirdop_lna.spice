@@ -1,14 +1,15 @@
 * sirdop_lna: capacitively coupled current LNA of the Sirdop receive channel (SKY130, schematic).
 *
-* Ports: vin vg vref_in vlna iout rst pd ib VDD VSS
+* Ports: vin vg vgi vref_in vlna iout rst pd ib VDD VSS
 *   vin     transducer terminal (Cin couples it to the virtual ground)
 *   vg      virtual ground; the DAC buffer's Cfo lands here (cancellation node)
+*   vgi     the OTA's inverting gates; the AFE top joins it to vg (the loop-break pair)
 *   vref_in held reference (VDD/2) for the OTA's non-inverting input
 *   vlna    OTA output (integrator output, gain Cin/Cri = 1)
 *   iout    far plate of Cro: current output into the boxcar's virtual ground
 *   rst     high = integrator reset (Cri shorted); pd high = powered down
 *   ib      10 uA sourced into the cell by sirdop_bias
-* No port beyond the plan's.
+* Port beyond the plan's: vgi (loop-break pair with vg).
 *
 * OTA: two stages. First stage is a cascoded current-reuse pair: NMOS and PMOS input pairs share
 * one 200 uA current, so gm per side is gmn + gmp for one current. SKY130's pfet_01v8 needs |Vgs|
@@ -27,7 +28,7 @@
 * Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um; for nf
 * fingers the shared inner diffusions are counted once (ad = as ~ 0.29*W*(nf+1)/(2*nf)).
 
-.subckt sirdop_lna vin vg vref_in vlna iout rst pd ib VDD VSS
+.subckt sirdop_lna vin vg vgi vref_in vlna iout rst pd ib VDD VSS
 
 * ---- capacitors: MIM 50 x 50 um units (5.0 pF each at tt), Cin and Cri from the same unit -------
 XCin1 vin vg sky130_fd_pr__cap_mim_m3_1 W=50 L=50
@@ -37,11 +38,6 @@ XCri1 vg vlna sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCri2 vg vlna sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * Cro = 5 pF: current gain Cro/Cri = 0.5 into the boxcar (window gain Cro/Cbox = 10)
 XCro vlna iout sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-
-* ---- loop-break probe -------------------------------------------------------------------------------
-* 0 V between the summing node and the OTA's inverting gates: a wire in every analysis; the lna_loop
-* bench breaks the loop here (Tian's method: it steps this source and injects a current at vg).
-Vlb vg vgi 0
 
 * ---- reset switch and DC path across Cri ----------------------------------------------------------
 * Transmission gate at mid-rail: the nfet carries it (pfet_01v8 is nearly off at VDD/2 below 1.8 V).

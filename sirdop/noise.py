@@ -113,6 +113,8 @@ def group_of(vector):
         return None
     if len(parts) > 2 and parts[1] == "xafe":
         blk = parts[2]
+        if blk == "xc" and len(parts) > 3:    # sirdop_afe wraps the wired channel as xc
+            blk = parts[3]
         if blk.startswith("xbuf_"):
             return "line_buffers"
         return GROUPS.get(blk, blk)

@@ -105,6 +105,9 @@ def test_group_names():
     assert nz.group_of("onoise.r.xafe.xdac.xr1.rbody_thermal") is None
     assert nz.group_of("onoise.m.xafe.xlna.xm1a.msky130_fd_pr__nfet_01v8.id") is None
     assert nz.group_of("onoise_rm") == "transducer"
+    # the AFE top wraps the wired channel in one more level (xc)
+    assert nz.group_of("onoise.m.xafe.xc.xlna.xm1a.msky130_fd_pr__nfet_01v8") == "lna"
+    assert nz.group_of("onoise.m.xafe.xc.xbuf_t3.x0.msky130_fd_pr__nfet_01v8") == "line_buffers"
     assert nz.group_of("onoise_rm_thermal") is None
     assert nz.group_of("onoise_spectrum") is None
 

@@ -1,6 +1,12 @@
 * sirdop_afe: the Sirdop receive channel's analog front end, the six leaf cells wired (SKY130).
 * Not a sign-off cell: the decks .include this file; signoff supplies the leaf cells.
 *
+* Two subcircuits. sirdop_afe_open is the whole wiring with each feedback loop's break point brought
+* out as a pair of ports: vg / vgi (LNA: summing node / OTA gates), buf_out / buf_odrv (DAC buffer:
+* output net / output devices), box_o_a / box_od_a and box_o_b / box_od_b (boxcar cells: output /
+* OTA drain), res / res_od (output amplifier). sirdop_afe joins every pair, which is the circuit;
+* the loop benches instantiate sirdop_afe_open and break one pair.
+*
 * Ports: vin res cmp_q, the controller-driven lines, VDD VSS
 *   vin     transducer terminal            res    held residue (to the system ADC, ~2 pF outside)
 *   cmp_q   comparator decision, through a line buffer, back to the controller
@@ -13,7 +19,8 @@
 * as transistors; the smallest buffer, since each line drives a few switch gates) and then runs to its
 * block; estimated wire loads are 0.1 fF/um of routing.
 
-.subckt sirdop_afe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd VDD VSS
+.subckt sirdop_afe_open vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd
++ vg vgi buf_out buf_odrv box_o_a box_od_a box_o_b box_od_b res_od VDD VSS
 
 * ---- line buffers (A VGND VNB VPB VPWR X) ---------------------------------------------------------
 Xbuf_t14 t14 VSS VSS VDD VDD t14_i sky130_fd_sc_hd__buf_1
@@ -55,10 +62,10 @@ Xbuf_q q_i VSS VSS VDD VDD cmp_q sky130_fd_sc_hd__buf_1
 
 * ---- blocks ----------------------------------------------------------------------------------------
 Xbias pd_i vcm ref_smp_i vref_lna vref_buf ib_lna ib_buf ib_box VDD VSS sirdop_bias
-Xlna vin vg vref_lna vlna iout lna_rst_i pd_i ib_lna VDD VSS sirdop_lna
+Xlna vin vg vgi vref_lna vlna iout lna_rst_i pd_i ib_lna VDD VSS sirdop_lna
 Xdac t14_i t13_i t12_i t11_i t10_i t9_i t8_i t7_i t6_i t5_i t4_i t3_i t2_i t1_i t0_i b5_i b4_i b3_i b2_i b1_i b0_i idac pd_i VDD VSS sirdop_dac
-Xbuf idac vref_buf vg buf_rst_i pd_i ib_buf VDD VSS sirdop_dacbuf
-Xbox iout res ref_hold int_a_i int_b_i xfer_a_i xfer_b_i az_i rst_sh_i rst_a_i rst_b_i pd_i ib_box VDD VSS sirdop_boxcar
+Xbuf idac vref_buf vg buf_rst_i pd_i ib_buf buf_out buf_odrv VDD VSS sirdop_dacbuf
+Xbox iout res ref_hold int_a_i int_b_i xfer_a_i xfer_b_i az_i rst_sh_i rst_a_i rst_b_i pd_i ib_box box_o_a box_od_a box_o_b box_od_b res_od VDD VSS sirdop_boxcar
 Xcmp res ref_hold comp_clk_i q_i qb_i VDD VSS sirdop_comp
 
 * ---- estimated wire loads ----------------------------------------------------------------------------
@@ -111,4 +118,10 @@ Cw_rst_b rst_b_i VSS 20f
 Cw_comp_clk comp_clk_i VSS 20f
 Cw_pd pd_i VSS 20f
 Cw_q q_i VSS 5f
+.ends sirdop_afe_open
+
+* The channel: every loop-break pair joined.
+.subckt sirdop_afe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd VDD VSS
+Xc vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd
++ vg vg buf_out buf_out box_o_a box_o_a box_o_b box_o_b res VDD VSS sirdop_afe_open
 .ends sirdop_afe

@@ -3,7 +3,7 @@
 //
 // Four controllers run on one 32 MHz clock, each with a behavioural channel and a reference model:
 //   u0  default parameters, through the d_cosim wrapper (so the vector bit order is checked too):
-//       the directed cases (a) to (h) and the restart by acquire;
+//       the directed cases (a) to (j) and the restart by acquire;
 //   u1  N_TR = 6400, GATE_DELAY = 100: case (g), wake to first tx_trig, gate position, PD mid-gate;
 //   u2  N_TR = GATE_DELAY + 104 (tail ends on the cycle start), GUARD = 2, N_WAIT = 1, N_WAKE = 20;
 //   u3  N_TR = 300, GATE_DELAY = 40, GUARD = 4, N_WAIT = 2, N_WAKE = 7 (tail inside the cycle);
@@ -747,6 +747,49 @@ module tb_sirdop_ctrl;
     u0.check(l == f + 9 * N_TR + G + 104, "(r) locked 10 cycles after the restart");
     u0.read_gate(got);
     u0.expect_codes(got, TE, "(r) codes of the restarted search");
+
+    // (i) acquire held high: one acquisition per rising edge, not one per cycle while it is high
+    $display("case i: acquire held high through and after a whole acquisition");
+    u0.tgt = TB;
+    u0.wait_out(`F_TX, 1, N_TR, t0);
+    u0.ticks(40);
+    u0.acquire = 1;                                // and left high
+    s0 = t0 + N_TR;
+    u0.wait_out(`F_TX, 1, N_TR, f);
+    u0.check(f == s0 && u0.dout[`F_LOCK] === 1'b0, "(i) search starts at the next cycle start");
+    u0.wait_out(`F_LOCK, 1, 12 * N_TR, l);
+    u0.check(l == f + 9 * N_TR + G + 104, "(i) locked 10 cycles after the start, acquire still high");
+    u0.read_gate(got);
+    u0.expect_codes(got, TB, "(i) codes with acquire held");
+    u0.tgt = TD;                                   // a second search would move the codes
+    lf = u0.m.lock_fall;
+    u0.ticks(4 * N_TR);
+    u0.read_gate(got);
+    u0.expect_codes(got, TB, "(i) codes kept four cycles later, acquire still high");
+    u0.check(u0.m.lock_fall == lf && u0.dout[`F_LOCK] === 1'b1, "(i) locked stays 1 while acquire is held");
+    u0.acquire = 0;
+
+    // (j) PD taken on the very edge that commits trial 9: the search completes and locks, the codes
+    // survive PD, and no acquisition follows the wake
+    $display("case j: PD on the edge that commits trial 9");
+    tg = TE; u0.tgt = tg;
+    u0.wait_out(`F_TX, 1, N_TR, t0);
+    u0.ticks(40);
+    u0.acquire = 1; u0.ticks(4); u0.acquire = 0;
+    s0 = t0 + N_TR;
+    u0.pd_pulse(s0 + 9 * N_TR + G + 104, 50, snap, pf);
+    u0.expect_codes(snap, tg, "(j) PD on the commit edge keeps trial 9: all 10 bits committed");
+    u0.tgt = TA;                                   // a re-acquisition after wake would move them
+    u0.rnd = 1;
+    u0.wait_out(`F_TX, 1, N_WAKE + 2, f);
+    u0.check(f - pf == N_WAKE, "(j) first tx_trig N_WAKE after release");
+    u0.check(u0.dout[`F_LOCK] === 1'b1, "(j) locked after wake: the search had completed");
+    u0.read_gate(got);
+    u0.expect_codes(got, tg, "(j) first gate after wake");
+    u0.ticks((N_WAIT + 11) * N_TR);
+    u0.read_gate(got);
+    u0.expect_codes(got, tg, "(j) codes kept N_WAIT + 11 cycles after wake");
+    u0.rnd = 0;
   endtask
 
   // ---- u1: (g) N_TR = 6400, GATE_DELAY = 100 ----

@@ -15,9 +15,12 @@
 *   cycles 15-16 measured: suppression from their mean; a pilot echo of 0.5 % of the clutter, with
 *                its sign flipped every cycle (a toggle on tx_trig, while locked), shows in their
 *                difference that the chain is alive and linear at the acquired codes
-*   PD           pd_req high from 53.80 us to 57.375 us (3.6 us; pd from clock edge 1724 to 1838)
-*   wake         the first cycle starts 160 clocks after pd falls (edge 1998, same clutter phase);
-*                three cycles are measured for wake_us.
+*   PD           pd_req high from 53.80 us to 62.375 us (8.6 us; pd from clock edge 1724 to 1998):
+*                long against the discharge of every held or coupled node, which the post checks
+*                at the end of PD (pd_hold_mv); its length keeps the wake cycles on the clutter's
+*                phase (cycle starts a whole number of microseconds apart)
+*   wake         the first cycle starts 160 clocks after pd falls (edge 2158); five cycles, judged
+*                up to 20.3 us after the release, give wake_us.
 * sirdop/system.py (the post script) reads system.dat and prints the figures.
 .include top/sirdop_afe.spice
 
@@ -44,7 +47,7 @@ aosc oscc dclk clkosc
 * rst_n: high, a 250 ns reset pulse (the asynchronous reset needs an edge), then high
 Vrst rstn 0 pwl(0 {vdd} 50n {vdd} 50.2n 0 300n 0 300.2n {vdd})
 Vacq acq 0 0
-Vpdr pdr 0 pwl(0 0 53.80u 0 53.8002u {vdd} 57.375u {vdd} 57.3752u 0)
+Vpdr pdr 0 pwl(0 0 53.80u 0 53.8002u {vdd} 62.375u {vdd} 62.3752u 0)
 aadc [cmp_q pdr acq rstn] [dcmp dpdr dacq drstn] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 actl [dcmp dpdr dacq drstn dclk] [d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 d49 d48 d47 d46 d45 d44 d43 d42 d41 d40 d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25] null ctl
@@ -79,7 +82,7 @@ save v(VDD) i(Vdd) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig) v(lk
 + v(xafe.xc.vlna) v(xafe.xc.vref_lna) v(xafe.buf_out) v(xafe.xc.vref_buf) v(cvalid)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(cidx0) v(cidx1) v(cidx2)
-tran 0.5n 71.8u 0 10n uic
+tran 0.5n 82.8u 0 10n uic
 wrdata system.dat v(VDD) i(Vdd) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig) v(lk) v(pd) v(pdr) v(vin) v(sq) v(xafe.xc.vlna) v(xafe.xc.vref_lna) v(xafe.buf_out) v(xafe.xc.vref_buf) v(cvalid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(cidx0) v(cidx1) v(cidx2)
 .endc
 .end

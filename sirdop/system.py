@@ -11,16 +11,21 @@ decision instant, and computes, as architecture section 6 defines them:
               RES through the chain gain of the linear run (clutter at 1/100, cycle 1) less the same
               codes' reading with no clutter (cycle 3), so the DAC's mid-code current (its zero is
               VDD/2 against the held VG) cancels.
-  suppression 20 log10(rms C / rms r), r[k] = mean of the two measured cycles' R[k]: the residue
-              after acquisition, read at RES like C. (R_zero is not subtracted here: it holds the
-              DAC's mid-code current, which the acquired codes do not carry.)
   pilot gain  the measured cycles carry a pilot echo eps x clutter whose sign flips every cycle; half
               the difference of two cycles is that pilot alone, so
               g = sum((R_n - R_n+1) C) / (2 eps s_n sum(C^2)) is 1 for a live, linear chain at the
               linear run's gain, and ~0 for a dead or saturated one.
+  suppression 20 log10(g rms C / rms r), r[k] = mean of the two measured cycles' R[k]: the residue
+              after acquisition, read at RES like C, referred back through the chain gain g that
+              the pilot shows at the acquired codes (R_zero is not subtracted: it holds the DAC's
+              mid-code current, which the acquired codes do not carry).
   wake_us     from the release of pd_req to the end (last decision) of the first cycle after which no
-              measured cycle fails; a cycle fails if its own suppression is under 40 dB or its pilot
-              gain is outside PILOT_BAND.
+              cycle fails; a cycle fails if its own suppression (its residue, with its own pilot
+              gain from a neighbouring cycle) is under 40 dB or its pilot gain is outside
+              PILOT_BAND. The cycles judged must reach WAKE_SPAN after the release.
+  pd_hold_mv  the held and coupled nodes of PD_NODES at the end of PD, worst distance from their
+              power-down rail: PD must be long enough for them to reach it, or a longer PD would
+              wake from another state (no wake figure over PD_SETTLED_MV).
   power_mw    VDD x mean supply current over the two measured cycles.
   pd_current_ua  mean supply current over the last microsecond before pd_req is released.
 
@@ -43,6 +48,9 @@ EPS = 0.005              # pilot amplitude as a share of the clutter (the deck's
 PILOT_BAND = (0.5, 1.5)  # pilot gain that counts as live: a dead or saturated chain shows ~0, a
                          # wrong gain 2; a live chain at the slow corners shows 0.7-0.8 (cell swing)
 LIMIT_DB = 40.0          # suppression a wake cycle must reach
+WAKE_SPAN = 20e-6        # the wake cycles judged must end this long after the release, or later
+PD_NODES = (("vref_lna", 0.0), ("vref_buf", 0.0), ("vlna", 0.0), ("vbuf", 0.0))  # (column, rail/VDD)
+PD_SETTLED_MV = 50.0     # a held node further than this from its PD rail at the end of PD
 # cycle numbers of the deck's schedule (1 = first cycle after the first PD release)
 CYC_LINEAR, CYC_ZERO = 1, 3
 CYC_ACQ = range(5, 15)
@@ -125,14 +133,17 @@ def rms(x):
     return float(np.sqrt(np.mean(np.square(x))))
 
 
-def suppression_db(ref, resid):
-    """20 log10(rms ref / rms resid); infinite only if the residue is exactly zero."""
+def suppression_db(ref, resid, gain=1.0):
+    """20 log10(gain x rms ref / rms resid): the residue referred back through the chain gain that
+    the pilot measured (gain 1 = the linear run's); infinite only if the residue is exactly zero."""
     r_ref, r_res = rms(ref), rms(resid)
     if r_ref <= 0:
         raise SystemDataError("the reference clutter charge is zero: linear run shows nothing")
+    if not gain > 0:
+        raise SystemDataError(f"chain gain {gain}: the residue cannot be referred back")
     if r_res == 0:
         return math.inf
-    return 20 * math.log10(r_ref / r_res)
+    return 20 * math.log10(gain * r_ref / r_res)
 
 
 def pilot_gain(r_n, r_next, ref, sign_n, eps=EPS):
@@ -186,7 +197,6 @@ def figures(data):
     ref = 100.0 * (r_lin - r_zero)
     m1, m2 = (r_pre[c - 1] for c in CYC_MEAS)
     resid = 0.5 * (m1 + m2)
-    supp = suppression_db(ref, resid)
 
     def sign(cyc_windows):
         s = at(t, data["pilot_sign"], cyc_windows[0]) > half
@@ -199,25 +209,38 @@ def figures(data):
     if s1 == 0.0:
         raise SystemDataError("the controller is not locked in the measured cycles")
     g_meas = pilot_gain(m1, m2, ref, s1)
+    supp = suppression_db(ref, resid, g_meas) if g_meas > 0 else -math.inf
 
-    # wake: every cycle after the release whose tail fits in the record
+    # PD: the held nodes at the end of PD, against their rails
+    sel = (t >= release - 200e-9) & (t <= release - 50e-9)
+    if not np.any(sel):
+        raise SystemDataError("no samples at the end of PD")
+    pd_hold = max(float(np.max(np.abs(data[col][sel] - rail * vdd))) for col, rail in PD_NODES)
+
+    # wake: every cycle after the release whose tail fits in the record; each is judged with the
+    # pilot gain from its next cycle (the last one from its previous)
     t_end = t[-1]
     post_full = np.array([s for s in post if s + (N_TR + 8) * TCLK < t_end])
-    wake = None
-    wake_rows = []
-    if post_full.size >= 2:
-        win_post = cycle_windows(post_full, clk_edges)
-        r_post = np.array([residues(data, w) for w in win_post])
-        ends, passed = [], []
-        for n in range(len(post_full) - 1):
-            s_n = sign(win_post[n])
-            g = pilot_gain(r_post[n], r_post[n + 1], ref, s_n) if s_n else 0.0
-            s_db = suppression_db(ref, r_post[n])
-            ok = s_db >= LIMIT_DB and PILOT_BAND[0] <= g <= PILOT_BAND[1]
-            wake_rows.append((n + 1, s_db, g, ok))
-            ends.append(win_post[n][7])
-            passed.append(ok)
-        wake = wake_time(release, ends, passed)
+    if post_full.size < 2:
+        raise SystemDataError(f"{post_full.size} whole cycles after the wake, 2 or more needed")
+    win_post = cycle_windows(post_full, clk_edges)
+    if win_post[-1][7] < release + WAKE_SPAN:
+        raise SystemDataError(f"the cycles after the wake end {(win_post[-1][7] - release) * 1e6:.2f} "
+                              f"us after the release; {WAKE_SPAN * 1e6:.0f} us must be judged")
+    r_post = np.array([residues(data, w) for w in win_post])
+    ends, passed, wake_rows = [], [], []
+    for n in range(len(post_full)):
+        partner = n + 1 if n + 1 < len(post_full) else n - 1
+        s_n = sign(win_post[n])
+        g = pilot_gain(r_post[n], r_post[partner], ref, s_n) if s_n else 0.0
+        s_db = suppression_db(ref, r_post[n], g) if g > 0 else -math.inf
+        ok = s_db >= LIMIT_DB and PILOT_BAND[0] <= g <= PILOT_BAND[1]
+        wake_rows.append((n + 1, s_db, g, ok))
+        ends.append(win_post[n][7])
+        passed.append(ok)
+    wake = wake_time(release, ends, passed)
+    if pd_hold * 1e3 > PD_SETTLED_MV:
+        wake = None
 
     # power over the two measured cycles, PD current over the last microsecond of PD
     a, b = pre_full[CYC_MEAS[0] - 1], pre_full[CYC_MEAS[1] - 1] + N_TR * TCLK
@@ -261,6 +284,7 @@ def figures(data):
         "resid_rms_mv": rms(resid) * 1e3,
         "codes": codes,
         "wake_rows": wake_rows,
+        "pd_hold_mv": pd_hold * 1e3,
     }
 
 
@@ -277,19 +301,22 @@ def main(argv=None):
     for n, s_db, g, ok in f["wake_rows"]:
         print(f"* wake cycle {n}: suppression {s_db:.1f} dB, pilot gain {g:.3f}, "
               f"{'pass' if ok else 'fail'}")
-    print(f"suppression_db = {f['suppression_db']:.3f}")
-    if f["wake_us"] is None:
-        print("* wake_us: no measured cycle after the release passes (no figure)")
-    else:
-        print(f"wake_us = {f['wake_us']:.3f}")
-    for name in ("power_mw", "pd_current_ua", "pilot_gain", "lna_peak_v", "buf_peak_v",
-                 "vin_pk_mv", "ref_rms_mv", "resid_rms_mv"):
-        print(f"{name} = {f[name]:.6g}")
     if not PILOT_BAND[0] <= f["pilot_gain"] <= PILOT_BAND[1]:
         print(f"system: error: pilot gain {f['pilot_gain']:.3f} outside {PILOT_BAND}: the chain "
               "is not live and linear in the measured cycles, so its suppression means nothing",
               file=sys.stderr)
         return 1
+    print(f"suppression_db = {f['suppression_db']:.3f}")
+    if f["pd_hold_mv"] > PD_SETTLED_MV:
+        print(f"* wake_us: a held node is {f['pd_hold_mv']:.1f} mV from its rail at the end of PD "
+              "(PD too short to discharge it; no figure)")
+    elif f["wake_us"] is None:
+        print("* wake_us: no measured cycle after the release passes (no figure)")
+    else:
+        print(f"wake_us = {f['wake_us']:.3f}")
+    for name in ("power_mw", "pd_current_ua", "pd_hold_mv", "pilot_gain", "lna_peak_v",
+                 "buf_peak_v", "vin_pk_mv", "ref_rms_mv", "resid_rms_mv"):
+        print(f"{name} = {f[name]:.6g}")
     return 0
 
 

@@ -1,9 +1,9 @@
 """Known-answer tests of sirdop.system, the system deck's measurement.
 
 A synthetic system.dat is built to the deck's schedule (clock edges at 10 ns + k x 31.25 ns, first
-T/R cycle on edge 174, PD from 53.80 us to 57.38 us, wake cycle on edge 1998) with chosen window
-residues, pilot, supply current and PD current, and the figures are checked against their exact
-values."""
+T/R cycle on edge 174, PD from 53.80 us to 62.375 us, wake cycles from edge 2158, five of them) with
+chosen window residues, pilot, supply current, PD current and held levels, and the figures are
+checked against their exact values."""
 import math
 
 import numpy as np
@@ -14,8 +14,10 @@ from sirdop import system as s
 T = s.TCLK
 EDGE0 = 10e-9
 DT = 2e-9
-T_END = 71.8e-6
-PD_ON, PD_OFF = 53.80e-6, 57.38e-6
+T_END = 82.8e-6
+PD_ON, PD_OFF = 53.80e-6, 62.375e-6
+WAKE_EDGE = 2158
+N_POST = 5
 VDD = 1.8
 
 
@@ -31,17 +33,17 @@ def pulse(t, starts, width):
 
 
 def build(ref, resid, zero, pilot_gain=1.0, wake_resid=None, i_act=1e-3, i_pd=1e-6,
-          swap_sign=False):
+          swap_sign=False, pd_level=0.0, t_end=T_END):
     """Synthetic deck output. ref: C[k] (clutter charge at RES, 8 values); resid: measured residue
     r[k] (RES - ref_hold after acquisition); zero: the mid-code, no-clutter reading R_zero[k] (the
     DAC's mid-code current), which only the linear run carries; wake_resid: list of per-cycle
     residues after the wake (each 8 values, pilot excluded)."""
     ref, resid, zero = map(np.asarray, (ref, resid, zero))
-    t = np.arange(0.0, T_END, DT)
+    t = np.arange(0.0, t_end, DT)
     d = {name: np.zeros_like(t) for name in s.COLUMNS}
     d["vdd"][:] = VDD
     pre = [edge(174 + 96 * n) for n in range(17)]            # 17th is cut by the PD
-    post = [edge(1998 + 96 * n) for n in range(4)]
+    post = [edge(WAKE_EDGE + 96 * n) for n in range(N_POST)]
     starts = pre + post
     d["trig"] = pulse(t, starts, T)
     d["pd_req"][(t >= PD_ON) & (t < PD_OFF)] = VDD
@@ -66,6 +68,10 @@ def build(ref, resid, zero, pilot_gain=1.0, wake_resid=None, i_act=1e-3, i_pd=1e
     c8 = pre[7] + 40 * T
     d["vlna"][(t >= c8) & (t < c8 + 10e-9)] = 1.2
     d["vbuf"][(t >= c8) & (t < c8 + 10e-9)] = 0.65
+    # held levels pulled to VSS in PD (pd_level: what is left of them at its end)
+    in_pd = (t >= PD_ON + 2 * T) & (t < PD_OFF + 2 * T)
+    for col in ("vref_lna", "vref_buf", "vlna", "vbuf"):
+        d[col][in_pd] = pd_level
 
     def put_cycle(start, values, valid=True):
         for k in range(8):
@@ -95,14 +101,14 @@ def build(ref, resid, zero, pilot_gain=1.0, wake_resid=None, i_act=1e-3, i_pd=1e
         else:
             vals = zero + ref * 0.3            # search cycles: anything
         put_cycle(a, vals)
-    wake_resid = wake_resid if wake_resid is not None else [resid] * 4
+    wake_resid = wake_resid if wake_resid is not None else [resid] * N_POST
     for n, a in enumerate(post):
         put_cycle(a, np.asarray(wake_resid[n]) + pil(a))
     return d
 
 
 def write(path, d):
-    t = np.arange(0.0, T_END, DT)
+    t = np.arange(0.0, d["vdd"].size * DT - DT / 2, DT)
     arr = np.empty((t.size, 2 * len(s.COLUMNS)))
     for i, name in enumerate(s.COLUMNS):
         arr[:, 2 * i] = t
@@ -111,7 +117,7 @@ def write(path, d):
 
 
 def data_of(d):
-    out = {"time": np.arange(0.0, T_END, DT)}
+    out = {"time": np.arange(0.0, d["vdd"].size * DT - DT / 2, DT)}
     out.update(d)
     return out
 
@@ -163,26 +169,59 @@ def test_pilot_gain_sees_dead_chain_and_swapped_sign():
 def test_wake_ends_at_first_cycle_after_which_none_fails():
     bad = 0.05 * np.ones(8)                  # ~4 dB: fails
     good = RESID / 4                         # 52 dB, with the pilot (-46 dB) on top: ~45 dB
-    # cycles after wake: fail, pass, pass, (last only as a partner)
-    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[bad, good, good, good])))
-    end_of_cycle2 = edge(1998 + 96) + (s.N_TR + 7) * T
+    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[bad, good, good, good, good])))
+    end_of_cycle2 = edge(WAKE_EDGE + 96) + (s.N_TR + 7) * T
     assert f["wake_us"] == pytest.approx((end_of_cycle2 - PD_OFF) * 1e6, abs=0.01)
-    # pass, then fail: the first pass does not count, since a later cycle fails (the record holds
-    # three whole cycles after the wake; the third serves only as the second's partner)
-    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[good, bad, good, good])))
-    assert f["wake_us"] is None
-    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[good, good, good, good])))
-    end_of_cycle1 = edge(1998) + (s.N_TR + 7) * T
+    # pass, fail, then passes: the first pass does not count, since a later cycle fails
+    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[good, bad, good, good, good])))
+    end_of_cycle3 = edge(WAKE_EDGE + 2 * 96) + (s.N_TR + 7) * T
+    assert f["wake_us"] == pytest.approx((end_of_cycle3 - PD_OFF) * 1e6, abs=0.01)
+    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[good] * 5)))
+    end_of_cycle1 = edge(WAKE_EDGE) + (s.N_TR + 7) * T
     assert f["wake_us"] == pytest.approx((end_of_cycle1 - PD_OFF) * 1e6, abs=0.01)
+    # the last judged cycle, 20 us after the release, fails: no wake figure
+    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[good] * 4 + [bad])))
+    assert f["wake_us"] is None
 
 
 def test_wake_none_when_every_cycle_fails():
     bad = 0.05 * np.ones(8)
-    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[bad] * 4)))
+    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[bad] * 5)))
     assert f["wake_us"] is None
     # alive but 38.7 dB (residue at -40 dB plus the pilot): fails the 40 dB limit
-    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[RESID] * 4)))
+    f = s.figures(data_of(build(REF, RESID, ZERO, wake_resid=[RESID] * 5)))
     assert f["wake_us"] is None
+
+
+def test_wake_needs_twenty_microseconds_of_cycles():
+    # the record stops before the fifth cycle after the wake ends: 20 us are not judged
+    with pytest.raises(s.SystemDataError):
+        s.figures(data_of(build(REF, RESID, ZERO, t_end=79.0e-6)))
+
+
+def test_pd_too_short_gives_no_wake_figure():
+    good = [RESID / 4] * 5
+    f = s.figures(data_of(build(REF, RESID, ZERO, pd_level=0.3, wake_resid=good)))
+    assert f["pd_hold_mv"] == pytest.approx(300.0, abs=0.5)
+    assert f["wake_us"] is None
+    f = s.figures(data_of(build(REF, RESID, ZERO, pd_level=0.02, wake_resid=good)))
+    assert f["pd_hold_mv"] == pytest.approx(20.0, abs=0.5)
+    assert f["wake_us"] is not None
+
+
+def test_suppression_referred_through_the_pilot_gain():
+    # a chain at 0.8 of the linear run's gain shows the residue 0.8 times as large and the pilot at
+    # 0.8: referred back through g the suppression is that of the unscaled residue (40 dB); without
+    # g it would read 1.9 dB high
+    f = s.figures(data_of(build(REF, 0.8 * RESID, ZERO, pilot_gain=0.8)))
+    assert f["pilot_gain"] == pytest.approx(0.8, abs=0.01)
+    assert f["suppression_db"] == pytest.approx(expected_db(REF, RESID), abs=0.02)
+    assert s.suppression_db(REF, RESID, 2.0) - s.suppression_db(REF, RESID, 1.0) == \
+        pytest.approx(20 * math.log10(2), abs=1e-9)
+    with pytest.raises(s.SystemDataError):
+        s.suppression_db(REF, RESID, 0.0)
+    with pytest.raises(s.SystemDataError):
+        s.suppression_db(REF, RESID, -1.0)
 
 
 def test_wake_time_picks_first_cycle_both_orders():

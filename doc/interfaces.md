@@ -31,12 +31,19 @@ This page fixes what the blocks and the controller agree on. Where it refines th
 ## Cell ports (subcircuit order)
 | cell | ports |
 |---|---|
-| sirdop_lna | vin vg vref_in vlna iout rst pd ib VDD VSS |
+| sirdop_lna | vin vg vgi vref_in vlna iout rst pd ib VDD VSS |
 | sirdop_dac | t14 t13 ... t0 b5 b4 ... b0 iout pd VDD VSS |
-| sirdop_dacbuf | iin vref_in out_fo rst pd ib VDD VSS |
-| sirdop_boxcar | iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib VDD VSS |
+| sirdop_dacbuf | iin vref_in out_fo rst pd ib out odrv VDD VSS |
+| sirdop_boxcar | iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib o_a od_a o_b od_b od_res VDD VSS |
 | sirdop_comp | inp inn clk q qb VDD VSS |
 | sirdop_bias | pd vcm ref_smp vref_lna vref_buf ib_lna ib_buf ib_box VDD VSS |
+
+Loop-break pairs. Each feedback loop's break point is a pair of ports that the AFE top joins
+(sirdop_afe); the loop benches instantiate sirdop_afe_open, where the pairs are ports, and break one:
+sirdop_lna vg / vgi (summing node / the OTA's inverting gates), sirdop_dacbuf out / odrv (output net /
+output devices' drains), sirdop_boxcar o_a / od_a and o_b / od_b (each cell's output node / its OTA's
+drain) and res / od_res (the output amplifier's output / its drain). No cell holds a 0 V probe, so a
+drawn cell's LVS sees only its devices.
 
 sirdop_boxcar adds rst_a and rst_b to the plan's ports: the cells are reset (auto-zeroed) both in the
 guard and after the transfer (correlated double sampling, below), which no other line can express.

@@ -1,27 +1,7 @@
-* system: the whole Sirdop channel on transistors, with its controller, at one corner
-*
-* What it does (architecture section 6, bench "system"): a BVD transducer whose EMF puts 200 mVpk of
-* 1 MHz clutter at VIN, phased so that window 0 of the gate is centred on a VIN zero crossing (the
-* largest window charge); the AFE (top/sirdop_afe.spice, every block on transistors, line buffers
-* included) and the controller (rtl/sirdop_ctrl.sv, compiled by `make build` into a Verilator
-* library for d_cosim; one input vector, outputs in two vectors) through 0.2 ns bridges.
-* Cold start: supply on with every node discharged, reset pulse, PD until the controller releases it.
-* T/R cycles of 96 clocks (3 us) start 160 clocks after PD release, on clock edge 174 (5.454 us):
-*   cycle 1      blanked, codes 512, clutter at 1/100: the linear run (chain gain x clutter charge)
-*   cycle 2      blanked, clutter switched off at its gate start (BVD settles for 3 us)
-*   cycle 3      blanked, no clutter: the chain's own level at mid-code, subtracted from every reading
-*   cycle 4      blanked, full clutter switched on at its gate start
-*   cycles 5-14  binary search, bit 9 first; locked after cycle 14's tail
-*   cycles 15-16 measured: suppression from their mean; a pilot echo of 0.5 % of the clutter, with
-*                its sign flipped every cycle (a toggle on tx_trig, while locked), shows in their
-*                difference that the chain is alive and linear at the acquired codes
-*   PD           pd_req high from 53.80 us to 62.375 us (8.6 us; pd from clock edge 1724 to 1998):
-*                long against the discharge of every held or coupled node, which the post checks
-*                at the end of PD (pd_hold_mv); its length keeps the wake cycles on the clutter's
-*                phase (cycle starts a whole number of microseconds apart)
-*   wake         the first cycle starts 160 clocks after pd falls (edge 2158); five cycles, judged
-*                up to 20.3 us after the release, give wake_us.
-* sirdop/system.py (the post script) reads system.dat and prints the figures.
+* system: the whole Sirdop channel on transistors with its controller in co-simulation, at one corner
+* Cold start, blanking, linear run, binary search, two measured cycles, PD, wake; the schedule and
+* the measurement are in doc/design.md, "The system deck". Post: sirdop/system.py.
+
 .include top/sirdop_afe.spice
 
 .param tclk = 31.25n

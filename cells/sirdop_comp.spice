@@ -1,18 +1,7 @@
-* sirdop_comp: StrongARM comparator with NOR SR latch (SKY130, schematic).
-*
-* Ports: inp inn clk q qb VDD VSS
-*   inp  RES (output amplifier), inn: ref_hold (RES's auto-zero level); common mode = the output
-*        amplifier's trip point Vgs_n, 0.66-0.72 V over corners
-*   clk  high = evaluate, low = precharge (std-cell buffer)
-*   q    1 when inp > inn at the last rising clk edge; q and qb hold through precharge
-* Dynamic: no static current; ~0.6-1.2 uA average at one decision per 250 ns (clock buffer in).
-*
-* NMOS input pair, 6 um x 0.6 um each: at 0.66-0.72 V common mode it runs near threshold (gm/Id
-* ~ 20), which suits the StrongARM's integration. Offset sigma ~1.7 mV (30 mismatch samples; the
-* latch, now 3 um x 0.3 um, dominated with 0.15 um devices: 4.0 mV). A 12 um pair halved the offset
-* but its kickback (gate charge drawn when the tail switches, ~10 fC) did not land alike on RES
-* (driven) and ref_hold (held): 1.2 mV of offset in the chain at ff_hot. 6 um halves the kick.
-* Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um.
+* sirdop_comp: StrongARM comparator with NOR SR latch (SKY130, schematic)
+* Ports: inp (RES), inn (ref_hold), clk (high = evaluate), q (1 when inp > inn at the last rising clk
+*   edge; held through precharge), qb, VDD, VSS.
+* Design: doc/design.md, "Comparator". Junction areas: ad = as = 0.29 W um2 per finger end.
 
 .subckt sirdop_comp inp inn clk q qb VDD VSS
 * ---- StrongARM -----------------------------------------------------------------------------------

@@ -1,67 +1,8 @@
-* sirdop_dac: 10-bit hybrid resistor DAC of the Sirdop receive channel (SKY130, schematic).
-*
-* Ports: t14 ... t0 b5 ... b0 iout pd VDD VSS
-*   t14..t0 thermometer lines (unary MSBs, 64 LSB each), high = leg driven to VDD
-*   b5..b0  binary lines of the 6-bit R-2R ladder, high = branch driven to VDD
-*   iout    summing node; connects to the DAC buffer's virtual ground (sirdop_dacbuf iin)
-*   pd      high = powered down: every leg and ladder branch is driven to VSS whatever the lines
-*           say, and the buffer pulls its VG (iout) to VSS, so no static current flows anywhere
-* No port beyond the plan's.
-*
-* Transfer: Thevenin voltage VDD x code/1024 behind R_th = R_leg/16, code = 64 x (t lines high) + b.
-* Into a VG held at VDD/2: I = VDD x (code - 512)/(1024 x R_th), +-50 uA full scale at 1.8 V, and
-* 0 at code 512. Rising code sources current into the VG (interfaces.md, sign convention).
-*
-* Unit resistor Ru: res_high_po W=1 L=218, 71.2 kOhm at tt (simulated: 325 Ohm/sq body + 0.3 kOhm
-* head), 79.1k ss_cold, 82.1k ss_hot, 62.8k ff_hot; 23 fF of poly-to-substrate per unit. Every
-* resistor of the DAC is this one unit (separate instances, one mismatch draw each), so the R-2R
-* ratios and the leg-to-ladder ratio are set by unit counts alone:
-*   unary leg = 4 Ru in series (285 kOhm) + driver; 16 legs in parallel give R_th = 17.8 kOhm at tt
-*   (L=218 rather than 220 puts the range at the plan's +-284 mV-equivalent at tt, 199 at ss_hot);
-*   ladder: R = 1 Ru, 2R = 2 Ru, termination 2R to VSS; ladder output (Thevenin R) + 3 Ru in
-*   series = the 16th leg, so its full-scale weight is 63/64 of one unary leg.
-* Mismatch budget (|DNL| <= 0.3 LSB design against the 0.5 LSB row, 30 samples): the kit gives
-* sigma(R)/R = 2.06 %/sqrt(W x L) for res_high_po, so 0.14 % per unit and 0.07 % per leg. The worst
-* transitions are the 15 major carries (one unary leg on, ladder 63 -> 0): sigma(DNL) ~
-* sqrt(64^2 + 63^2) x 0.07 % = 0.062 LSB, and the ladder's 31 -> 32 carry (2R of 0.098 % against
-* the lower branches) ~0.05 LSB; the largest of ~30 transitions x 30 samples then stays near 3.5
-* sigma ~ 0.22 LSB (simulated: 0.075 to 0.161 LSB over the 30 mismatch samples of the dac bench at tt,
-* 0.027 LSB without mismatch). A shorter unit (W=0.5, L=110) would double sigma and miss the target.
-* Settling: each leg is an RC line of 285 kOhm and ~94 fF (4 units): slowest mode RC/pi^2 = 2.7 ns,
-* 0.1 % in ~19 ns after the driver's edge. The ladder's far (LSB) end is slower (7 units in a row),
-* but carries 1/16 of the step: simulated full-scale step into a held VG settles to 0.1 % in 29 ns
-* at tt and 40 ns at ss_hot (unary legs alone 22 / 30 ns), inside the 94 ns guard. The lumped
-* iout node (16 x 12 fF of resistor ends + 50 fF wire + the buffer's ~3.5 pF of input-pair gate and
-* reset-gate junctions) sits at the buffer's virtual ground, whose impedance is ~1/(2 pi x 27 MHz x
-* Cfi) = 180 Ohm: R_th x C_iout would be 18 kOhm x 3.8 pF = 68 ns if iout were not held, but with
-* the VG held it is (180 Ohm || R_th) x C_iout ~ 0.7 ns.
-*
-* Rail references and drivers: each leg's far end is driven by its own CMOS inverter powered from
-* the DAC's VDD/VSS, behind a NAND2 with the internal pd complement (leg = t AND NOT pd); the
-* std-cell line buffers outside see only the NAND2 inputs (~2 fF). The driver's on-resistance is
-* part of the leg:
-*   unary driver nfet W=8 (L=0.15), pfet W=48 (L=0.25): 103 / 117 Ohm at tt (simulated 820 and
-*   5620 Ohm.um), 0.04 % of the leg. Its mismatch (sigma(Vth) ~ 4 mV on ~1 V of overdrive, ~0.4 %
-*   of R_on) moves a leg by 0.5 Ohm = 2e-6: 1e-4 LSB. The p/n difference (14 Ohm) changes only the
-*   mid-code offset (8 legs high, 8 low: ~0.02 LSB), since every leg works into the held VG.
-*   ladder driver nfet W=4, pfet W=24 (L=0.25): 205 / 234 Ohm, 0.15 % of a 2R branch; the ladder's
-*   Thevenin resistance gains about half of it from its branch drivers, close to the unary driver's
-*   110 Ohm, so the 16th leg matches a unary leg within ~0.01 % (0.006 LSB at the major carries).
-*   Every driver pfet has L=0.25: at L=0.15 pfet_01v8 leaks 32 nA/um at ff_hot (1.98 V, 70 C;
-*   simulated), which gave 14.6 uA in PD across the 600 um of drivers; at L=0.25 it is 3 pA/um.
-* The ladder's termination has its own always-low driver of the same size (input tied to VDD), so
-* every 2R branch carries the same on-resistance.
-*
-* Power-down: pd high forces every NAND2 output high, so every driver pulls its leg and branch to
-* VSS; the buffer pulls iout to VSS in PD (its choice, documented there), so no resistor carries
-* current (simulated at ff_hot, 3 us into PD: 0.7 nA). Active current: <= 50 uA through the legs
-* into the VG at full scale plus the ladder's internal current (<= VDD / 3R ~ 8 uA), within the
-* 70 uA budget.
-*
-* Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um; nf
-* fingers share inner diffusions: ad = as = 0.29*W*(nf+1)/(2*nf), pd = ps = (nf+1)*(W/nf+0.29).
-* Estimated wire loads: 2 fF per driver output, 5 fF per ladder node, 50 fF on the iout net that
-* gathers 16 legs (~500 um of metal), 20 fF on the pd complement that runs to 21 gates.
+* sirdop_dac: 10-bit hybrid resistor DAC, 15 unary legs and a 6-bit R-2R ladder (SKY130, schematic)
+* Ports: t14..t0 thermometer lines (high = leg to VDD), b5..b0 ladder lines (high = branch to VDD),
+*   iout (into the DAC buffer's virtual ground), pd (high = every leg and branch to VSS), VDD, VSS.
+* Design: doc/design.md, "DAC". Junction areas: ad = as = 0.29 W um2 per finger end, nf fingers
+* share inner diffusions; Cw_ are estimated wire loads.
 
 .subckt sirdop_dac t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 iout pd VDD VSS
 

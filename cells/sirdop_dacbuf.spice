@@ -1,55 +1,9 @@
-* sirdop_dacbuf: DAC buffer of the Sirdop receive channel (SKY130, schematic).
-*
-* Ports: iin vref_in out_fo rst pd ib out odrv VDD VSS
-*   iin     the buffer's virtual ground (VG): the DAC current arrives here (OTA inverting input)
-*   vref_in held reference vref_buf (VDD/2) for the OTA's non-inverting input; it sees the pair's
-*           gate (Cgg ~2.7 pF at tt), so its hold capacitor should be >= 10 pF
-*   out_fo  far plate of Cfo; connects to the LNA's virtual ground (cancellation node)
-*   rst     high = Cfi shorted (integrator reset); the complement is made here
-*   pd      high = powered down
-*   ib      10 uA sourced into the cell by sirdop_bias (sunk by the NMOS diode Mb0)
-* Ports beyond the plan's: out and odrv, the loop-break pair (joined in the AFE top).
-*
-* Function: inverting integrator of the DAC current on Cfi = 33 pF; its output drives Cfo = 12 pF
-* into the LNA's VG, so a code above 512 (current into iin) makes out fall and pulls charge out of
-* the LNA's VG: current gain Cfo/Cfi = 12/33 (both from one 3.0 pF MIM unit, 38.6 x 38.6 um:
-* 11 units and 4 units, ratio exact by count).
-*
-* OTA: two-stage Miller. First stage NMOS pair into a PMOS mirror (NMOS input because pfet_01v8's
-* |Vth| of 0.75-1.0 V leaves no room for a PMOS pair at VDD/2 = 0.81 V). Second stage push-pull:
-* Mp6 from x, Mn7 from x through Cb (capacitively coupled, biased from ib through Rb); both halves
-* drive the output, which carries 240 uA quiescent and sources or sinks several times that on a
-* step. Miller Cc = 14 pF (83.5 x 83.5 um MIM) with Rz ~0.36 kOhm in series (res_high_po W=2 L=1).
-* Loop (benches/dacbuf_loop.sp, DAC at mid-code on iin, real LNA VG on out_fo): crossover 27 MHz,
-* PM 96 deg at tt; a one-pole loop of that speed lags a ramp by slope/(2 pi fc): 8 mV of VG at full
-* scale, a constant in the window (a gain error of the code, not a nonlinearity).
-* Budget at tt (simulated): 530 uA with the 10 uA of ib (tail 280, output stage 240); e_n 6.5 / 6.8 /
-* 7.5 nV/rtHz at 0.5 / 1 / 1.5 MHz (.noise, buffer devices only), the input pair 88 % of it: its
-* thermal noise sets the floor, and more first-stage current does not fit the 550 uA budget.
-* Headroom (ss_cold, 1.62 V): pair source 0.16 V, d1 0.62 V, x 0.66 V; output linear 0.36-1.26 V
-* (Mp6 and Mn7 keep Vds > 2 x Vdsat there). Worst sample: full scale (40 uA at ss_cold) for 7 clocks
-* into Cfi (36.9 pF at cap-high) = 0.24 V plus the reset's residue; a transient with four full-scale
-* samples of each sign in a row (ss_cold, real LNA) kept out within 0.584-1.091 V, ramps linear
-* (1.08-1.10 V/us every sample), VG within 10 mV of vref in every window.
-* Reset: rst closes the transmission gate across Cfi for the first clock of every sample; Cfi
-* discharges with ~11 ns at ss_cold; 0.01-0.03 V of the previous sample remain after the guard.
-* Wake-up: out within 1 mV of its reset level 2.5 us after ib appears (ss_cold), with rst high.
-* DC path when the reset is open: MOS pseudo-resistor across Cfi (> 1e12 Ohm, noiseless in band);
-* the VG's DC level is then set by the DAC's R_th, and the benches null the DC current.
-* Loop-break port pair: out (the output net) and odrv (the output devices' drains) are two ports
-* that the AFE top joins; benches/dacbuf_loop.sp breaks the loop there (Tian's method).
-*
-* Power-down (pd high): ib pulled to VSS, so tail and Mn7 carry nothing; the refresh switches tie g7
-* and vbt to ib (VSS); x and d1 pulled to VDD (Mp6, Mp3, Mp4 off); iin pulled to VSS, and the reset
-* gate is closed by pd too (rste = rst OR pd), so out follows iin to VSS. The DAC drives every leg to
-* VSS in PD: with iin at VSS no resistor carries current. No node floats. Simulated at ff_hot, 3 us
-* into PD: 23 nA (logic pfets have L=0.25 against leakage, see the control section).
-*
-* Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um; nf
-* fingers share inner diffusions: ad = as = 0.29*W*(nf+1)/(2*nf), pd = ps = (nf+1)*(W/nf+0.29).
-* MIM: c1 (bottom plate) on the driven node. Estimated wire loads (Cw_*): out 0.8 pF (bottom plates of
-* Cfi and Cfo, ~22000 um2 at ~0.03 fF/um2, plus routing), out_fo 30 fF (route to the LNA), iin
-* 30 fF, 10-20 fF on the internal nodes, 20 fF on each reset gate line.
+* sirdop_dacbuf: DAC buffer, two-stage Miller integrator with Cfi 33 pF and Cfo 12 pF (SKY130, schematic)
+* Ports: iin (virtual ground, DAC current in), vref_in (held VDD/2), out_fo (Cfo's far plate, to the
+*   LNA's virtual ground), rst (high = Cfi shorted), pd (high = powered down), ib (10 uA in), out and
+*   odrv (loop-break pair: output net and output devices, joined in the AFE top), VDD, VSS.
+* Design: doc/design.md, "DAC buffer". Junction areas: ad = as = 0.29 W um2 per finger end, nf fingers
+* share inner diffusions; Cw_ are estimated wire loads (out: bottom plates of Cfi and Cfo).
 
 .subckt sirdop_dacbuf iin vref_in out_fo rst pd ib out odrv VDD VSS
 

@@ -1,33 +1,12 @@
 `timescale 1ns/1ps
 // Sirdop loop controller: T/R timing master, per-sample DAC codes and the slow-time binary search.
-//
-// Contract: doc/interfaces.md, "Controller timing" (line-by-line table, PD, search). Plan: architecture
-// sections 2 and 3; design review rows DR-6 (blanking, restart, latched acquire, cut cycles) and DR-7
-// (the controller is the only T/R timing master).
-//
-// Clock 32 MHz (31.25 ns), one rising edge; rst_n asserts asynchronously and is released through a
-// two-flop synchroniser. Every output is a bit of one output register whose D input is the decode of
-// the next state, so an output always shows the state it belongs to, has no combinational path from
-// any input, and cannot glitch (the lines switch analog reset and sampling switches through buffer
-// cells). The register's bit order is that of the co-simulation vector (doc/interfaces.md).
-//
-// Latencies fixed by the synchronisers (the bench checks them):
-//   pd_req sampled at edge e -> pd follows from the edge e+2 (pd_req, acquire are user levels,
-//   asynchronous to clk, so they pass two flops before they steer anything);
-//   rst_n released before edge e -> pd can fall at edge e+4 at the earliest;
-//   acquire rising, sampled at edge e -> request seen at edge e+2 (served at the next cycle start);
-//   cmp_q is sampled directly, at the edge that ends j = 7: comp_clk rose at the start of j = 7, so
-//   the comparator has had one clock to resolve (an extra flop would cost the decision a clock).
-// tx_trig rises exactly N_WAKE clocks after pd falls.
-//
-// Thermometer: t[i] = 1 for i < code[9:6]; b = code[5:0]. The DAC's Thevenin voltage is VDD*code/1024.
-// Tracking between ensembles is not part of this cut: after a search the codes stay frozen until the
-// next acquisition.
+// Line timing: doc/interfaces.md, "Controller timing"; design: doc/design.md, "Loop controller".
+
 module sirdop_ctrl #(
   parameter int N_TR       = 96,   // clocks per T/R cycle; 96 = 1 us reset part + 2 us gate (benches)
   parameter int GATE_DELAY = 0,    // clocks from tx_trig to the reset part (depth of the gate)
-  parameter int GUARD      = 3,    // guard clocks per sample (2..4): DAC step and loop settle, DR-8
-  parameter int N_WAIT     = 4,    // blanked T/R cycles after reset and every PD release (DR-6)
+  parameter int GUARD      = 3,    // guard clocks per sample (2..4): DAC step and loop settle before the window
+  parameter int N_WAIT     = 4,    // blanked T/R cycles after reset and every PD release
   parameter int N_WAKE     = 160   // clocks from PD release to the first tx_trig: 5 us for bias, VCM
 ) (
   input  logic        clk,

@@ -2,7 +2,7 @@
 
 The deck writes system.dat (ngspice wrdata: a time column before every vector) with the columns of
 COLUMNS. This module finds the T/R cycles (tx_trig), reads each window's residue at the comparator's
-decision instant, and computes, as architecture section 6 defines them:
+decision instant, and computes:
 
   R[k]        RES - ref_hold just before window k's decision: what the comparator sees, zero for
               zero net charge into the LNA (the boxcar's correlated double sampling leaves its own

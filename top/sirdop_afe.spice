@@ -1,23 +1,7 @@
-* sirdop_afe: the Sirdop receive channel's analog front end, the six leaf cells wired (SKY130).
-* Not a sign-off cell: the decks .include this file; signoff supplies the leaf cells.
-*
-* Two subcircuits. sirdop_afe_open is the whole wiring with each feedback loop's break point brought
-* out as a pair of ports: vg / vgi (LNA: summing node / OTA gates), buf_out / buf_odrv (DAC buffer:
-* output net / output devices), box_o_a / box_od_a and box_o_b / box_od_b (boxcar cells: output /
-* OTA drain), res / res_od (output amplifier). sirdop_afe joins every pair, which is the circuit;
-* the loop benches instantiate sirdop_afe_open and break one pair.
-*
-* Ports: vin res cmp_q, the controller-driven lines, VDD VSS
-*   vin     transducer terminal            res    held residue (to the system ADC, ~2 pF outside)
-*   cmp_q   comparator decision, through a line buffer, back to the controller
-*   t14..t0, b5..b0   DAC thermometer and binary lines (doc/interfaces.md)
-*   lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd
-* rst_a and rst_b are added to the plan's lines: the boxcar cells are reset both in the guard and for
-* the transfer (correlated double sampling), see cells/sirdop_boxcar.spice.
-*
-* Every controller line enters through a sky130_fd_sc_hd__buf_1 (the macro's input buffers, simulated
-* as transistors; the smallest buffer, since each line drives a few switch gates) and then runs to its
-* block; estimated wire loads are 0.1 fF/um of routing.
+* sirdop_afe: the Sirdop receive channel's analog front end, six leaf cells and the line buffers (SKY130)
+* Not a sign-off cell: the decks include it. sirdop_afe_open brings each loop's break point out as a
+* port pair; sirdop_afe joins every pair. Ports and lines: doc/interfaces.md; design: doc/design.md,
+* "AFE top". Cw_ are estimated wire loads (0.1 fF/um of routing).
 
 .subckt sirdop_afe_open vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd
 + vg vgi buf_out buf_odrv box_o_a box_od_a box_o_b box_od_b res_od VDD VSS

@@ -1,0 +1,211 @@
+# Sirdop: design of the blocks
+
+One section a block: what each one does, why it is built and sized as it is, and what was
+simulated to choose it. The cells carry each size's reason beside its device; ports, levels and the
+controller's line timing are in doc/interfaces.md; the failures met on the way are in doc/notes.md.
+Figures here name the run that gave them ("simulated" without a bench name means a hand-run deck
+while designing, not committed).
+
+## LNA (cells/sirdop_lna.spice)
+
+LNA_STORY
+
+## DAC (cells/sirdop_dac.spice)
+
+Transfer: Thevenin voltage VDD x code/1024 behind R_th = R_leg/16, code = 64 x (t lines high) + b.
+Into a VG held at VDD/2: I = VDD x (code - 512)/(1024 x R_th), +-50 uA full scale at 1.8 V, and
+0 at code 512. Rising code sources current into the VG (interfaces.md, sign convention).
+
+Unit resistor Ru: res_high_po W=1 L=218, 71.2 kOhm at tt (simulated: 325 Ohm/sq body + 0.3 kOhm
+head), 79.1k ss_cold, 82.1k ss_hot, 62.8k ff_hot; 23 fF of poly-to-substrate per unit. Every
+resistor of the DAC is this one unit (separate instances, one mismatch draw each), so the R-2R
+ratios and the leg-to-ladder ratio are set by unit counts alone:
+  unary leg = 4 Ru in series (285 kOhm) + driver; 16 legs in parallel give R_th = 17.8 kOhm at tt
+  (L=218 rather than 220 puts the range at the plan's +-284 mV-equivalent at tt, 199 at ss_hot);
+  ladder: R = 1 Ru, 2R = 2 Ru, termination 2R to VSS; ladder output (Thevenin R) + 3 Ru in
+  series = the 16th leg, so its full-scale weight is 63/64 of one unary leg.
+Mismatch budget (|DNL| <= 0.3 LSB design against the 0.5 LSB row, 30 samples): the kit gives
+sigma(R)/R = 2.06 %/sqrt(W x L) for res_high_po, so 0.14 % per unit and 0.07 % per leg. The worst
+transitions are the 15 major carries (one unary leg on, ladder 63 -> 0): sigma(DNL) ~
+sqrt(64^2 + 63^2) x 0.07 % = 0.062 LSB, and the ladder's 31 -> 32 carry (2R of 0.098 % against
+the lower branches) ~0.05 LSB; the largest of ~30 transitions x 30 samples then stays near 3.5
+sigma ~ 0.22 LSB (simulated: 0.075 to 0.161 LSB over the 30 mismatch samples of the dac bench at tt,
+0.027 LSB without mismatch). A shorter unit (W=0.5, L=110) would double sigma and miss the target.
+Settling: each leg is an RC line of 285 kOhm and ~94 fF (4 units): slowest mode RC/pi^2 = 2.7 ns,
+0.1 % in ~19 ns after the driver's edge. The ladder's far (LSB) end is slower (7 units in a row),
+but carries 1/16 of the step: simulated full-scale step into a held VG settles to 0.1 % in 29 ns
+at tt and 40 ns at ss_hot (unary legs alone 22 / 30 ns), inside the 94 ns guard. The lumped
+iout node (16 x 12 fF of resistor ends + 50 fF wire + the buffer's ~3.5 pF of input-pair gate and
+reset-gate junctions) sits at the buffer's virtual ground, whose impedance is ~1/(2 pi x 27 MHz x
+Cfi) = 180 Ohm: R_th x C_iout would be 18 kOhm x 3.8 pF = 68 ns if iout were not held, but with
+the VG held it is (180 Ohm || R_th) x C_iout ~ 0.7 ns.
+
+Rail references and drivers: each leg's far end is driven by its own CMOS inverter powered from
+the DAC's VDD/VSS, behind a NAND2 with the internal pd complement (leg = t AND NOT pd); the
+std-cell line buffers outside see only the NAND2 inputs (~2 fF). The driver's on-resistance is
+part of the leg:
+  unary driver nfet W=8 (L=0.15), pfet W=48 (L=0.25): 103 / 117 Ohm at tt (simulated 820 and
+  5620 Ohm.um), 0.04 % of the leg. Its mismatch (sigma(Vth) ~ 4 mV on ~1 V of overdrive, ~0.4 %
+  of R_on) moves a leg by 0.5 Ohm = 2e-6: 1e-4 LSB. The p/n difference (14 Ohm) changes only the
+  mid-code offset (8 legs high, 8 low: ~0.02 LSB), since every leg works into the held VG.
+  ladder driver nfet W=4, pfet W=24 (L=0.25): 205 / 234 Ohm, 0.15 % of a 2R branch; the ladder's
+  Thevenin resistance gains about half of it from its branch drivers, close to the unary driver's
+  110 Ohm, so the 16th leg matches a unary leg within ~0.01 % (0.006 LSB at the major carries).
+  Every driver pfet has L=0.25: at L=0.15 pfet_01v8 leaks 32 nA/um at ff_hot (1.98 V, 70 C;
+  simulated), which gave 14.6 uA in PD across the 600 um of drivers; at L=0.25 it is 3 pA/um.
+The ladder's termination has its own always-low driver of the same size (input tied to VDD), so
+every 2R branch carries the same on-resistance.
+
+Power-down: pd high forces every NAND2 output high, so every driver pulls its leg and branch to
+VSS; the buffer pulls iout to VSS in PD (its choice, documented there), so no resistor carries
+current (simulated at ff_hot, 3 us into PD: 0.7 nA). Active current: <= 50 uA through the legs
+into the VG at full scale plus the ladder's internal current (<= VDD / 3R ~ 8 uA), within the
+70 uA budget.
+
+Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um; nf
+fingers share inner diffusions: ad = as = 0.29*W*(nf+1)/(2*nf), pd = ps = (nf+1)*(W/nf+0.29).
+Estimated wire loads: 2 fF per driver output, 5 fF per ladder node, 50 fF on the iout net that
+
+## DAC buffer (cells/sirdop_dacbuf.spice)
+
+Function: inverting integrator of the DAC current on Cfi = 33 pF; its output drives Cfo = 12 pF
+into the LNA's VG, so a code above 512 (current into iin) makes out fall and pulls charge out of
+the LNA's VG: current gain Cfo/Cfi = 12/33 (both from one 3.0 pF MIM unit, 38.6 x 38.6 um:
+11 units and 4 units, ratio exact by count).
+
+OTA: two-stage Miller. First stage NMOS pair into a PMOS mirror (NMOS input because pfet_01v8's
+|Vth| of 0.75-1.0 V leaves no room for a PMOS pair at VDD/2 = 0.81 V). Second stage push-pull:
+Mp6 from x, Mn7 from x through Cb (capacitively coupled, biased from ib through Rb); both halves
+drive the output, which carries 240 uA quiescent and sources or sinks several times that on a
+step. Miller Cc = 14 pF (83.5 x 83.5 um MIM) with Rz ~0.36 kOhm in series (res_high_po W=2 L=1).
+Loop (benches/dacbuf_loop.sp, DAC at mid-code on iin, real LNA VG on out_fo): crossover 27 MHz,
+PM 96 deg at tt; a one-pole loop of that speed lags a ramp by slope/(2 pi fc): 8 mV of VG at full
+scale, a constant in the window (a gain error of the code, not a nonlinearity).
+Budget at tt (simulated): 530 uA with the 10 uA of ib (tail 280, output stage 240); e_n 6.5 / 6.8 /
+7.5 nV/rtHz at 0.5 / 1 / 1.5 MHz (.noise, buffer devices only), the input pair 88 % of it: its
+thermal noise sets the floor, and more first-stage current does not fit the 550 uA budget.
+Headroom (ss_cold, 1.62 V): pair source 0.16 V, d1 0.62 V, x 0.66 V; output linear 0.36-1.26 V
+(Mp6 and Mn7 keep Vds > 2 x Vdsat there). Worst sample: full scale (40 uA at ss_cold) for 7 clocks
+into Cfi (36.9 pF at cap-high) = 0.24 V plus the reset's residue; a transient with four full-scale
+samples of each sign in a row (ss_cold, real LNA) kept out within 0.584-1.091 V, ramps linear
+(1.08-1.10 V/us every sample), VG within 10 mV of vref in every window.
+Reset: rst closes the transmission gate across Cfi for the first clock of every sample; Cfi
+discharges with ~11 ns at ss_cold; 0.01-0.03 V of the previous sample remain after the guard.
+Wake-up: out within 1 mV of its reset level 2.5 us after ib appears (ss_cold), with rst high.
+DC path when the reset is open: MOS pseudo-resistor across Cfi (> 1e12 Ohm, noiseless in band);
+the VG's DC level is then set by the DAC's R_th, and the benches null the DC current.
+
+Power-down (pd high): ib pulled to VSS, so tail and Mn7 carry nothing; the refresh switches tie g7
+and vbt to ib (VSS); x and d1 pulled to VDD (Mp6, Mp3, Mp4 off); iin pulled to VSS, and the reset
+gate is closed by pd too (rste = rst OR pd), so out follows iin to VSS. The DAC drives every leg to
+VSS in PD: with iin at VSS no resistor carries current. No node floats. Simulated at ff_hot, 3 us
+into PD: 23 nA (logic pfets have L=0.25 against leakage, see the control section).
+
+Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um; nf
+fingers share inner diffusions: ad = as = 0.29*W*(nf+1)/(2*nf), pd = ps = (nf+1)*(W/nf+0.29).
+MIM: c1 (bottom plate) on the driven node. Estimated wire loads (Cw_*): out 0.8 pF (bottom plates of
+Cfi and Cfo, ~22000 um2 at ~0.03 fF/um2, plus routing), out_fo 30 fF (route to the LNA), iin
+30 fF, 10-20 fF on the internal nodes, 20 fF on each reset gate line.
+
+## Boxcar integrator (cells/sirdop_boxcar.spice)
+
+BOXCAR_STORY
+
+## Comparator (cells/sirdop_comp.spice)
+
+Dynamic: no static current; ~0.6-1.2 uA average at one decision per 250 ns (clock buffer in).
+
+NMOS input pair, 6 um x 0.6 um each: at 0.66-0.72 V common mode it runs near threshold (gm/Id
+~ 20), which suits the StrongARM's integration. Offset sigma ~1.7 mV (30 mismatch samples; the
+latch, now 3 um x 0.3 um, dominated with 0.15 um devices: 4.0 mV). A 12 um pair halved the offset
+but its kickback (gate charge drawn when the tail switches, ~10 fC) did not land alike on RES
+(driven) and ref_hold (held): 1.2 mV of offset in the chain at ff_hot. 6 um halves the kick.
+Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um.
+
+## Bias and references (cells/sirdop_bias.spice)
+
+BIAS_STORY
+
+## AFE top (top/sirdop_afe.spice)
+
+Not a sign-off cell: the decks include it, and signoff supplies the leaf cells. It holds two
+subcircuits. sirdop_afe_open is the whole wiring with each feedback loop's break point brought out
+as a pair of ports: vg / vgi (LNA: summing node / the OTA's gates), buf_out / buf_odrv (DAC buffer:
+output net / output devices), box_o_a / box_od_a and box_o_b / box_od_b (boxcar cells: output / OTA
+drain), res / res_od (output amplifier). sirdop_afe joins every pair, which is the circuit; the loop
+benches instantiate sirdop_afe_open and break one pair, so no cell carries a 0 V probe and a drawn
+cell's LVS sees only its devices.
+
+Every controller line enters through a sky130_fd_sc_hd__buf_1 (the macro's input buffers, simulated
+as transistors; the smallest buffer, since each line drives a few switch gates) and then runs to its
+block. Estimated wire loads are 0.1 fF/um of routing: 20 fF on each buffered line and on the
+cancellation, DAC and Cro nets (~200 um), 15 fF on RES and ref_hold to the comparator, 30 fF on the
+references from the bias (~300 um).
+
+## Loop controller (rtl/sirdop_ctrl.sv)
+
+The controller is the T/R timing master: it issues tx_trig every N_TR clocks and places the gate
+GATE_DELAY clocks after it, so the gate repeats on the clock grid (an external trigger synchronised
+to clk would jitter by a clock, ~74 LSB of window charge at the clutter's steepest slope). Clock
+32 MHz (31.25 ns), one rising edge; rst_n asserts asynchronously and is released through a two-flop
+synchroniser. Every output is a bit of one output register whose D input is the decode of the next
+state, so an output always shows the state it belongs to, has no combinational path from any input,
+and cannot glitch (the lines switch analog reset and sampling switches through buffer cells). The
+register's bit order is that of the co-simulation vector (doc/interfaces.md).
+
+Latencies fixed by the synchronisers (the Icarus bench checks them):
+- pd_req sampled at edge e: pd follows from edge e+2 (pd_req and acquire are user levels,
+  asynchronous to clk, so they pass two flops before they steer anything);
+- rst_n released before edge e: pd can fall at edge e+4 at the earliest;
+- acquire rising, sampled at edge e: the request is seen at edge e+2 and served at the next cycle
+  start; a level held high starts one acquisition only;
+- cmp_q is sampled directly, at the edge that ends j = 7: comp_clk rose at the start of j = 7, so the
+  comparator has had one clock to resolve (an extra flop would cost the decision a clock);
+- tx_trig rises exactly N_WAKE clocks after pd falls, whatever N_TR is.
+
+Blanking (N_WAIT cycles after reset and after every PD release) keeps decisions off a chain whose
+bias, VCM and held references are still starting; an acquisition cut by PD restarts from bit 9
+after the wake; acquire raised during PD is latched; a cycle cut short stores nothing, and PD taken
+on the edge that commits a trial keeps that trial (the commit is computed first). Thermometer:
+t[i] = 1 for i < code[9:6]; b = code[5:0]; the DAC's Thevenin voltage is VDD x code/1024.
+Tracking between ensembles is not built yet: after a search the codes stay frozen until the next
+acquisition.
+
+## The system deck (benches/system.sp, sirdop/system.py)
+
+A BVD transducer whose EMF puts 200 mVpk of
+1 MHz clutter at VIN, phased so that window 0 of the gate is centred on a VIN zero crossing (the
+largest window charge); the AFE (top/sirdop_afe.spice, every block on transistors, line buffers
+included) and the controller (rtl/sirdop_ctrl.sv, compiled by `make build` into a Verilator
+library for d_cosim; one input vector, outputs in two vectors) through 0.2 ns bridges.
+Cold start: supply on with every node discharged, reset pulse, PD until the controller releases it.
+T/R cycles of 96 clocks (3 us) start 160 clocks after PD release, on clock edge 174 (5.454 us):
+
+```
+  cycle 1      blanked, codes 512, clutter at 1/100: the linear run (chain gain x clutter charge)
+  cycle 2      blanked, clutter switched off at its gate start (BVD settles for 3 us)
+  cycle 3      blanked, no clutter: the chain's own level at mid-code, subtracted from every reading
+  cycle 4      blanked, full clutter switched on at its gate start
+  cycles 5-14  binary search, bit 9 first; locked after cycle 14's tail
+  cycles 15-16 measured: suppression from their mean; a pilot echo of 0.5 % of the clutter, with
+               its sign flipped every cycle (a toggle on tx_trig, while locked), shows in their
+               difference that the chain is alive and linear at the acquired codes
+  PD           pd_req high from 53.80 us to 62.375 us (8.6 us; pd from clock edge 1724 to 1998):
+               long against the discharge of every held or coupled node, which the post checks
+               at the end of PD (pd_hold_mv); its length keeps the wake cycles on the clutter's
+               phase (cycle starts a whole number of microseconds apart)
+  wake         the first cycle starts 160 clocks after pd falls (edge 2158); five cycles, judged
+               up to 20.3 us after the release, give wake_us.
+```
+
+sirdop/system.py, the post script, reads system.dat and prints the figures: the residue of each
+window is RES - ref_hold just before its decision, as the comparator sees it; the reference is the
+clutter charge per window read through the chain in the linear run (100 x (cycle 1 - cycle 3)); the
+suppression refers the measured residue back through the chain gain that the pilot shows at the
+acquired codes, 20 log10(g rms C / rms r); wake_us ends at the first cycle after the release after
+which no judged cycle fails (its own suppression under 40 dB, or its pilot gain outside the live
+band); the held nodes at the end of PD must sit within 50 mV of their power-down rail, or a longer
+PD could wake from another state and no wake figure is printed.
+
+Simulator settings and their cost: SPEED_STORY
+

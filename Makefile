@@ -3,13 +3,17 @@
 #   make test      pytest and the controller's self-checking Icarus bench
 #   make signoff   signoff run on every configuration in signoff/ (last line decides)
 #   make system    the whole channel at tt (system deck, one thread)
+# Records too long for CI (outside signoff/, results written into doc/ by hand, failures too):
+#   make crossed   every block's shortest bench at the crossed corners of records/crossed.toml
+#   make records   the system deck at tt under three fixed mismatch seeds, and the no-clutter and
+#                  zero-charge acquisitions at tt and ff_hot
 
 PYTHON ?= python3
 include rtl/Makefile.inc
 
 COSIM_SO := $(RTL_BUILD)/sirdop_ctrl_cosim.so
 
-.PHONY: all build test signoff system pending clean
+.PHONY: all build test signoff system pending clean crossed records
 all: build test
 
 build: $(COSIM_SO)
@@ -23,7 +27,8 @@ $(COSIM_SO): $(RTL_COSIM) $(RTL_SRC) | $(RTL_BUILD)
 	cd $(RTL_BUILD)/vl && ngspice vlnggen -- -sv -Wno-fatal --top-module sirdop_ctrl_cosim \
 	    sirdop_ctrl_cosim.v sirdop_ctrl.v > vlnggen.log 2>&1
 	test -f $(RTL_BUILD)/vl/sirdop_ctrl_cosim.so || { cat $(RTL_BUILD)/vl/vlnggen.log; exit 1; }
-	cp $(RTL_BUILD)/vl/sirdop_ctrl_cosim.so $@
+	# replaced by a rename, so that a run still using the old library keeps its copy
+	cp $(RTL_BUILD)/vl/sirdop_ctrl_cosim.so $@.tmp && mv $@.tmp $@
 
 test: rtl-test
 	$(PYTHON) -m pytest -q
@@ -34,6 +39,29 @@ system: build
 signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+
+CROSSED_CORNERS := ss_0c_lo ss_0c_hi ff_70c_lo ss_rc_lo ff_rc_hi sf fs
+CROSSED_BENCHES := lna_loop dacbuf_loop boxcar_loop bias noise dac
+crossed: build
+	@mkdir -p build/records/crossed
+	@for c in $(CROSSED_CORNERS); do for b in $(CROSSED_BENCHES); do \
+	  echo "== $$b at $$c"; \
+	  signoff sim records/crossed.toml $$b --corner $$c --out build/records/crossed/$$b.$$c \
+	    > build/records/crossed/$$b.$$c.log 2>&1; grep -E "^$$b $$c" build/records/crossed/$$b.$$c.log \
+	    || tail -n 3 build/records/crossed/$$b.$$c.log; \
+	done; done
+
+records: build
+	@mkdir -p build/records
+	@echo "== system at tt, three fixed mismatch seeds"
+	@signoff sim signoff/sirdop.toml system --corner tt --samples 3 --seed 1 \
+	  --out build/records/seeds > build/records/seeds.log 2>&1; grep -E "^system|row" build/records/seeds.log
+	@for c in tt ff_hot; do for a in full=0 dphase=90; do \
+	  echo "== system at $$c, $$a"; \
+	  signoff sim signoff/sirdop.toml system --corner $$c --at $$a \
+	    --out build/records/acq.$$c.$$a > build/records/acq.$$c.$$a.log 2>&1; \
+	  grep -E "^system|code of|row" build/records/acq.$$c.$$a.log || tail -n 3 build/records/acq.$$c.$$a.log; \
+	done; done
 
 pending:
 	@cat signoff/pending

@@ -11,8 +11,13 @@
 * transducer: C0 200 pF || (500 Ohm, 79.6 uH, 318 pF) in series with the EMF; VIN also sees Cin 10 pF
 * into the LNA's virtual ground. At 1 MHz VIN/EMF = Zc/(500 + Zc), Zc = 1/(j w 210 pF):
 * |VIN/EMF| = 0.8347, VIN lags the EMF by 33.43 deg.
+* full: the clutter after cycle 4 as a share of 200 mVpk (0 for a no-clutter acquisition); dphase:
+* a clutter phase shift in degrees (90 puts windows 0, 2, 4, 6 on VIN's extremes: no net charge);
+* the sign-off run takes the defaults
+.param full = 1
+.param dphase = 0
 .param aemf = '0.2/0.8347'
-.param phemf = '33.43*3.14159265358979/180'
+.param phemf = '(33.43 + dphase)*3.14159265358979/180'
 .param eps = 0.005
 
 Vdd VDD 0 {vdd}
@@ -42,7 +47,7 @@ XCadc res 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * ---- transducer (bench Butterworth-Van Dyke model of the specification) -------------------------
 * clutter envelope: 1/100 until cycle 2's gate (edge 302), 0 until cycle 4's gate (edge 494), then 1
-Venv env 0 pwl(0 0.01 9.4542u 0.01 9.4592u 0 15.4542u 0 15.4592u 1)
+Venv env 0 pwl(0 0.01 9.4542u 0.01 9.4592u 0 15.4542u 0 15.4592u {full})
 * pilot: sign toggles on every tx_trig; on only while locked
 adff dqb d34 null null dq dqb dffm
 .model dffm d_dff clk_delay=1e-12

@@ -38,8 +38,8 @@ import sys
 import numpy as np
 
 COLUMNS = ["vdd", "idd", "res", "ref_hold", "comp_clk", "trig", "locked", "pd", "pd_req", "vin",
-           "pilot_sign", "vlna", "vref_lna", "vbuf", "vref_buf", "code_valid"] + \
-          [f"code{i}" for i in range(10)] + [f"cidx{i}" for i in range(3)]
+           "pilot_sign", "vlna", "vref_lna", "vbuf", "vref_buf"] + \
+          [f"t{i}" for i in range(15)] + [f"b{i}" for i in range(6)]
 
 TCLK = 31.25e-9          # 32 MHz master clock
 N_TR = 96                # clocks per bench T/R cycle
@@ -127,6 +127,17 @@ def residues(data, when):
     """RES - ref_hold just before each decision instant (0.5 ns before the clock edge)."""
     t = data["time"]
     return at(t, data["res"], when - 0.5e-9) - at(t, data["ref_hold"], when - 0.5e-9)
+
+
+def dac_code(data, when, half):
+    """The code on the DAC lines at 'when': 64 x (thermometer lines high) + the binary lines.
+    A thermometer that is not a run of ones from t0 is not a code and raises."""
+    t = data["time"]
+    therm = [at(t, data[f"t{i}"], when) > half for i in range(15)]
+    n = sum(therm)
+    if therm != [True] * n + [False] * (15 - n):
+        raise SystemDataError(f"DAC lines at {when * 1e6:.4f} us are not a thermometer code")
+    return 64 * n + sum((1 << i) for i in range(6) if at(t, data[f"b{i}"], when) > half)
 
 
 def rms(x):
@@ -260,16 +271,9 @@ def figures(data):
     sel = (t >= a) & (t <= b)
     vin_pk = 0.5 * float(np.max(data["vin"][sel]) - np.min(data["vin"][sel]))
 
-    # final codes: code_valid pulses of the first measured cycle
-    cv = rising_edges(t, data["code_valid"], half)
-    a = pre_full[CYC_MEAS[0] - 1]
-    cv = cv[(cv > a) & (cv < a + N_TR * TCLK)]
-    codes = {}
-    for when in cv:
-        w = when + 10e-9
-        c = sum((1 << i) for i in range(10) if at(t, data[f"code{i}"], w) > half)
-        k = sum((1 << i) for i in range(3) if at(t, data[f"cidx{i}"], w) > half)
-        codes[k] = c
+    # final codes: the DAC lines at the middle of each window of the first measured cycle
+    codes = {k: dac_code(data, pre_full[CYC_MEAS[0] - 1] + (GATE + 8 * k + 5.5) * TCLK, half)
+             for k in range(8)}
 
     return {
         "suppression_db": supp,

@@ -271,3 +271,20 @@ def test_file_round_trip_and_bad_files(tmp_path):
     empty = tmp_path / "empty"
     empty.mkdir()
     assert s.main([str(empty)]) == 1
+
+
+def test_codes_read_from_the_dac_lines():
+    t = np.arange(0.0, 1e-6, DT)
+    d = {"time": t}
+    for i in range(15):
+        d[f"t{i}"] = np.full_like(t, VDD if i < 13 else 0.0)      # 13 legs: 832
+    for i in range(6):
+        d[f"b{i}"] = np.full_like(t, VDD if (14 >> i) & 1 else 0.0)  # binary 14
+    assert s.dac_code(d, 0.5e-6, VDD / 2) == 846
+    d["b0"][:] = VDD                                                  # an LSB more, not less
+    assert s.dac_code(d, 0.5e-6, VDD / 2) == 847
+    d["t13"][:] = VDD                                                 # 14 legs
+    assert s.dac_code(d, 0.5e-6, VDD / 2) == 911
+    d["t3"][:] = 0.0                                                  # a hole: not a thermometer
+    with pytest.raises(s.SystemDataError):
+        s.dac_code(d, 0.5e-6, VDD / 2)

@@ -5,8 +5,9 @@
 #   make system    the whole channel at tt (system deck, one thread)
 # Records too long for CI (outside signoff/, results written into doc/ by hand, failures too):
 #   make crossed   every block's shortest bench at the crossed corners of records/crossed.toml
-#   make records   the system deck at tt under three fixed mismatch seeds, and the no-clutter and
-#                  zero-charge acquisitions at tt and ff_hot
+#   make records   the system deck at tt under three fixed mismatch seeds, the no-clutter and
+#                  zero-charge acquisitions at tt and ff_hot, and the channel's no-clutter residue
+#                  (chain_zero) over 30 fixed mismatch seeds at tt
 
 PYTHON ?= python3
 include rtl/Makefile.inc
@@ -56,6 +57,10 @@ records: build
 	@echo "== system at tt, three fixed mismatch seeds"
 	@signoff sim signoff/sirdop.toml system --corner tt --samples 3 --seed 1 \
 	  --out build/records/seeds > build/records/seeds.log 2>&1; grep -E "^system|row" build/records/seeds.log
+	@echo "== chain_zero at tt, 30 fixed mismatch seeds"
+	@signoff sim signoff/sirdop.toml chain_zero --corner tt --samples 30 --seed 1 \
+	  --out build/records/chain_zero > build/records/chain_zero.log 2>&1; \
+	  grep -E "^chain_zero" build/records/chain_zero.log
 	@for c in tt ff_hot; do for a in full=0 dphase=90; do \
 	  echo "== system at $$c, $$a"; \
 	  signoff sim signoff/sirdop.toml system --corner $$c --at $$a \

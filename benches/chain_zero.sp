@@ -15,9 +15,11 @@ Vemf emf 0 0
 
 .control
 set num_threads=1
+* the system deck's simulator settings (doc/notes.md, the speed note)
 option klu
 option bypass=1
-set xtrtol=7
+option trtol=14
+set xtrtol=14
 save v(VDD) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig)
 tran 0.5n 8.8u 0 10n uic
 wrdata chain_zero.dat v(VDD) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig)

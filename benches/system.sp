@@ -36,14 +36,14 @@ Bemf emf 0 V = {aemf}*(v(env) + {eps}*(v(lk)/{vdd})*(2*v(sq)/{vdd} - 1))*sin(2*p
 
 .control
 set num_threads=1
-* KLU solves the matrix and bypass skips the model of a device whose terminals did not move since
-* its last evaluation (within the tolerances): the same time points in 0.7 of the CPU time, the
-* figures those of the halved step within 1 dB (doc/notes.md)
+* KLU solves the matrix; bypass skips the model of a device whose terminals did not move since its
+* last evaluation (within the tolerances); trtol 14 (XSPICE would lower it to 1) lets the step grow
+* where only the fast logic edges limited it. The charge accuracy comes from reltol 1e-4: the
+* figures equal those of the halved step within 1 dB (doc/notes.md, the speed note)
 option klu
 option bypass=1
-* XSPICE lowers trtol to 1 for the whole circuit; the default 7 is kept (the charge accuracy comes
-* from reltol 1e-4, and the figure is checked against a halved step: doc/notes.md)
-set xtrtol=7
+option trtol=14
+set xtrtol=14
 save v(VDD) i(Vdd) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig) v(lk) v(pd) v(pdr) v(vin) v(sq)
 + v(xafe.xc.vlna) v(xafe.xc.vref_lna) v(xafe.buf_out) v(xafe.xc.vref_buf)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)

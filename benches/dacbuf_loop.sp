@@ -1,51 +1,32 @@
-sirdop dacbuf_loop bench: loop gain of the DAC buffer (Tian), DAC at mid-code on its VG, LNA VG on its output
-* Block under test: sirdop_dacbuf (schematic). Loads: the real sirdop_dac at code 512 on iin; the
-* real sirdop_lna's virtual ground on out_fo (transducer on its input, boxcar input stand-in on its
-* Cro); both integrators open, as in a window.
-* Loop break: Tian's method at the buffer's probe Vstb (between its output devices, node odrv, and
-* its output net out): run 1 drives Vstb, run 2 injects a current into odrv;
-*   Tv = -V(odrv)/V(out), Ti = -(i_R - 1)/i_R with i_R = -I(Vstb), T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Operating point (design review DR-4): a first op with both resets closed gives the reset levels
-* and the DC current into the VG; with the resets open, a bench current at the VG (Inull) is found
-* by bisection (bounded count) so the buffer's output sits at its reset level; the LNA's VG likewise
-* (Inulll). The offsets are printed (op_offset_mv, lna_offset_mv); either over 50 mV voids the run
-* (no pm_deg). The DC path's in-band shunt across Cfi (pseudo-resistor and open reset gate, from
-* the devices' small-signal conductance at this point) is printed as dcpath_gohm.
-* Prints: pm_deg (worst phase margin over the 0 dB crossings), ugf_mhz (highest crossing),
-* crossings, op_offset_mv, lna_offset_mv, dcpath_gohm, idd_ua (the buffer's supply current).
-
+sirdop dacbuf_loop: phase margin of the DAC buffer's loop, in the window and in the reset
+*
+* Block under test: sirdop_dacbuf, in the whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its
+* own bias (sirdop_bias): the real DAC at mid-code (512) on its VG, the real LNA's virtual ground on
+* its Cfo (transducer BVD on vin), the boxcar on the LNA's Cro, the 2 pF ADC load on RES. Lines are
+* static levels through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Two states:
+*   reset   the reset part of a cycle: lna_rst = buf_rst = 1, cell A connected and reset, cell B
+*           idle, rst_sh = 1, az = 0, ref_smp = 1. The buffer's loop closes through its reset gate.
+*   window  j = 3..7 of a gate sample: LNA and buffer integrating, cell A integrating (its source
+*           gate held), cell B transferring, rst_sh = az = 0, references held (ref_smp = 0).
+* Operating point of the window: the reset state's op gives each integrator's reset level; in the
+* window, DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
+* frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code current;
+* printed as null_buf_na), cell A's input through iin, the held references (to vcm), the boxcar's held
+* source gate, the output amplifier's input and coupled gate, ref_hold. Every integrator output's
+* offset from its reset level is printed; one over 50 mV writes no loop gain (no figure).
+* Loop break: the buffer's pair buf_out / buf_odrv (output net / output devices' drains), Tian's
+* method: the probe Vstb between them, one AC run with its voltage, one with a current into the
+* output net. Loop gains go to loop_reset.txt and loop_window.txt; the post script (python3 -m
+* sirdop.loop) prints pm_reset, pm_window and pm_deg, the worst of them.
+* Inner nets named here: in the boxcar xafe.xbox.vbn, .vbp, .xa.gn, .xo.xo, .xo.gp (held nodes).
+.include top/sirdop_afe.spice
+.param lv={vdd}
 Vdd VDD 0 {vdd}
 
-* ---- references: VDD/2 dividers (2 x 72 kOhm units each side) with 10 pF MIM hold capacitors ------
-XRb1 VDD rb1 0 sky130_fd_pr__res_high_po W=1 L=220
-XRb2 rb1 vrefb 0 sky130_fd_pr__res_high_po W=1 L=220
-XRb3 vrefb rb3 0 sky130_fd_pr__res_high_po W=1 L=220
-XRb4 rb3 0 0 sky130_fd_pr__res_high_po W=1 L=220
-XCb1 vrefb 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCb2 vrefb 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XRl1 VDD rl1 0 sky130_fd_pr__res_high_po W=1 L=220
-XRl2 rl1 vrefl 0 sky130_fd_pr__res_high_po W=1 L=220
-XRl3 vrefl rl3 0 sky130_fd_pr__res_high_po W=1 L=220
-XRl4 rl3 0 0 sky130_fd_pr__res_high_po W=1 L=220
-XCl1 vrefl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCl2 vrefl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-
-* ---- bias: a 10 uA reference mirrored by PMOS devices into each block's ib ----------------------
-Iref bref 0 10u
-XMbr bref bref VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMbb ibb bref VDDB VDDB sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMbl ibl bref VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-Vddb VDDB 0 {vdd}
-
-* ---- control lines (std-cell outputs: 1 kOhm): DAC at code 512 (t0..t7 high), pd low --------------
-Vlo lo 0 0
+* ---- controller lines through 1 kOhm ------------------------------------------------------------
 Vhi hi 0 {vdd}
-Rpd lo pdl 1k
-Vrst rsts 0 {vdd}
-Rrst rsts rst 1k
-Vlrst lrsts 0 {vdd}
-Rlrst lrsts lrst 1k
+Vlo lo 0 0
+* DAC code 512: t7..t0 high, t14..t8 and b5..b0 low; pd and comp_clk low
 Rt14 lo t14 1k
 Rt13 lo t13 1k
 Rt12 lo t12 1k
@@ -67,217 +48,172 @@ Rb3 lo b3 1k
 Rb2 lo b2 1k
 Rb1 lo b1 1k
 Rb0 lo b0 1k
+Rpd lo pd 1k
+Rclk lo comp_clk 1k
+* lines that change between the states (reset state first)
+Vlrst slrst 0 {lv}
+Rlrst slrst lna_rst 1k
+Vbrst sbrst 0 {lv}
+Rbrst sbrst buf_rst 1k
+Vsmp ssmp 0 {lv}
+Rsmp ssmp ref_smp 1k
+Vinta sinta 0 {lv}
+Rinta sinta int_a 1k
+Vintb sintb 0 0
+Rintb sintb int_b 1k
+Vxfa sxfa 0 0
+Rxfa sxfa xfer_a 1k
+Vxfb sxfb 0 0
+Rxfb sxfb xfer_b 1k
+Vaz saz 0 0
+Raz saz az 1k
+Vrsh srsh 0 {lv}
+Rrsh srsh rst_sh 1k
+Vrsta srsta 0 {lv}
+Rrsta srsta rst_a 1k
+Vrstb srstb 0 {lv}
+Rrstb srstb rst_b 1k
 
-* ---- the DAC, the buffer under test, the LNA ------------------------------------------------------
-XD t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 vg pdl VDD 0 sirdop_dac
-XB vg vrefb fo rst pdl ibb out odrv VDDB 0 sirdop_dacbuf
-* the buffer's loop-break pair (out, odrv): Tian's voltage probe
-Vstb out odrv 0
-XL vin fo fo vrefl vlna liout lrst pdl ibl VDD 0 sirdop_lna
-* transducer (bench BVD model, off chip): C0 200 pF || 500 Ohm + 79.6 uH + 318 pF, DC bias 10 MOhm
-C0 vin 0 200p
-Rm vin m1 500
+* ---- the channel, the buffer's loop broken at buf_out / buf_odrv ----------------------------------
+Xafe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst
++ buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd vg vg bo bodrv boa boa
++ bob bob res VDD 0 sirdop_afe_open
+Vstb bo bodrv 0
+* Tian's current probe into the output net
+Ip 0 bo dc 0 ac 0
+* system ADC input (2 pF MIM)
+XCadc res 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+* transducer: C0 200 pF || 500 Ohm + 79.6 uH + 318 pF to a quiet EMF; 10 MOhm DC return
+Rm 0 m1 500
 Lm m1 m2 79.6u
-Cm m2 0 318p
-Rvin vin vrefl 10meg
-* boxcar input (a virtual ground in reset) seen by the LNA's Cro: 5 kOhm to the LNA's reference
-XRbx liout vrefl 0 sky130_fd_pr__res_high_po W=1 L=15
+Cm m2 vin 318p
+C0 vin 0 200p
+Rvin vin 0 10meg
 
-* starting point of each operating point (signoff's HSPICE-compatible mode solves every op from its
-* nodesets; without them each op needs gmin stepping)
-.nodeset v(vg)={vdd/2} v(out)={vdd/2} v(odrv)={vdd/2} v(xb.x)={vdd-0.87} v(xb.d1)={vdd-0.9}
-+ v(xb.ncz)={vdd-0.87} v(xb.cs)={vdd/2-0.64} v(xb.g7)=0.65 v(xb.vbt)=0.65 v(ibb)=0.65
-+ v(xb.s3)={vdd-0.08} v(xb.s4)={vdd-0.08} v(xb.prf)={vdd/2} v(fo)={vdd/2} v(vlna)={vdd/2}
-
-* ---- bench currents: DC nulls at the two virtual grounds, Tian's injection into odrv --------------
-Inull 0 vg dc 0
-Inulll 0 fo dc 0
-Ii 0 odrv dc 0 ac 0
+* ---- DC-only servos (E: error, R-C: 1e6 s low-pass, G: current into the held node) -------------------
+* held references to vcm (always on: in the reset state they track vcm through their switches)
+Esl esl 0 xafe.vcm xafe.vref_lna 1
+Rsl esl efl 1
+Csl efl 0 1e6
+Gsl 0 xafe.vref_lna efl 0 1e-3
+Esb esb 0 xafe.vcm xafe.vref_buf 1
+Rsb esb efb 1
+Csb efb 0 1e6
+Gsb 0 xafe.vref_buf efb 0 1e-3
+* targets: each integrator output's reset level (set from the reset state's op)
+Vtbo tbo 0 0
+Vtoa toa 0 0
+Vtres tres 0 0
+* buffer's VG: its output above the reset level -> current into the VG (inverting integrator)
+Esv esv 0 bo tbo 1
+Rsv esv efv 1
+Csv efv 0 1e6
+Gsv 0 xafe.idac efv 0 0
+* boxcar cell A's input through iin: o_a above its reset level -> current into the input
+Esa esa 0 boa toa 1
+Rsa esa efa 1
+Csa efa 0 1e6
+Gsa 0 xafe.iout efa 0 0
+* cell A's held source gate to vbn (its value while reset)
+Esg esg 0 xafe.xbox.vbn xafe.xbox.xa.gn 1
+Rsg esg efg 1
+Csg efg 0 1e6
+Gsg 0 xafe.xbox.xa.gn efg 0 0
+* output amplifier: input xo (NMOS gate) from RES's error, coupled gate gp to vbp, ref_hold to RES
+Eso eso 0 res tres 1
+Rso eso efo 1
+Cso efo 0 1e6
+Gso 0 xafe.xbox.xo.xo efo 0 0
+Esp esp 0 xafe.xbox.vbp xafe.xbox.xo.gp 1
+Rsp esp efp 1
+Csp efp 0 1e6
+Gsp 0 xafe.xbox.xo.gp efp 0 0
+Esh esh 0 res xafe.ref_hold 1
+Rsh esh efh 1
+Csh efh 0 1e6
+Gsh 0 xafe.ref_hold efh 0 0
 
 .control
 set num_threads=1
-option abstol=1e-15
-let vres = 0
-let lres = 0
-let iq = 0
-let ilo = 0
-let ihi = 0
-let im = 0
-let dlo = 0
-let dhi = 0
-let dv = 0
-let n = 0
-let ok = 1
-let gpa = 0
-let gpb = 0
-let grn = 0
-let grp = 0
-* ---- 1. reset levels, both integrators reset -------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+set bad = 0
+* ---- reset state: op (reset levels), loop gain -------------------------------------------------
 op
-let const.vres = v(out)
-let const.lres = v(vlna)
-let const.iq = -i(vddb)
-let const.ilo = i(vrst)
-destroy all
-* ---- 2. resets open; null the buffer's VG current: out rises with too little current ---------------
-alter vrst dc = 0
-alter vlrst dc = 0
-let const.ilo = -200e-9
-let const.ihi = 200e-9
-alter inull dc = const.ilo
-op
-let const.dlo = v(out) - const.vres
-destroy all
-alter inull dc = const.ihi
-op
-let const.dhi = v(out) - const.vres
-destroy all
-if const.dlo lt 0
-  let const.ok = 0
-end
-if const.dhi gt 0
-  let const.ok = 0
-end
-let const.n = 0
-while const.n lt 30
-  let const.im = (const.ilo + const.ihi)/2
-  alter inull dc = const.im
-  op
-  let const.dv = v(out) - const.vres
-  destroy all
-  if const.dv gt 0
-    let const.ilo = const.im
-  else
-    let const.ihi = const.im
-  end
-  let const.n = const.n + 1
-end
-setplot const
-let inb = (ilo + ihi)/2
-alter inull dc = inb
-* ---- 3. the LNA's VG likewise (its output falls with current into its VG) ---------------------------
-let const.ilo = -1e-9
-let const.ihi = 1e-9
-alter inulll dc = const.ilo
-op
-let const.dlo = v(vlna) - const.lres
-destroy all
-alter inulll dc = const.ihi
-op
-let const.dhi = v(vlna) - const.lres
-destroy all
-if const.dlo lt 0
-  let const.ok = 0
-end
-if const.dhi gt 0
-  let const.ok = 0
-end
-let const.n = 0
-while const.n lt 30
-  let const.im = (const.ilo + const.ihi)/2
-  alter inulll dc = const.im
-  op
-  let const.dv = v(vlna) - const.lres
-  destroy all
-  if const.dv gt 0
-    let const.ilo = const.im
-  else
-    let const.ihi = const.im
-  end
-  let const.n = const.n + 1
-end
-setplot const
-let inl = (ilo + ihi)/2
-alter inulll dc = inl
-* ---- 4. the operating point ----------------------------------------------------------------------------
-op
-let const.dv = v(out) - const.vres
-let const.dlo = v(vlna) - const.lres
-let const.iq = -i(vddb)
-let const.gpa = @m.xb.xmpa.msky130_fd_pr__pfet_01v8[gds]
-let const.gpb = @m.xb.xmpb.msky130_fd_pr__pfet_01v8[gds]
-let const.grn = @m.xb.xmrn.msky130_fd_pr__nfet_01v8[gds]
-let const.grp = @m.xb.xmrp.msky130_fd_pr__pfet_01v8[gds]
-setplot const
-let op_offset_mv = 1e3*dv
-let lna_offset_mv = 1e3*dlo
-let idd_ua = 1e6*iq
-let rpseudo = 1/gpa + 1/gpb
-let dcpath_gohm = 1e-9/(1/rpseudo + grn + grp)
-echo "dacbuf_loop: null currents $&inb A at the buffer's VG, $&inl A at the LNA's VG; bracketed $&ok"
-print op_offset_mv lna_offset_mv idd_ua dcpath_gohm
-if abs(op_offset_mv) gt 50
-  let ok = 0
-  echo "dacbuf_loop: error: the buffer's output is more than 50 mV from its reset level"
-end
-if abs(lna_offset_mv) gt 50
-  let ok = 0
-  echo "dacbuf_loop: error: the LNA's output is more than 50 mV from its reset level"
-end
-if ok eq 0
-  echo "dacbuf_loop: error: no valid operating point; no loop figures"
-  quit
-end
-* ---- 5. Tian's two runs ------------------------------------------------------------------------------
+let vddv = v(vdd)
+let lres = v(xafe.vlna)
+let bres = v(bo)
+let ares = v(boa)
+let rres = v(res)
+set vddv = "$&vddv"
+set lres = "$&lres"
+set bres = "$&bres"
+set ares = "$&ares"
+set rres = "$&rres"
+echo "dacbuf_loop: reset levels: vlna $lres V, buffer out $bres V, cell A out $ares V, RES $rres V"
+let off_lna_reset = abs(v(xafe.vlna) - v(xafe.vref_lna))*1000
+let off_buf_reset = abs(v(bo) - v(xafe.vref_buf))*1000
+print off_lna_reset off_buf_reset
 alter @vstb[acmag] = 1
 ac dec 40 1e4 1e9
-let tv = -v(odrv)/v(out)
+set pv = $curplot
 alter @vstb[acmag] = 0
-alter ii acmag = 1
+alter @ip[acmag] = 1
 ac dec 40 1e4 1e9
-let ir = -i(vstb)
-let ti = -(ir - 1)/ir
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-* every 0 dB crossing (sign change of |T| in dB between two points, interpolated in log f), the
-* phase margin at each; worst margin and highest crossing are the figures
-let fr = real(frequency)
-let np = length(tdb)
-let pmw = 1000
-let fx = 0
-let nx = 0
-let i = 0
-while i lt np - 1
-  let a = tdb[i]
-  let b = tdb[i+1]
-  let cr = 0
-  if a ge 0
-    if b lt 0
-      let cr = 1
-    end
-  end
-  if a lt 0
-    if b ge 0
-      let cr = 1
-    end
-  end
-  if cr eq 1
-    let u = a/(a - b)
-    let f0 = fr[i]
-    let f1 = fr[i+1]
-    let fk = f0*(f1/f0)^u
-    let p0 = tph[i]
-    let p1 = tph[i+1]
-    let pmk = 180 + p0 + u*(p1 - p0)
-    echo "dacbuf_loop: crossing at $&fk Hz, phase margin $&pmk deg"
-    if pmk lt pmw
-      let pmw = pmk
-    end
-    let fx = fk
-    let nx = nx + 1
-  end
-  let i = i + 1
-end
-meas ac loopgain_1mhz_db find tdb at=1e6
 
-if nx gt 0
-  let pm_deg = pmw
-  let ugf_mhz = fx/1e6
-  let crossings = nx
-  print pm_deg ugf_mhz crossings
+alter @ip[acmag] = 0
+let tl = -1/(1-1/(2*({$pv}.i(vstb)*v(bo)-{$pv}.v(bo)*i(vstb))+{$pv}.v(bo)+i(vstb)))
+
+wrdata loop_reset.txt tl
+* ---- window state ----------------------------------------------------------------------------------
+alter vtbo dc = $bres
+alter vtoa dc = $ares
+alter vtres dc = $rres
+alter gsv gain = 1e-4
+alter gsa gain = 1e-4
+alter gsg gain = 1e-3
+alter gso gain = 1e-4
+alter gsp gain = 1e-3
+alter gsh gain = 1e-3
+alter vlrst dc = 0
+alter vbrst dc = 0
+alter vsmp dc = 0
+alter vrsta dc = 0
+alter vxfb dc = $vddv
+alter vrsh dc = 0
+op
+let off_lna_mv = (v(xafe.vlna) - $lres)*1000
+let off_buf_mv = (v(bo) - $bres)*1000
+let off_cella_mv = (v(boa) - $ares)*1000
+let off_res_mv = (v(res) - $rres)*1000
+let null_buf_na = v(efv)*1e-4*1e9
+let null_cella_na = v(efa)*1e-4*1e9
+print off_lna_mv off_buf_mv off_cella_mv off_res_mv null_buf_na null_cella_na
+if abs(off_lna_mv) > 50
+  set bad = 1
+end
+if abs(off_buf_mv) > 50
+  set bad = 1
+end
+if abs(off_cella_mv) > 50
+  set bad = 1
+end
+if abs(off_res_mv) > 50
+  set bad = 1
+end
+if $bad > 0
+  echo "dacbuf_loop: error: an integrator output sits more than 50 mV from its reset level; no window loop gain written"
 else
-  echo "dacbuf_loop: error: the loop gain never crosses 0 dB"
+  alter @vstb[acmag] = 1
+  ac dec 40 1e4 1e9
+  set pv = $curplot
+  alter @vstb[acmag] = 0
+  alter @ip[acmag] = 1
+  ac dec 40 1e4 1e9
+  alter @ip[acmag] = 0
+  let tl = -1/(1-1/(2*({$pv}.i(vstb)*v(bo)-{$pv}.v(bo)*i(vstb))+{$pv}.v(bo)+i(vstb)))
+
+  wrdata loop_window.txt tl
 end
 .endc
 .end

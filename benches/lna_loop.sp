@@ -1,69 +1,258 @@
-* lna_loop: phase margin of the LNA's OTA loop, with the DAC buffer and the boxcar attached
+* lna_loop: phase margin of the LNA's OTA loop in the window and in the reset, and its common-mode step
 *
-* The whole AFE (top/sirdop_afe.spice) at its in-gate operating point: LNA integrating (lna_rst = 0,
-* its DC path the 2 MOhm across Cri), DAC at mid-code (512), DAC buffer held at its reset level
-* (buf_rst = 1: its output is driven, as in the window, by its own closed loop), boxcar cell A
-* connected and auto-zeroed (its input the virtual ground that the window sees), references
-* tracking. Every line is a static level through the AFE's line buffers; the transducer (BVD) hangs
-* on vin. Tian's method at the 0 V probe Vlb between vg and the OTA's inverting gates: one AC run
-* with the probe's voltage, one with a current injected at vg; T from both. Prints pm_deg, ugf_mhz,
-* the loop gain at 1 MHz, and the operating-point offsets of the integrator outputs from their reset
-* levels (fails, printing no pm_deg, if any is over 50 mV).
+* The whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its own bias (sirdop_bias), DAC at
+* mid-code (512), the transducer (BVD) on vin, the 2 pF ADC load on RES. Lines are static levels
+* through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Two circuit states:
+*   reset   the reset part of a cycle (controller table, "outside the gate"): lna_rst = buf_rst = 1,
+*           cell A connected and reset (int_a = rst_a = 1), cell B idle, rst_sh = 1, az = 0,
+*           ref_smp = 1 (references track vcm). The LNA's loop closes through its reset switch.
+*   window  j = 3..7 of a gate sample: LNA and buffer integrating (lna_rst = buf_rst = 0), cell A
+*           integrating (int_a = 1, rst_a = 0, its source gate held), cell B transferring (xfer_b =
+*           rst_b = 1), rst_sh = az = 0, references held (ref_smp = 0).
+* Operating point of the window: the reset state's op gives each integrator's reset level; in the
+* window, DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
+* frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code current),
+* cell A's input through iin, the held references (to vcm), the boxcar's held source gate, the output
+* amplifier's input and coupled gate, ref_hold. The LNA keeps its own DC path (2 MOhm across Cri).
+* Every integrator output's offset from its reset level is printed; one over 50 mV writes no loop gain
+* (no figure).
+* Loop break: the LNA's pair vg / vgi (summing node / the OTA's inverting gates), Tian's method: the
+* probe Vlb between them, one AC run with its voltage, one with a current into vg. The loop gain of
+* each state goes to loop_reset.txt and loop_window.txt; the post script (python3 -m sirdop.loop)
+* prints pm_reset, pm_window and pm_deg, the worst of them (one method for every loop bench).
+* Common mode: the LNA's common-mode loop (load midpoint -> NMOS tail -> pairs -> outputs) has no
+* port pair of its own, so its figure is a step response in the window state: a 5 uA current step
+* (1 ns edges) into the load midpoint, cm_step_mv, cm_overshoot_pct and cm_settle_ns (to 2 % of the
+* step) are printed. The deck names these inner nets: xafe.xlna.cm (the midpoint), and in the boxcar
+* xafe.xbox.vbn, .vbp, .xa.gn, .xo.xo, .xo.gp (held nodes of the window).
 .include top/sirdop_afe.spice
+.param lv={vdd}
 Vdd VDD 0 {vdd}
-* static lines: 1 = VDD, 0 = VSS
+
+* ---- controller lines through 1 kOhm ------------------------------------------------------------
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Xafe vin res cmp_q lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo lo lo lo lo
-+ lo hi hi hi lo lo lo lo hi hi lo lo lo vg vgi bo bo boa boa bob bob res VDD 0 sirdop_afe_open
-* the loop broken at the LNA's pair (vg summing node, vgi the OTA's gates): Tian's voltage probe
+* DAC code 512: t7..t0 high, t14..t8 and b5..b0 low; pd and comp_clk low
+Rt14 lo t14 1k
+Rt13 lo t13 1k
+Rt12 lo t12 1k
+Rt11 lo t11 1k
+Rt10 lo t10 1k
+Rt9 lo t9 1k
+Rt8 lo t8 1k
+Rt7 hi t7 1k
+Rt6 hi t6 1k
+Rt5 hi t5 1k
+Rt4 hi t4 1k
+Rt3 hi t3 1k
+Rt2 hi t2 1k
+Rt1 hi t1 1k
+Rt0 hi t0 1k
+Rb5 lo b5 1k
+Rb4 lo b4 1k
+Rb3 lo b3 1k
+Rb2 lo b2 1k
+Rb1 lo b1 1k
+Rb0 lo b0 1k
+Rpd lo pd 1k
+Rclk lo comp_clk 1k
+* lines that change between the states (reset state first)
+Vlrst slrst 0 {lv}
+Rlrst slrst lna_rst 1k
+Vbrst sbrst 0 {lv}
+Rbrst sbrst buf_rst 1k
+Vsmp ssmp 0 {lv}
+Rsmp ssmp ref_smp 1k
+Vinta sinta 0 {lv}
+Rinta sinta int_a 1k
+Vintb sintb 0 0
+Rintb sintb int_b 1k
+Vxfa sxfa 0 0
+Rxfa sxfa xfer_a 1k
+Vxfb sxfb 0 0
+Rxfb sxfb xfer_b 1k
+Vaz saz 0 0
+Raz saz az 1k
+Vrsh srsh 0 {lv}
+Rrsh srsh rst_sh 1k
+Vrsta srsta 0 {lv}
+Rrsta srsta rst_a 1k
+Vrstb srstb 0 {lv}
+Rrstb srstb rst_b 1k
+
+* ---- the channel, the LNA's loop broken at vg / vgi -----------------------------------------------
+Xafe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst
++ buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd vg vgi bo bo boa boa
++ bob bob res VDD 0 sirdop_afe_open
 Vlb vg vgi 0
-* lines: t14..t0 (t7..t0 high: code 512), b5..b0 low, lna_rst buf_rst ref_smp int_a int_b xfer_a
-*        xfer_b az rst_sh rst_a rst_b comp_clk pd
+* Tian's current probe into the summing node
+Ip 0 vg dc 0 ac 0
+* system ADC input (2 pF MIM)
 XCadc res 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
-* transducer: C0 200 pF || 500 Ohm + 79.6 uH + 318 pF to a quiet EMF
+* transducer: C0 200 pF || 500 Ohm + 79.6 uH + 318 pF to a quiet EMF; 10 MOhm DC return
 Rm 0 m1 500
 Lm m1 m2 79.6u
 Cm m2 vin 318p
 C0 vin 0 200p
-* the transducer's DC return (its bias resistor): gives vin a DC level, 10 MOhm
 Rvin vin 0 10meg
-* Tian's current probe into the summing node (vg is the + side of Vlb)
-Ip 0 vg dc 0 ac 0
+
+* ---- DC-only servos (E: error, R-C: 1e6 s low-pass, G: current into the held node) -------------------
+* held references to vcm (always on: in the reset state they track vcm through their switches)
+Esl esl 0 xafe.vcm xafe.vref_lna 1
+Rsl esl efl 1
+Csl efl 0 1e6
+Gsl 0 xafe.vref_lna efl 0 1e-3
+Esb esb 0 xafe.vcm xafe.vref_buf 1
+Rsb esb efb 1
+Csb efb 0 1e6
+Gsb 0 xafe.vref_buf efb 0 1e-3
+* targets: each integrator output's reset level (set from the reset state's op)
+Vtbo tbo 0 0
+Vtoa toa 0 0
+Vtres tres 0 0
+* buffer's VG: its output above the reset level -> current into the VG (inverting integrator)
+Esv esv 0 bo tbo 1
+Rsv esv efv 1
+Csv efv 0 1e6
+Gsv 0 xafe.idac efv 0 0
+* boxcar cell A's input through iin: o_a above its reset level -> current into the input
+Esa esa 0 boa toa 1
+Rsa esa efa 1
+Csa efa 0 1e6
+Gsa 0 xafe.iout efa 0 0
+* cell A's held source gate to vbn (its value while reset)
+Esg esg 0 xafe.xbox.vbn xafe.xbox.xa.gn 1
+Rsg esg efg 1
+Csg efg 0 1e6
+Gsg 0 xafe.xbox.xa.gn efg 0 0
+* output amplifier: input xo (NMOS gate) from RES's error, coupled gate gp to vbp, ref_hold to RES
+Eso eso 0 res tres 1
+Rso eso efo 1
+Cso efo 0 1e6
+Gso 0 xafe.xbox.xo.xo efo 0 0
+Esp esp 0 xafe.xbox.vbp xafe.xbox.xo.gp 1
+Rsp esp efp 1
+Csp efp 0 1e6
+Gsp 0 xafe.xbox.xo.gp efp 0 0
+Esh esh 0 res xafe.ref_hold 1
+Rsh esh efh 1
+Csh efh 0 1e6
+Gsh 0 xafe.ref_hold efh 0 0
+
+* ---- common-mode step (transient only): 5 uA into the LNA's load midpoint at 20 ns ---------------
+Icm 0 xafe.xlna.cm dc 0 pulse(0 5u 20n 1n 1n 1 2)
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set bad = 0
+* ---- reset state: op (reset levels), loop gain -------------------------------------------------
 op
-let off_lna = abs(v(xafe.vlna) - v(xafe.vref_lna))*1000
-let off_buf = abs(v(bo) - v(xafe.vref_buf))*1000
-let op_offset_mv = off_lna
-if off_buf > off_lna
-  let op_offset_mv = off_buf
-end
-print off_lna off_buf v(xafe.vlna) v(xafe.vref_lna) v(bo)
+let vddv = v(vdd)
+let lres = v(xafe.vlna)
+let bres = v(bo)
+let ares = v(boa)
+let rres = v(res)
+set vddv = "$&vddv"
+set lres = "$&lres"
+set bres = "$&bres"
+set ares = "$&ares"
+set rres = "$&rres"
+echo "lna_loop: reset levels: vlna $lres V, buffer out $bres V, cell A out $ares V, RES $rres V"
+let off_lna_reset = abs(v(xafe.vlna) - v(xafe.vref_lna))*1000
+let off_buf_reset = abs(v(bo) - v(xafe.vref_buf))*1000
+print off_lna_reset off_buf_reset
 alter @vlb[acmag] = 1
 ac dec 40 1e4 1e9
+set pv = $curplot
 alter @vlb[acmag] = 0
 alter @ip[acmag] = 1
 ac dec 40 1e4 1e9
-let av1 = ac1.v(vg)
-let ai1 = ac1.i(vlb)
-let av2 = ac2.v(vg)
-let ai2 = ac2.i(vlb)
-let tl = -1/(1-1/(2*(ai1*av2-av1*ai2)+av1+ai2))
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac ugf when tdb=0 fall=1
-meas ac phc find tph when tdb=0 fall=1
-meas ac t1m find tdb at=1e6
-let ugf_mhz = ugf/1e6
-let pm = 180 + phc
-let op_offset_mv = op1.op_offset_mv
-print op_offset_mv
-if op_offset_mv > 50
-  echo "lna_loop: operating point off by more than 50 mV; no phase margin printed"
+
+alter @ip[acmag] = 0
+let tl = -1/(1-1/(2*({$pv}.i(vlb)*v(vg)-{$pv}.v(vg)*i(vlb))+{$pv}.v(vg)+i(vlb)))
+
+wrdata loop_reset.txt tl
+* ---- window state ----------------------------------------------------------------------------------
+alter vtbo dc = $bres
+alter vtoa dc = $ares
+alter vtres dc = $rres
+alter gsv gain = 1e-4
+alter gsa gain = 1e-4
+alter gsg gain = 1e-3
+alter gso gain = 1e-4
+alter gsp gain = 1e-3
+alter gsh gain = 1e-3
+alter vlrst dc = 0
+alter vbrst dc = 0
+alter vsmp dc = 0
+alter vrsta dc = 0
+alter vxfb dc = $vddv
+alter vrsh dc = 0
+op
+let off_lna_mv = (v(xafe.vlna) - $lres)*1000
+let off_buf_mv = (v(bo) - $bres)*1000
+let off_cella_mv = (v(boa) - $ares)*1000
+let off_res_mv = (v(res) - $rres)*1000
+let null_buf_na = v(efv)*1e-4*1e9
+let null_cella_na = v(efa)*1e-4*1e9
+print off_lna_mv off_buf_mv off_cella_mv off_res_mv null_buf_na null_cella_na
+if abs(off_lna_mv) > 50
+  set bad = 1
+end
+if abs(off_buf_mv) > 50
+  set bad = 1
+end
+if abs(off_cella_mv) > 50
+  set bad = 1
+end
+if abs(off_res_mv) > 50
+  set bad = 1
+end
+if $bad > 0
+  echo "lna_loop: error: an integrator output sits more than 50 mV from its reset level; no window loop gain written"
 else
-  let pm_deg = pm
-  print pm_deg ugf_mhz t1m
+  alter @vlb[acmag] = 1
+  ac dec 40 1e4 1e9
+  set pv = $curplot
+  alter @vlb[acmag] = 0
+  alter @ip[acmag] = 1
+  ac dec 40 1e4 1e9
+  alter @ip[acmag] = 0
+  let tl = -1/(1-1/(2*({$pv}.i(vlb)*v(vg)-{$pv}.v(vg)*i(vlb))+{$pv}.v(vg)+i(vlb)))
+
+  wrdata loop_window.txt tl
+  * ---- common-mode step in the window state ------------------------------------------------------
+  save v(xafe.xlna.cm)
+  tran 0.05n 120n 0 0.05n
+  meas tran cmb find v(xafe.xlna.cm) at=19n
+  meas tran cmf find v(xafe.xlna.cm) at=120n
+  meas tran cmx max v(xafe.xlna.cm) from=20n to=120n
+  meas tran cmn min v(xafe.xlna.cm) from=20n to=120n
+  let stp = cmf - cmb
+  let cm_step_mv = stp*1000
+  let ovs = cmx - cmf
+  if stp < 0
+    let ovs = cmf - cmn
+  end
+  let cm_overshoot_pct = 100*ovs/abs(stp)
+  * last time the midpoint is outside 2 % of the step around its final value
+  let vcmw = v(xafe.xlna.cm)
+  let tw = time
+  let nw = length(tw)
+  let tset = 20e-9
+  let k = 0
+  while k < nw
+    if tw[k] > 20e-9
+      if abs(vcmw[k] - cmf) > 0.02*abs(stp)
+        let tset = tw[k]
+      end
+    end
+    let k = k + 1
+  end
+  let cm_settle_ns = (tset - 20e-9)*1e9
+  print cm_step_mv cm_overshoot_pct cm_settle_ns
 end
 .endc
 .end

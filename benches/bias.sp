@@ -3,7 +3,15 @@
 * driven with a 0.2 ns edge; its three outputs feed the real LNA, DAC buffer and boxcar (each held in
 * its reset state, as outside the gate, and powered down with the bias), each through a 0 V probe.
 * startup_us is the time from the release (pd crossing VDD/2) until every output current and vcm are
-* within 2% of their settled values (taken 25 us after release), and stay there.
+* within 2% of their settled values (taken 25 us after release), and stay there. It is printed only
+* when the start-up reached the right state:
+*   - no current before the release: every output below 0.1 uA (1 % of the unit) from 0.5 us to the
+*     release, and vcm below 50 mV;
+*   - the settled currents at their value: each within 7-15 uA (the plan's 10 uA unit; 11.5 uA at tt
+*     with this bias) and vcm within 3 % of VDD/2;
+*   - settled, not creeping: each current and vcm moves by less than 1 % (half the 2 % band) over
+*     the last 5 us (vcm still moves 0.6 % there at ss_hot, 0.2 % at tt).
+* Otherwise the deck prints the failing check and no startup_us.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Vdd VDD 0 {vdd}
 * controller-side pd line: 1 until 2 us, then 0 (0.2 ns edges), through a buf_2 as on the chip
@@ -68,10 +76,83 @@ while k < n
   end
   let k = k + 1
 end
-let startup_us = (tset - trel)*1e6
+let band_entry_us = (tset - trel)*1e6
 let ib_lna_ua = i1f*1e6
 let ib_buf_ua = i2f*1e6
 let ib_box_ua = i3f*1e6
-print startup_us ib_lna_ua ib_buf_ua ib_box_ua vcmf
+let vcm_v = vcmf
+print ib_lna_ua ib_buf_ua ib_box_ua vcm_v band_entry_us
+* ---- checks: no current before the release --------------------------------------------------------
+meas tran i1px max i(vp1) from=0.5u to=1.99u
+meas tran i1pn min i(vp1) from=0.5u to=1.99u
+meas tran i2px max i(vp2) from=0.5u to=1.99u
+meas tran i2pn min i(vp2) from=0.5u to=1.99u
+meas tran i3px max i(vp3) from=0.5u to=1.99u
+meas tran i3pn min i(vp3) from=0.5u to=1.99u
+meas tran vcmpre max v(vcm) from=0.5u to=1.99u
+let ipre = vector(6)
+let ipre[0] = abs(i1px)
+let ipre[1] = abs(i1pn)
+let ipre[2] = abs(i2px)
+let ipre[3] = abs(i2pn)
+let ipre[4] = abs(i3px)
+let ipre[5] = abs(i3pn)
+let ipre_na = 1e9*vecmax(ipre)
+let vcmpre_mv = 1e3*vcmpre
+print ipre_na vcmpre_mv
+let ok = 1
+if ipre_na > 100
+  echo "bias: error: an output carries more than 0.1 uA before the release"
+  let ok = 0
+end
+if vcmpre_mv > 50
+  echo "bias: error: vcm above 50 mV before the release"
+  let ok = 0
+end
+* ---- checks: settled levels at their values ------------------------------------------------------
+let iset = vector(3)
+let iset[0] = i1f
+let iset[1] = i2f
+let iset[2] = i3f
+let k = 0
+while k < 3
+  if iset[k] < 7e-6
+    echo "bias: error: a settled output current is below 7 uA"
+    let ok = 0
+  end
+  if iset[k] > 15e-6
+    echo "bias: error: a settled output current is above 15 uA"
+    let ok = 0
+  end
+  let k = k + 1
+end
+let vcmerr_pct = 100*abs(vcmf/half - 1)
+print vcmerr_pct
+if vcmerr_pct > 3
+  echo "bias: error: settled vcm more than 3 % from VDD/2"
+  let ok = 0
+end
+* ---- checks: settled, not creeping (last 5 us) -------------------------------------------------------
+meas tran i1e find i(vp1) at=22u
+meas tran i2e find i(vp2) at=22u
+meas tran i3e find i(vp3) at=22u
+meas tran vcme find v(vcm) at=22u
+let drift = vector(4)
+let drift[0] = abs(i1f/i1e - 1)
+let drift[1] = abs(i2f/i2e - 1)
+let drift[2] = abs(i3f/i3e - 1)
+let drift[3] = abs(vcmf/vcme - 1)
+let drift_pct = 100*vecmax(drift)
+print drift_pct
+if drift_pct > 1
+  echo "bias: error: an output still moves by more than 1 % over the last 5 us"
+  let ok = 0
+end
+if ok > 0
+  let startup_us = band_entry_us
+  print startup_us
+else
+  echo "bias: error: the bias did not reach its operating point; no startup_us"
+end
 .endc
 .end

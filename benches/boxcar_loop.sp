@@ -1,227 +1,277 @@
-boxcar_loop: phase margin of the boxcar's inverter OTA loops (Tian's method)
-* Loops measured, each broken at its OTA's drain by the cell's 0 V test point Vlt (Tian's voltage
-* injection through it, current injection at the drain node):
-*   window (j = 3..7)   cell A integrating (iin loaded by the real LNA's Cro, LNA closed, its VG
-*                       loaded by the buffer's Cfo), cell B reset driving m (its transfer), output
-*                       amplifier transferring (Cs, Csh, the 2 pF ADC load and the comparator's
-*                       input on RES); and the same with A and B swapped
-*   guard (j = 0..1)    cell A connected to iin and reset (absorbs Cro's current), cell B holding
-*                       its window result into m, output amplifier in auto-zero
-* Operating point: the auto-zeroed state. An op with every OTA reset gives each OTA's trip point;
-* in each phase the floating nodes (cell inputs, held source gates, the amplifier's coupled gate,
-* ref_hold) keep the charge of that state through 1 GOhm DC paths (1/(2 pi 1G 1p) = 160 Hz, far
-* below the 10 kHz start of the sweep), and each OTA's input must sit within 50 mV of its trip
-* point or the run fails.
-* Environment: bench stand-ins for the other blocks' outputs: 10 uA bias currents (sirdop_bias),
-* VDD/2 reference through 1 kOhm (held vref), the DAC buffer's output as VDD/2 through 100 Ohm
-* (its closed-loop output impedance) behind Cfo 12 pF, the transducer as its Butterworth-Van Dyke
-* model. Control lines are static levels here (altered between phases).
-* Prints pm_int_a, pm_int_b, pm_xfer_amp, pm_xfer_cell, pm_guard, pm_hold, pm_az_amp, pm_deg (the
-* worst) and the unity-gain frequencies; fails (no pm_deg) on a failed measure or a bad op.
-
-.param vcm={vdd/2}
-.param l_int_a=1 l_int_b=0 l_xfer_a=0 l_xfer_b=1 l_az=0 l_rst_sh=1 l_rst_a=1 l_rst_b=1
+boxcar_loop: phase margin of the boxcar's OTA loops (cells A and B, output amplifier) in every state
+*
+* Block under test: sirdop_boxcar, in the whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its
+* own bias (sirdop_bias): the real LNA's Cro on iin (transducer BVD on vin), the DAC at mid-code and its
+* buffer on the LNA's virtual ground, the comparator and the 2 pF ADC load on RES. Lines are static
+* levels through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Four states (doc/
+* interfaces.md, controller timing), three loops in each (cell A, cell B, output amplifier):
+*   reset   reset part of a cycle: lna_rst = buf_rst = 1, cell A connected and reset, cell B idle
+*           (reset), rst_sh = 1, az = 0, ref_smp = 1           loops reset_a, reset_b, reset_amp
+*   win_a   j = 3..7, A integrating (source gate held), B transferring (xfer_b = rst_b = 1), output
+*           amplifier integrating (rst_sh = az = 0), LNA and buffer integrating, references held
+*                                                              loops int_a, xfer_b_cell, xfer_amp_a
+*   (win_b, the same with A and B swapped, is not run: A and B are one cell, and the full sweep at tt
+*   gave win_b's three margins equal to win_a's within 0.001 deg; it cost 25 s of the 2-minute budget)
+*   guard   j = 1, A connected and reset, B holding its window result into m (xfer_b = 1, rst_b = 0),
+*           amplifier in auto-zero (rst_sh = 1), LNA and buffer integrating
+*                                                              loops guard_a, hold_b, az_amp
+* Operating point: the reset state's op gives each integrator's reset level; in the other states
+* DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
+* frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code
+* current), the input of an integrating or holding cell (from its output's error), a held source
+* gate (to vbn), the amplifier's input and coupled gate when it integrates, ref_hold (to RES), the
+* held references (to vcm). Each servo acts only in the states where its node is held. Every
+* integrator output's offset from its reset level is printed; one over 50 mV writes no loop gain for
+* that state (no figure).
+* Loop break: each OTA's port pair (o_a / od_a, o_b / od_b, res / od_res), Tian's method: the probe
+* between them and a current into the OTA's drain, two AC runs per loop. Loop gains go to
+* loop_NAME.txt; the post script (python3 -m sirdop.loop) prints pm_NAME for the nine loops and
+* pm_deg, the worst (one method for every loop bench).
+* Inner nets named here (boxcar only): xafe.xbox.vbn, .vbp, .xa.x, .xa.gn, .xb.x, .xb.gn, .xo.xo,
+* .xo.gp.
+.include top/sirdop_afe.spice
+.param lv={vdd}
 Vdd VDD 0 {vdd}
 
-* ---- control lines (static) -----------------------------------------------------------------------
-Vint_a int_a 0 {l_int_a*vdd}
-Vint_b int_b 0 {l_int_b*vdd}
-Vxfer_a xfer_a 0 {l_xfer_a*vdd}
-Vxfer_b xfer_b 0 {l_xfer_b*vdd}
-Vaz az 0 {l_az*vdd}
-Vrst_sh rst_sh 0 {l_rst_sh*vdd}
-Vrst_a rst_a 0 {l_rst_a*vdd}
-Vrst_b rst_b 0 {l_rst_b*vdd}
+* ---- controller lines through 1 kOhm ------------------------------------------------------------
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+* DAC code 512: t7..t0 high, t14..t8 and b5..b0 low; pd and comp_clk low
+Rt14 lo t14 1k
+Rt13 lo t13 1k
+Rt12 lo t12 1k
+Rt11 lo t11 1k
+Rt10 lo t10 1k
+Rt9 lo t9 1k
+Rt8 lo t8 1k
+Rt7 hi t7 1k
+Rt6 hi t6 1k
+Rt5 hi t5 1k
+Rt4 hi t4 1k
+Rt3 hi t3 1k
+Rt2 hi t2 1k
+Rt1 hi t1 1k
+Rt0 hi t0 1k
+Rb5 lo b5 1k
+Rb4 lo b4 1k
+Rb3 lo b3 1k
+Rb2 lo b2 1k
+Rb1 lo b1 1k
+Rb0 lo b0 1k
+Rpd lo pd 1k
+Rclk lo comp_clk 1k
+* lines that change between the states (reset state first)
+Vlrst slrst 0 {lv}
+Rlrst slrst lna_rst 1k
+Vbrst sbrst 0 {lv}
+Rbrst sbrst buf_rst 1k
+Vsmp ssmp 0 {lv}
+Rsmp ssmp ref_smp 1k
+Vinta sinta 0 {lv}
+Rinta sinta int_a 1k
+Vintb sintb 0 0
+Rintb sintb int_b 1k
+Vxfa sxfa 0 0
+Rxfa sxfa xfer_a 1k
+Vxfb sxfb 0 0
+Rxfb sxfb xfer_b 1k
+Vaz saz 0 0
+Raz saz az 1k
+Vrsh srsh 0 {lv}
+Rrsh srsh rst_sh 1k
+Vrsta srsta 0 {lv}
+Rrsta srsta rst_a 1k
+Vrstb srstb 0 {lv}
+Rrstb srstb rst_b 1k
 
-* ---- bias stand-ins ------------------------------------------------------------------------------
-Iibb VDD ibb 10u
-Iibl VDD ibl 10u
-
-* ---- boxcar, its loads ----------------------------------------------------------------------------
-Xdut iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b 0 ibb oa oda ob odb odo VDD 0 sirdop_boxcar
-* the three loop-break pairs (each OTA's drain against its output): Tian's voltage probes
+* ---- the channel, the boxcar's three loops broken at their port pairs -----------------------------
+Xafe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst
++ buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd vg vg bo bo oa oda
++ ob odb odo VDD 0 sirdop_afe_open
+* Tian's voltage probes (+ at the OTA's drain) and current probes into the drains
 Vlta oda oa 0
 Vltb odb ob 0
 Vlto odo res 0
-* system ADC input
-Cadc res 0 2p
-* comparator, precharging (clk low) while RES settles
-Xcmp res ref_hold 0 q qb VDD 0 sirdop_comp
-
-* ---- LNA (real), integrating (rst low) ----------------------------------------------------------
-Xlna vin vg vg vref vlna iin 0 0 ibl VDD 0 sirdop_lna
-* transducer: C0 200 pF || (500 Ohm, 79.6 uH, 318 pF); 10 MOhm DC path
-C0 vin 0 200p
-Rm vin bm1 500
-Lm bm1 bm2 79.6u
-Cm bm2 0 318p
-Rvin vin 0 10Meg
-* DAC buffer output behind Cfo 12 pF (MIM 77.3 um square)
-XCfo vg fo sky130_fd_pr__cap_mim_m3_1 W=77.3 L=77.3
-Vfo fos 0 {vcm}
-Rfo fos fo 100
-* held reference
-Vref vrefs 0 {vcm}
-Rref vrefs vref 1k
-Cref vref 0 2p
-
-* ---- DC paths of the floating nodes (auto-zeroed state) ------------------------------------------
-Rdc_xa xdut.xa.x oa 1G
-Rdc_ga xdut.xa.gn xdut.vbn 1G
-Rdc_xb xdut.xb.x ob 1G
-Rdc_gb xdut.xb.gn xdut.vbn 1G
-Rdc_xo xdut.xo.xo res 1G
-Rdc_go xdut.xo.gp xdut.vbp 1G
-Rdc_h ref_hold res 1G
-
-* ---- Tian current injections (voltage injection: the cells' Vlt) -----------------------------------
 Iia 0 oda dc 0 ac 0
 Iib 0 odb dc 0 ac 0
 Iio 0 odo dc 0 ac 0
+* system ADC input (2 pF MIM)
+XCadc res 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+* transducer: C0 200 pF || 500 Ohm + 79.6 uH + 318 pF to a quiet EMF; 10 MOhm DC return
+Rm 0 m1 500
+Lm m1 m2 79.6u
+Cm m2 vin 318p
+C0 vin 0 200p
+Rvin vin 0 10meg
+
+* ---- DC-only servos (E: error, R-C: 1e6 s low-pass, G: current into the held node) -------------------
+* held references to vcm (always on: in the reset state they track vcm through their switches)
+Esl esl 0 xafe.vcm xafe.vref_lna 1
+Rsl esl efl 1
+Csl efl 0 1e6
+Gsl 0 xafe.vref_lna efl 0 1e-3
+Esb esb 0 xafe.vcm xafe.vref_buf 1
+Rsb esb efb 1
+Csb efb 0 1e6
+Gsb 0 xafe.vref_buf efb 0 1e-3
+* ref_hold to RES (always on: az is low in every state here)
+Esh esh 0 res xafe.ref_hold 1
+Rsh esh efh 1
+Csh efh 0 1e6
+Gsh 0 xafe.ref_hold efh 0 1e-3
+* targets: each integrator output's reset level (set from the reset state's op)
+Vtbo tbo 0 0
+Vtoa toa 0 0
+Vtob tob 0 0
+Vtres tres 0 0
+* buffer's VG: its output above the reset level -> current into the VG (inverting integrator)
+Esv esv 0 bo tbo 1
+Rsv esv efv 1
+Csv efv 0 1e6
+Gsv 0 xafe.idac efv 0 0
+* cell inputs: output above its reset level -> current into the input (inverting)
+Exa exa 0 oa toa 1
+Rxa exa efxa 1
+Cxa efxa 0 1e6
+Gxa 0 xafe.xbox.xa.x efxa 0 0
+Exb exb 0 ob tob 1
+Rxb exb efxb 1
+Cxb efxb 0 1e6
+Gxb 0 xafe.xbox.xb.x efxb 0 0
+* held source gates to vbn
+Ega ega 0 xafe.xbox.vbn xafe.xbox.xa.gn 1
+Rga ega efga 1
+Cga efga 0 1e6
+Gga 0 xafe.xbox.xa.gn efga 0 0
+Egb egb 0 xafe.xbox.vbn xafe.xbox.xb.gn 1
+Rgb egb efgb 1
+Cgb efgb 0 1e6
+Ggb 0 xafe.xbox.xb.gn efgb 0 0
+* output amplifier integrating: input xo from RES's error, coupled gate gp to vbp
+Eso eso 0 res tres 1
+Rso eso efo 1
+Cso efo 0 1e6
+Gso 0 xafe.xbox.xo.xo efo 0 0
+Esp esp 0 xafe.xbox.vbp xafe.xbox.xo.gp 1
+Rsp esp efp 1
+Csp efp 0 1e6
+Gsp 0 xafe.xbox.xo.gp efp 0 0
 
 .control
 set num_threads=1
-* loop counters and results are shell variables: each op/ac makes a new current plot
-set bad = 0
-
-* ---- trip points: every OTA auto-zeroed -----------------------------------------------------------
-op
-let trip_a = v(xdut.xa.x)
-let trip_b = v(xdut.xb.x)
-let trip_o = v(xdut.xo.xo)
-set trip_a = "$&trip_a"
-set trip_b = "$&trip_b"
-set trip_o = "$&trip_o"
-echo "trip_a_v = $trip_a"
-echo "trip_b_v = $trip_b"
-echo "trip_o_v = $trip_o"
-
-* ---- phases ----------------------------------------------------------------------------------------
-* 1: window, A integrates, B transfers; 2: window, B integrates, A transfers; 3: guard
-foreach ph 1 2 3
-  if $ph = 1
-    alterparam l_int_a=1
-    alterparam l_rst_a=0
-    alterparam l_xfer_a=0
-    alterparam l_int_b=0
-    alterparam l_rst_b=1
-    alterparam l_xfer_b=1
-    alterparam l_rst_sh=0
-    alterparam l_az=0
+set wr_singlescale
+set wr_vecnames
+set nbad = 0
+let vddv = 0
+let lres = 0
+let bres = 0
+let ares = 0
+let obres = 0
+let rres = 0
+* states 1 reset, 2 win_a, 4 guard; lines and servos set for each, then op, offsets, three loops
+foreach st 1 2 4
+  if $st = 1
+    set names = ( reset_a reset_b reset_amp )
   end
-  if $ph = 2
-    alterparam l_int_a=0
-    alterparam l_rst_a=1
-    alterparam l_xfer_a=1
-    alterparam l_int_b=1
-    alterparam l_rst_b=0
-    alterparam l_xfer_b=0
-    alterparam l_rst_sh=0
-    alterparam l_az=0
+  if $st = 2
+    alter vtbo dc = const.bres
+    alter vtoa dc = const.ares
+    alter vtob dc = const.obres
+    alter vtres dc = const.rres
+    alter vlrst dc = 0
+    alter vbrst dc = 0
+    alter vsmp dc = 0
+    alter vinta dc = const.vddv
+    alter vrsta dc = 0
+    alter vxfa dc = 0
+    alter vintb dc = 0
+    alter vrstb dc = const.vddv
+    alter vxfb dc = const.vddv
+    alter vrsh dc = 0
+    alter gsv gain = 1e-4
+    alter gxa gain = 1e-4
+    alter gxb gain = 0
+    alter gga gain = 1e-3
+    alter ggb gain = 0
+    alter gso gain = 1e-4
+    alter gsp gain = 1e-3
+    set names = ( int_a xfer_b_cell xfer_amp_a )
   end
-  if $ph = 3
-    alterparam l_int_a=1
-    alterparam l_rst_a=1
-    alterparam l_xfer_a=0
-    alterparam l_int_b=0
-    alterparam l_rst_b=0
-    alterparam l_xfer_b=1
-    alterparam l_rst_sh=1
-    alterparam l_az=0
+  if $st = 4
+    alter vinta dc = const.vddv
+    alter vrsta dc = const.vddv
+    alter vxfa dc = 0
+    alter vintb dc = 0
+    alter vrstb dc = 0
+    alter vxfb dc = const.vddv
+    alter vrsh dc = const.vddv
+    alter gxa gain = 0
+    alter gxb gain = 1e-4
+    alter gga gain = 0
+    alter ggb gain = 1e-3
+    alter gso gain = 0
+    alter gsp gain = 0
+    set names = ( guard_a hold_b az_amp )
   end
-  reset
   op
-  let off_a = v(xdut.xa.x) - $trip_a
-  let off_b = v(xdut.xb.x) - $trip_b
-  let off_o = v(xdut.xo.xo) - $trip_o
-  let off_lna = v(vlna) - v(vref)
-  set offa = "$&off_a"
-  set offb = "$&off_b"
-  set offo = "$&off_o"
-  set offl = "$&off_lna"
-  echo "op_offset_a_v_ph$ph = $offa"
-  echo "op_offset_b_v_ph$ph = $offb"
-  echo "op_offset_o_v_ph$ph = $offo"
-  echo "lna_offset_v_ph$ph = $offl"
-  if abs(off_a) > 0.05
-    set bad = 1
+  if $st = 1
+    let const.vddv = v(vdd)
+    let const.lres = v(xafe.vlna)
+    let const.bres = v(bo)
+    let const.ares = v(oa)
+    let const.obres = v(ob)
+    let const.rres = v(res)
   end
-  if abs(off_b) > 0.05
-    set bad = 1
+  let off_lna_mv = (v(xafe.vlna) - const.lres)*1000
+  let off_buf_mv = (v(bo) - const.bres)*1000
+  let off_a_mv = (v(oa) - const.ares)*1000
+  let off_b_mv = (v(ob) - const.obres)*1000
+  let off_res_mv = (v(res) - const.rres)*1000
+  set o1 = "$&off_lna_mv"
+  set o2 = "$&off_buf_mv"
+  set o3 = "$&off_a_mv"
+  set o4 = "$&off_b_mv"
+  set o5 = "$&off_res_mv"
+  echo "off_lna_mv_$st = $o1"
+  echo "off_buf_mv_$st = $o2"
+  echo "off_a_mv_$st = $o3"
+  echo "off_b_mv_$st = $o4"
+  echo "off_res_mv_$st = $o5"
+  let okst = 1
+  if abs(off_lna_mv) > 50
+    let okst = 0
   end
-  if abs(off_o) > 0.05
-    set bad = 1
+  if abs(off_buf_mv) > 50
+    let okst = 0
   end
-  * three loops in each phase: cell A (a), cell B (b), output amplifier (o)
-  foreach lp a b o
-    alter @vlt{$lp}[acmag]=1
-    ac dec 20 1e4 1e10
-    set p1 = $curplot
-    alter @vlt{$lp}[acmag]=0
-    alter @ii{$lp}[acmag]=1
-    ac dec 20 1e4 1e10
-    set p2 = $curplot
-    alter @ii{$lp}[acmag]=0
-    let iv = {$p1}.i(vlt{$lp})
-    let vv = {$p1}.v(od{$lp})
-    let ii = {$p2}.i(vlt{$lp})
-    let vi = {$p2}.v(od{$lp})
-    let tl = 1/(1/(2*(iv*vi-vv*ii)+vv+ii)-1)
-    let tdb = vdb(tl)
-    let tph = 180/pi*cph(tl)
-    let t0db = tdb[0]
-    let fu = -1
-    let phu = -999
-    meas ac fu when tdb=0 fall=last
-    meas ac phu find tph when tdb=0 fall=last
-    if fu < 0
-      set bad = 1
+  if abs(off_a_mv) > 50
+    let okst = 0
+  end
+  if abs(off_b_mv) > 50
+    let okst = 0
+  end
+  if abs(off_res_mv) > 50
+    let okst = 0
+  end
+  if okst = 0
+    echo "boxcar_loop: error: state $st: an integrator output sits more than 50 mV from its reset level; no loop gain written"
+    set nbad = 1
+  else
+    set lps = ( a b o )
+    foreach k 1 2 3
+      set lp = $lps[$k]
+      set nm = $names[$k]
+      alter @vlt{$lp}[acmag] = 1
+      ac dec 20 1e4 1e10
+      set pv = $curplot
+      alter @vlt{$lp}[acmag] = 0
+      alter @ii{$lp}[acmag] = 1
+      ac dec 20 1e4 1e10
+      alter @ii{$lp}[acmag] = 0
+      let tl = 1/(1/(2*({$pv}.i(vlt{$lp})*v(od{$lp})-{$pv}.v(od{$lp})*i(vlt{$lp}))+{$pv}.v(od{$lp})+i(vlt{$lp}))-1)
+      wrdata loop_{$nm}.txt tl
     end
-    if phu < -990
-      set bad = 1
-    end
-    * phase runs continuously from ~0 at low frequency: margin = 180 + phase at the last crossing
-    let pm = 180 + phu
-    set pmv = "$&pm"
-    set fuv = "$&fu"
-    set t0v = "$&t0db"
-    set pm_ph{$ph}_{$lp} = "$&pm"
-    echo "pm_ph{$ph}_{$lp} = $pmv"
-    echo "fu_ph{$ph}_{$lp}_hz = $fuv"
-    echo "t0_ph{$ph}_{$lp}_db = $t0v"
   end
 end
-
-* ---- results: named by phase and loop -------------------------------------------------------------
-let pm_int_a = $pm_ph1_a
-let pm_int_b = $pm_ph2_b
-let pmv = vector(9)
-let pmv[0] = $pm_ph1_a
-let pmv[1] = $pm_ph1_b
-let pmv[2] = $pm_ph1_o
-let pmv[3] = $pm_ph2_a
-let pmv[4] = $pm_ph2_b
-let pmv[5] = $pm_ph2_o
-let pmv[6] = $pm_ph3_a
-let pmv[7] = $pm_ph3_b
-let pmv[8] = $pm_ph3_o
-let pm_xfer_amp = $pm_ph1_o
-if $pm_ph2_o < pm_xfer_amp
-  let pm_xfer_amp = $pm_ph2_o
-end
-let pm_xfer_cell = $pm_ph1_b
-if $pm_ph2_a < pm_xfer_cell
-  let pm_xfer_cell = $pm_ph2_a
-end
-let pm_guard = $pm_ph3_a
-let pm_hold = $pm_ph3_b
-let pm_az_amp = $pm_ph3_o
-let pm_deg = vecmin(pmv)
-if $bad > 0
-  echo "ERROR: boxcar_loop: a measure failed or an OTA input is more than 50 mV from its trip point"
-  quit 1
-end
-print pm_int_a pm_int_b pm_xfer_amp pm_xfer_cell pm_guard pm_hold pm_az_amp
-print pm_deg
 .endc
 .end

@@ -3,35 +3,20 @@ sirdop dac bench: the DAC's 1024 levels into the DAC buffer's virtual ground, an
 * its OTA holds the VG (iin) at vref_buf, the level every code sees at the start of a sample; the
 * buffer's Cfo lands on the LNA's virtual ground in reset, whose DC view is its reset switch to the
 * LNA's reference (a DC table: Cfo carries no current, and the LNA's own nodes stay out of the
-* 1024 solutions).
+* 1024 solutions). Bias currents and references come from sirdop_bias.
 * Prints: range_mv (the DAC range at the LNA input); writes dac_levels.txt (code, current into the
 * VG in A) to the run folder, from which the post script (python3 -m sirdop.dnl) prints dnl_max_lsb.
 *
-* Sources: one supply {vdd}; references from resistive dividers like the bias's VCM, each with a
-* hold capacitor; the 10 uA bias currents from PMOS mirrors as in sirdop_bias; every control line
-* through 1 kOhm, the output resistance of a sky130_fd_sc_hd buffer.
+* Sources: one supply {vdd}; sirdop_bias for the bias currents and the references (tracking vcm);
+* every control line through 1 kOhm, the output resistance of a sky130_fd_sc_hd buffer.
 
 Vdd VDD 0 {vdd}
 
-* ---- references: VDD/2 dividers (2 x 72 kOhm units each side) with 10 pF MIM hold capacitors ------
-XRb1 VDD rb1 0 sky130_fd_pr__res_high_po W=1 L=220
-XRb2 rb1 vrefb 0 sky130_fd_pr__res_high_po W=1 L=220
-XRb3 vrefb rb3 0 sky130_fd_pr__res_high_po W=1 L=220
-XRb4 rb3 0 0 sky130_fd_pr__res_high_po W=1 L=220
-XCb1 vrefb 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCb2 vrefb 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XRl1 VDD rl1 0 sky130_fd_pr__res_high_po W=1 L=220
-XRl2 rl1 vrefl 0 sky130_fd_pr__res_high_po W=1 L=220
-XRl3 vrefl rl3 0 sky130_fd_pr__res_high_po W=1 L=220
-XRl4 rl3 0 0 sky130_fd_pr__res_high_po W=1 L=220
-XCl1 vrefl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCl2 vrefl 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-
-* ---- bias: a 10 uA reference mirrored by PMOS devices into each block's ib ----------------------
-Iref bref 0 10u
-XMbr bref bref VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMbb ibb bref VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMbl ibl bref VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ---- bias and references: sirdop_bias (pd low, references tracking vcm as in the reset part) ------
+* ib_lna and ib_box are left open (their PMOS outputs rest at VDD): their blocks are not in this
+* DC table, and the outputs share only the mirror gate with ib_buf
+Xbias pdl vcm smp vrefl vrefb ibl ibb ibx VDD 0 sirdop_bias
+Rsmp hi smp 1k
 
 * ---- control lines (std-cell outputs: 1 kOhm) ----------------------------------------------------
 * the DC sweep steps Vcode through 0..1023; each line's source decodes its bit of the code
@@ -90,7 +75,9 @@ XD t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 idac pdl 
 Vmeas idac vg 0
 XB vg vrefb fo rst pdl ibb bout bout VDD 0 sirdop_dacbuf
 * the LNA's virtual ground in reset (outside the gate), as the DC load of Cfo: its reset switch
-* (~1.2 kOhm) to the LNA's held reference
+* (~1.2 kOhm) to the LNA's held reference. The real LNA and boxcar here made every code's solution
+* start with full gmin stepping (doc/notes.md); Cfo carries no DC current, so the table does not
+* see what lies beyond it.
 XRlvg fo vrefl 0 sky130_fd_pr__res_high_po W=1 L=3.5
 
 * starting point of every code's solution (signoff's HSPICE-compatible mode solves each point of a
@@ -98,6 +85,8 @@ XRlvg fo vrefl 0 sky130_fd_pr__res_high_po W=1 L=3.5
 .nodeset v(vg)={vdd/2} v(bout)={vdd/2} v(xb.x)={vdd-0.87} v(xb.d1)={vdd-0.9}
 + v(xb.ncz)={vdd-0.87} v(xb.cs)={vdd/2-0.64} v(xb.g7)=0.65 v(xb.vbt)=0.65 v(ibb)=0.65
 + v(xb.s3)={vdd-0.08} v(xb.s4)={vdd-0.08} v(xb.prf)={vdd/2} v(fo)={vdd/2}
+* (none on the bias's nodes: with them each code took 19 Newton iterations instead of 16 and the
+* sample 44 s instead of 30 s, doc/notes.md; the bias's start-up finds its operating point alone)
 
 * ---- range fixture: the LNA's Cin geometry (two 50 x 50 um MIM squares), measured at 1 MHz -------
 Vcin cin 0 dc 0 ac 1

@@ -164,3 +164,40 @@ Scratch runs below are hand-run decks of the DAC and buffer (build folder, not c
     step) gave 53.6 dB against 52.8 dB suppression, the same wake-up (8.30 us) and power (2.223 mW),
     on the same cells (scratch copy of the deck; both read with the measurement of note 32). The
     residue is ~0.5 LSB rms, so 0.7 dB is a few hundredths of a LSB per window.
+
+## Loop, DAC and bias benches on the AFE top (benches/*_loop.sp, dac.sp, bias.sp, sirdop/loop.py)
+
+Runs are `signoff sim signoff/sirdop.toml BENCH --corner C -j 1` unless named scratch. Scratch runs
+are copies of a bench's run folder run by hand with ngspice, or a scratch copy of the project.
+
+- **L1. A stiff DC servo found a false operating point.** Symptom: dacbuf_loop's window state put
+  the buffer's output at 2.54 V (above VDD) with 1.6 mA of servo current into its VG, and wrote no
+  loop gain. Cause: the VG servo at 1e-3 S gave Newton a solution where the servo's current
+  forward-biases the VG's pseudo-resistor junctions. Fix: 1e-4 S, as the noise bench uses (the
+  servo then leaves 2.4-3.2 mV of offset at the buffer's output, 294 nA of null current at tt).
+  Run: dacbuf_loop at tt.
+- **L2. A string test in an ngspice control loop.** Symptom: boxcar_loop wrote only cell A's loop
+  files ("vector a is not available"). Cause: `if $lp = b` compares vectors named a and b, not
+  strings. Fix: numeric loop indices into word lists. Run: boxcar_loop at tt.
+- **L3. The LNA's reset makes every operating point slow.** Symptom: boxcar_loop took 110 s of CPU
+  at tt (four states, 24 AC runs), each AC run of the reset state 6-7 s. Cause: with lna_rst high,
+  dynamic gmin stepping fails and true gmin stepping runs (every AC run redoes the op); with the
+  LNA's reset open it converges in 2.7 s. A servo on the floating node m, itl1 = 1000, gminsteps = 1
+  and nodesets on the top nets did not help (scratch op decks). Fix: the window with A and B
+  swapped is not run (equal to the other window within 0.001 deg at tt); 75 s at tt, 99 s at ss_hot.
+  Run: boxcar_loop at tt; scratch op decks from its run folder.
+- **L4. Nodesets made the DAC table slower.** Symptom: with sirdop_bias in the dac bench a sample
+  took 44 s against 27 s for the old deck on the same machine at the same time. Cause: the nodesets
+  added on the bias's nodes (19 Newton iterations a code instead of 16.3, and each iteration dearer).
+  Fix: no nodesets on the bias: 30 s, the same table (dnl_max_lsb 0.1095 both ways, sample 2).
+  Tried first: the real LNA and boxcar as Cfo's load, every code then started with gmin stepping
+  (15 CPU minutes without finishing a sample; stopped). Run: dac at tt, two samples; scratch runs
+  of the run folder with `rusage all`.
+- **L5. vcm still moves at 25 us.** Symptom: the bias bench's new steadiness check (0.5 % over the
+  last 5 us) failed a good start-up at ss_hot: vcm 0.8075 V at 22 us, 0.8025 V at 27 us (0.62 %),
+  the currents 0.07 %. Cause not traced (the held references and the LNA's AC-coupled gate on
+  vref_lna are the slow nodes nearby). Fix: the check is half the 2 % band (1 %). Run: bias at ss_hot.
+- **L6. Dead bias with the new checks.** Scratch copy with the start-up device's gate tied to VSS:
+  currents 0.013 / 0.019 / -0.003 uA at 27 us, band_entry_us 24.996 (as in the design review), and
+  the bench printed no startup_us (three "below 5 uA" failures and a 62 % drift). Run: scratch
+  project copy, bias at tt.

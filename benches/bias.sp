@@ -8,7 +8,7 @@
 *   - no current before the release: every output below 0.1 uA (1 % of the unit) from 0.5 us to the
 *     release, and vcm below 50 mV;
 *   - the settled currents at their value: each within 5-20 uA (half to twice the plan's 10 uA unit;
-*     10.7-15.7 uA over the corners with this bias) and vcm within 3 % of VDD/2;
+*     8.8-15.7 uA over the corners with this bias) and vcm within 3 % of VDD/2;
 *   - settled, not creeping: each current and vcm moves by less than 1 % (half the 2 % band) over
 *     the last 5 us (vcm still moves 0.6 % there at ss_hot, 0.2 % at tt).
 * Otherwise the deck prints the failing check and no startup_us.

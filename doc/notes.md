@@ -190,6 +190,7 @@ are copies of a bench's run folder run by hand with ngspice, or a scratch copy o
   took 44 s against 27 s for the old deck on the same machine at the same time. Cause: the nodesets
   added on the bias's nodes (19 Newton iterations a code instead of 16.3, and each iteration dearer).
   Fix: no nodesets on the bias: 30 s, the same table (dnl_max_lsb 0.1095 both ways, sample 2).
+  Under signoff, two samples: 65 s at tt (old deck 54 s), 121 s at ff_hot (old deck 109 s).
   Tried first: the real LNA and boxcar as Cfo's load, every code then started with gmin stepping
   (15 CPU minutes without finishing a sample; stopped). Run: dac at tt, two samples; scratch runs
   of the run folder with `rusage all`.
@@ -199,5 +200,5 @@ are copies of a bench's run folder run by hand with ngspice, or a scratch copy o
   vref_lna are the slow nodes nearby). Fix: the check is half the 2 % band (1 %). Run: bias at ss_hot.
 - **L6. Dead bias with the new checks.** Scratch copy with the start-up device's gate tied to VSS:
   currents 0.013 / 0.019 / -0.003 uA at 27 us, band_entry_us 24.996 (as in the design review), and
-  the bench printed no startup_us (three "below 5 uA" failures and a 62 % drift). Run: scratch
-  project copy, bias at tt.
+  the bench printed no startup_us (three "below 5 uA" failures and a 62 % drift); at ff_hot the
+  same (0.03 uA, 24.999 us, 207 % drift). Run: scratch project copy, bias at tt and ff_hot.

@@ -18,11 +18,11 @@ boxcar_loop: phase margin of the boxcar's OTA loops (cells A and B, output ampli
 * Operating point: the reset state's op gives each integrator's reset level; in the other states
 * DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
 * frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code
-* current), the input of an integrating or holding cell (from its output's error), a held source
-* gate (to vbn), the amplifier's input and coupled gate when it integrates, ref_hold (to RES), the
-* held references (to vcm). Each servo acts only in the states where its node is held. Every
-* integrator output's offset from its reset level is printed; one over 50 mV writes no loop gain for
-* that state (no figure).
+* current; printed as null_buf_na_STATE), the input of an integrating or holding cell (from its
+* output's error), a held source gate (to vbn), the amplifier's input and coupled gate when it
+* integrates, ref_hold (to RES), the held references (to vcm). Each servo acts only in the states
+* where its node is held. Every integrator output's offset from its reset level is printed; one
+* over 50 mV writes no loop gain for that state (no figure).
 * Loop break: each OTA's port pair (o_a / od_a, o_b / od_b, res / od_res), Tian's method: the probe
 * between them and a current into the OTA's drain, two AC runs per loop. Loop gains go to
 * loop_NAME.txt; the post script (python3 -m sirdop.loop) prints pm_NAME for the nine loops and
@@ -232,11 +232,17 @@ foreach st 1 2 4
   set o3 = "$&off_a_mv"
   set o4 = "$&off_b_mv"
   set o5 = "$&off_res_mv"
+  let null_buf_na = v(efv)*1e-4*1e9
+  if $st = 1
+    let null_buf_na = 0
+  end
+  set o6 = "$&null_buf_na"
   echo "off_lna_mv_$st = $o1"
   echo "off_buf_mv_$st = $o2"
   echo "off_a_mv_$st = $o3"
   echo "off_b_mv_$st = $o4"
   echo "off_res_mv_$st = $o5"
+  echo "null_buf_na_$st = $o6"
   let okst = 1
   if abs(off_lna_mv) > 50
     let okst = 0

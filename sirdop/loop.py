@@ -18,8 +18,10 @@ One method for every loop:
    and two columns; at least MIN_POINTS rows of three finite numbers; frequencies positive and
    rising.
 2. Low-end sanity: at the lowest frequency |T| must be above 0 dB (the loop has gain where it
-   should regulate) and the phase within +-LOW_END_PHASE_DEG of 0 (a loop of the wrong sign
-   starts near +-180 deg; a healthy one starts between 0 and -90 deg).
+   should regulate) and the phase within +-LOW_END_PHASE_DEG of 0. A loop of the wrong sign
+   starts near +-180 deg; a healthy one starts between -90 deg (past a dominant pole) and +90 deg
+   (a feedback path that still rises with frequency there: the DAC buffer's integrator in the
+   window, whose VG sees the DAC's output resistance, starts at +96 deg at ff_hot).
 3. The loop must end below 0 dB at the highest frequency, so that its last crossing lies inside
    the sweep.
 4. The phase is unwrapped from the low end (continuous from the wrapped low-end value). Every

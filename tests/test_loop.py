@@ -243,3 +243,23 @@ def test_command_with_a_missing_or_garbled_file_fails(tmp_path):
 def test_command_without_a_folder_fails():
     res = run_cli("one")
     assert res.returncode == 2
+
+
+def test_a_loop_with_low_end_lead_is_measured():
+    # T = (j f / fz) a0 / ((1 + j f/p1)(1 + j f/p2)): +90 deg at the low end, like the DAC buffer's
+    # window loop whose VG sees the DAC's output resistance; crossing found by bisection on |T|
+    fz, a0, p1, p2 = 1e3, 1.0, 1e6, 3e6
+    f = np.logspace(4, 10, 1201)
+    t = (1j * f / fz) * a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+    mag = lambda x: abs((1j * x / fz) * a0 / ((1 + 1j * x / p1) * (1 + 1j * x / p2)))
+    lo, hi = 1e6, 1e10
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if mag(mid) > 1 else (lo, mid)
+    fc = math.sqrt(lo * hi)
+    pm = 180 + 90 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+    crossings, low_db, low_phase = loop.margins(f, t)
+    assert low_phase == pytest.approx(90 - math.degrees(math.atan(1e4 / p1) + math.atan(1e4 / p2)), abs=1e-6)
+    assert len(crossings) == 1
+    assert crossings[0][0] == pytest.approx(fc, rel=2e-3)
+    assert crossings[0][1] == pytest.approx(pm, abs=0.05)

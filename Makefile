@@ -47,7 +47,7 @@ crossed: build
 	@mkdir -p build/records/crossed
 	@for c in $(CROSSED_CORNERS); do for b in $(CROSSED_BENCHES); do \
 	  echo "== $$b at $$c"; \
-	  signoff sim records/crossed.toml $$b --corner $$c --out build/records/crossed/$$b.$$c \
+	  signoff sim records/crossed.toml $$b --corner $$c --samples 0 -j 1 --out build/records/crossed/$$b.$$c \
 	    > build/records/crossed/$$b.$$c.log 2>&1; grep -E "^$$b $$c" build/records/crossed/$$b.$$c.log \
 	    || tail -n 3 build/records/crossed/$$b.$$c.log; \
 	done; done

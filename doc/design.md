@@ -207,5 +207,9 @@ which no judged cycle fails (its own suppression under 40 dB, or its pilot gain 
 band); the held nodes at the end of PD must sit within 50 mV of their power-down rail, or a longer
 PD could wake from another state and no wake figure is printed.
 
-Simulator settings and their cost: SPEED_STORY
+Simulator settings: KLU, device bypass and a truncation tolerance of 14 beside reltol 1e-4 and a
+10 ns maximum step. The deck's time goes into the clocks with line changes (five of a sample's
+eight), where the logic edges of the line buffers and the cells' switch drivers hold the step at
+20-40 ps for ~2 ns; doc/notes.md (the run-time notes S1 and S2) has the breakdown, the settings'
+gains (694 against 1338 s of CPU for the same 82.8 us side by side, tt) and the step check.
 

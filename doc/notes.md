@@ -202,3 +202,37 @@ are copies of a bench's run folder run by hand with ngspice, or a scratch copy o
   currents 0.013 / 0.019 / -0.003 uA at 27 us, band_entry_us 24.996 (as in the design review), and
   the bench printed no startup_us (three "below 5 uA" failures and a 62 % drift); at ff_hot the
   same (0.03 uA, 24.999 us, 207 % drift). Run: scratch project copy, bias at tt and ff_hot.
+
+## System deck run time (benches/system.sp, benches/channel.inc)
+
+Runs below are scratch copies of the system deck under build/scratch (not committed), run with
+`signoff sim` at tt beside other runs on the 8 cores (load 6 to 10), with `rusage all` at the end;
+CPU times are ngspice's user time.
+
+- **S1. The deck timed out in CI** (review R3-1: 20 minutes at every corner, 66.9 of 71.8 us). Where
+  the steps go (20 us scratch, landed settings): 137 time points per microsecond in the cold-start
+  PD, 218 in the wake wait, 960-1250 in the T/R cycles. Inside a sample, clocks with line changes
+  cost 92 (j = 0: DAC code, LNA and buffer resets, cell swap), 83 (j = 1: resets released), 41
+  (j = 2), 50 (j = 3) and 55 points (j = 7: comparator), clocks with none 3. After each line change
+  the step stays at 20-40 ps for ~2 ns while the line buffers' inner nodes (36 V/ns) and the
+  buffer's reset drivers (4-6 V/ns over 1.5 ns) switch, then grows over ~20 ns of analog settling:
+  the truncation test at reltol 1e-4 sets it, not the 10 ns maximum step (halving it left the CPU
+  time unchanged: 722 against 694 s) and not the bridges' breakpoints (1 ns bridge edges: 17821
+  against 17359 Newton iterations in a 9 us scratch). The controller's code, code_idx and
+  code_valid bridges cost nothing measurable (19946 against 19947 time points in 20 us); they are
+  gone anyway, the deck reads the codes from the DAC lines. The cosim's "XSPICE time is behind
+  vtime" messages (121 in 20 us) are steps that ended on a clock edge after the controller had run
+  that edge and were then rejected by the truncation test; the co-simulation cannot step back, and
+  its lines still switch on the next accepted edge (the figures below agree). 71 % of the CPU went
+  into evaluating the device models (3.4 ms a Newton iteration under load), 11 % into the sparse
+  matrix. Fix: KLU (factor and solve 2.2 times faster in a 20 us scratch: 79.0 against 34.6 s),
+  device bypass (model evaluation 98 against 51 s in a 9 us scratch), and a truncation tolerance of
+  14 (trtol; XSPICE lowers it to 1, the landed deck kept the default 7): 255450 Newton iterations
+  against 311652. Runs, side by side on the final 82.8 us deck at tt: landed settings 1338 s, new
+  settings 694 s (1.93 times faster per simulated microsecond; the deck is 15 % longer than the
+  landed one for the longer PD and the five wake cycles).
+- **S2. Step check, repeated** (note 35). The new settings with the maximum step halved (10 to 5 ns,
+  print step 0.25 ns): suppression 53.28 against 52.11 dB, wake_us 8.298 both, power 2.2235 against
+  2.2229 mW, pilot gain 0.995 against 0.976; with the landed settings the deck gave 52.24 dB, and with
+  trtol 7 50.95 dB (5 ns: 51.88 dB). The spread, 1-2 dB at 52 dB, is a few hundredths of an LSB per
+  window.

@@ -1,17 +1,6 @@
-* bias: start-up of sirdop_bias from the zero-current state after power-down release
-* The bias is held in PD (every node at a rail, no current) and released by a sky130_fd_sc_hd buffer
-* driven with a 0.2 ns edge; its three outputs feed the real LNA, DAC buffer and boxcar (each held in
-* its reset state, as outside the gate, and powered down with the bias), each through a 0 V probe.
-* startup_us is the time from the release (pd crossing VDD/2) until every output current and vcm are
-* within 2% of their settled values (taken 25 us after release), and stay there. It is printed only
-* when the start-up reached the right state:
-*   - no current before the release: every output below 0.1 uA (1 % of the unit) from 0.5 us to the
-*     release, and vcm below 50 mV;
-*   - the settled currents at their value: each within 5-20 uA (half to twice the plan's 10 uA unit;
-*     8.8-15.7 uA over the corners with this bias) and vcm within 3 % of VDD/2;
-*   - settled, not creeping: each current and vcm moves by less than 1 % (half the 2 % band) over
-*     the last 5 us (vcm still moves 0.6 % there at ss_hot, 0.2 % at tt).
-* Otherwise the deck prints the failing check and no startup_us.
+* Sirdop bias start-up: from the zero-current state after power-down release, with the level checks
+* What it holds and why: doc/design.md, "Benches".
+*
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Vdd VDD 0 {vdd}
 * controller-side pd line: 1 until 2 us, then 0 (0.2 ns edges), through a buf_2 as on the chip

@@ -1,34 +1,7 @@
-boxcar_loop: phase margin of the boxcar's OTA loops (cells A and B, output amplifier) in every state
+* Sirdop boxcar loops: phase margins of cells A and B and the output amplifier in every state
+* The whole AFE on its own bias (sirdop_afe_open), each OTA broken at its port pair; post:
+* sirdop/loop.py. What it holds and why: doc/design.md, "Benches".
 *
-* Block under test: sirdop_boxcar, in the whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its
-* own bias (sirdop_bias): the real LNA's Cro on iin (transducer BVD on vin), the DAC at mid-code and its
-* buffer on the LNA's virtual ground, the comparator and the 2 pF ADC load on RES. Lines are static
-* levels through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Four states (doc/
-* interfaces.md, controller timing), three loops in each (cell A, cell B, output amplifier):
-*   reset   reset part of a cycle: lna_rst = buf_rst = 1, cell A connected and reset, cell B idle
-*           (reset), rst_sh = 1, az = 0, ref_smp = 1           loops reset_a, reset_b, reset_amp
-*   win_a   j = 3..7, A integrating (source gate held), B transferring (xfer_b = rst_b = 1), output
-*           amplifier integrating (rst_sh = az = 0), LNA and buffer integrating, references held
-*                                                              loops int_a, xfer_b_cell, xfer_amp_a
-*   (win_b, the same with A and B swapped, is not run: A and B are one cell, and the full sweep at tt
-*   gave win_b's three margins equal to win_a's within 0.001 deg; it cost 25 s of the 2-minute budget)
-*   guard   j = 1, A connected and reset, B holding its window result into m (xfer_b = 1, rst_b = 0),
-*           amplifier in auto-zero (rst_sh = 1), LNA and buffer integrating
-*                                                              loops guard_a, hold_b, az_amp
-* Operating point: the reset state's op gives each integrator's reset level; in the other states
-* DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
-* frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code
-* current; printed as null_buf_na_STATE), the input of an integrating or holding cell (from its
-* output's error), a held source gate (to vbn), the amplifier's input and coupled gate when it
-* integrates, ref_hold (to RES), the held references (to vcm). Each servo acts only in the states
-* where its node is held. Every integrator output's offset from its reset level is printed; one
-* over 50 mV writes no loop gain for that state (no figure).
-* Loop break: each OTA's port pair (o_a / od_a, o_b / od_b, res / od_res), Tian's method: the probe
-* between them and a current into the OTA's drain, two AC runs per loop. Loop gains go to
-* loop_NAME.txt; the post script (python3 -m sirdop.loop) prints pm_NAME for the nine loops and
-* pm_deg, the worst (one method for every loop bench).
-* Inner nets named here (boxcar only): xafe.xbox.vbn, .vbp, .xa.x, .xa.gn, .xb.x, .xb.gn, .xo.xo,
-* .xo.gp.
 .include top/sirdop_afe.spice
 .param lv={vdd}
 Vdd VDD 0 {vdd}

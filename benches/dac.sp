@@ -1,14 +1,5 @@
-sirdop dac bench: the DAC's 1024 levels into the DAC buffer's virtual ground, and its range
-* Block under test: sirdop_dac (schematic). Loads: the real sirdop_dacbuf with its reset closed, so
-* its OTA holds the VG (iin) at vref_buf, the level every code sees at the start of a sample; the
-* buffer's Cfo lands on the LNA's virtual ground in reset, whose DC view is its reset switch to the
-* LNA's reference (a DC table: Cfo carries no current, and the LNA's own nodes stay out of the
-* 1024 solutions). Bias currents and references come from sirdop_bias.
-* Prints: range_mv (the DAC range at the LNA input); writes dac_levels.txt (code, current into the
-* VG in A) to the run folder, from which the post script (python3 -m sirdop.dnl) prints dnl_max_lsb.
-*
-* Sources: one supply {vdd}; sirdop_bias for the bias currents and the references (tracking vcm);
-* every control line through 1 kOhm, the output resistance of a sky130_fd_sc_hd buffer.
+* Sirdop DAC levels: the 1024 codes into the DAC buffer's virtual ground, and the range
+* Post: sirdop/dnl.py. What it holds and why: doc/design.md, "Benches".
 
 Vdd VDD 0 {vdd}
 

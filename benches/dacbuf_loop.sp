@@ -1,24 +1,7 @@
-sirdop dacbuf_loop: phase margin of the DAC buffer's loop, in the window and in the reset
+* Sirdop DAC buffer loop: phase margin in the window and in the reset state
+* The whole AFE on its own bias (sirdop_afe_open), the loop broken at the buffer's pair buf_out /
+* buf_odrv; post: sirdop/loop.py. What it holds and why: doc/design.md, "Benches".
 *
-* Block under test: sirdop_dacbuf, in the whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its
-* own bias (sirdop_bias): the real DAC at mid-code (512) on its VG, the real LNA's virtual ground on
-* its Cfo (transducer BVD on vin), the boxcar on the LNA's Cro, the 2 pF ADC load on RES. Lines are
-* static levels through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Two states:
-*   reset   the reset part of a cycle: lna_rst = buf_rst = 1, cell A connected and reset, cell B
-*           idle, rst_sh = 1, az = 0, ref_smp = 1. The buffer's loop closes through its reset gate.
-*   window  j = 3..7 of a gate sample: LNA and buffer integrating, cell A integrating (its source
-*           gate held), cell B transferring, rst_sh = az = 0, references held (ref_smp = 0).
-* Operating point of the window: the reset state's op gives each integrator's reset level; in the
-* window, DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
-* frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code current;
-* printed as null_buf_na), cell A's input through iin, the held references (to vcm), the boxcar's held
-* source gate, the output amplifier's input and coupled gate, ref_hold. Every integrator output's
-* offset from its reset level is printed; one over 50 mV writes no loop gain (no figure).
-* Loop break: the buffer's pair buf_out / buf_odrv (output net / output devices' drains), Tian's
-* method: the probe Vstb between them, one AC run with its voltage, one with a current into the
-* output net. Loop gains go to loop_reset.txt and loop_window.txt; the post script (python3 -m
-* sirdop.loop) prints pm_reset, pm_window and pm_deg, the worst of them.
-* Inner nets named here: in the boxcar xafe.xbox.vbn, .vbp, .xa.gn, .xo.xo, .xo.gp (held nodes).
 .include top/sirdop_afe.spice
 .param lv={vdd}
 Vdd VDD 0 {vdd}

@@ -1,30 +1,7 @@
-* lna_loop: phase margin of the LNA's OTA loop in the window and in the reset, and its common-mode step
+* Sirdop LNA loop: phase margin in the window and in the reset state, and the common-mode step
+* The whole AFE on its own bias (sirdop_afe_open), the loop broken at the LNA's pair vg / vgi; post:
+* sirdop/loop.py. What it holds and why: doc/design.md, "Benches".
 *
-* The whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its own bias (sirdop_bias), DAC at
-* mid-code (512), the transducer (BVD) on vin, the 2 pF ADC load on RES. Lines are static levels
-* through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Two circuit states:
-*   reset   the reset part of a cycle (controller table, "outside the gate"): lna_rst = buf_rst = 1,
-*           cell A connected and reset (int_a = rst_a = 1), cell B idle, rst_sh = 1, az = 0,
-*           ref_smp = 1 (references track vcm). The LNA's loop closes through its reset switch.
-*   window  j = 3..7 of a gate sample: LNA and buffer integrating (lna_rst = buf_rst = 0), cell A
-*           integrating (int_a = 1, rst_a = 0, its source gate held), cell B transferring (xfer_b =
-*           rst_b = 1), rst_sh = az = 0, references held (ref_smp = 0).
-* Operating point of the window: the reset state's op gives each integrator's reset level; in the
-* window, DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
-* frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code current),
-* cell A's input through iin, the held references (to vcm), the boxcar's held source gate, the output
-* amplifier's input and coupled gate, ref_hold. The LNA keeps its own DC path (2 MOhm across Cri).
-* Every integrator output's offset from its reset level is printed; one over 50 mV writes no loop gain
-* (no figure).
-* Loop break: the LNA's pair vg / vgi (summing node / the OTA's inverting gates), Tian's method: the
-* probe Vlb between them, one AC run with its voltage, one with a current into vg. The loop gain of
-* each state goes to loop_reset.txt and loop_window.txt; the post script (python3 -m sirdop.loop)
-* prints pm_reset, pm_window and pm_deg, the worst of them (one method for every loop bench).
-* Common mode: the LNA's common-mode loop (load midpoint -> NMOS tail -> pairs -> outputs) has no
-* port pair of its own, so its figure is a step response in the window state: a 5 uA current step
-* (1 ns edges) into the load midpoint, cm_step_mv, cm_overshoot_pct and cm_settle_ns (to 2 % of the
-* step) are printed. The deck names these inner nets: xafe.xlna.cm (the midpoint), and in the boxcar
-* xafe.xbox.vbn, .vbp, .xa.gn, .xo.xo, .xo.gp (held nodes of the window).
 .include top/sirdop_afe.spice
 .param lv={vdd}
 Vdd VDD 0 {vdd}

@@ -213,3 +213,119 @@ eight), where the logic edges of the line buffers and the cells' switch drivers 
 20-40 ps for ~2 ns; doc/notes.md (the run-time notes S1 and S2) has the breakdown, the settings'
 gains (694 against 1338 s of CPU for the same 82.8 us side by side, tt) and the step check.
 
+## Benches
+
+Each bench's header names it; here is what each one holds and why. The loop benches share one
+margin method (sirdop/loop.py: every 0 dB crossing of the loop gain, the worst margin, and no figure
+unless the gain is above 0 dB with a sane phase at the low end and below 0 dB at the high end).
+
+### LNA loop (benches/lna_loop.sp)
+
+The whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its own bias (sirdop_bias), DAC at
+mid-code (512), the transducer (BVD) on vin, the 2 pF ADC load on RES. Lines are static levels
+through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Two circuit states:
+  reset   the reset part of a cycle (controller table, "outside the gate"): lna_rst = buf_rst = 1,
+          cell A connected and reset (int_a = rst_a = 1), cell B idle, rst_sh = 1, az = 0,
+          ref_smp = 1 (references track vcm). The LNA's loop closes through its reset switch.
+  window  j = 3..7 of a gate sample: LNA and buffer integrating (lna_rst = buf_rst = 0), cell A
+          integrating (int_a = 1, rst_a = 0, its source gate held), cell B transferring (xfer_b =
+          rst_b = 1), rst_sh = az = 0, references held (ref_smp = 0).
+Operating point of the window: the reset state's op gives each integrator's reset level; in the
+window, DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
+frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code current),
+cell A's input through iin, the held references (to vcm), the boxcar's held source gate, the output
+amplifier's input and coupled gate, ref_hold. The LNA keeps its own DC path (2 MOhm across Cri).
+Every integrator output's offset from its reset level is printed; one over 50 mV writes no loop gain
+(no figure).
+Loop break: the LNA's pair vg / vgi (summing node / the OTA's inverting gates), Tian's method: the
+probe Vlb between them, one AC run with its voltage, one with a current into vg. The loop gain of
+each state goes to loop_reset.txt and loop_window.txt; the post script (python3 -m sirdop.loop)
+prints pm_reset, pm_window and pm_deg, the worst of them (one method for every loop bench).
+Common mode: the LNA's common-mode loop (load midpoint -> NMOS tail -> pairs -> outputs) has no
+port pair of its own, so its figure is a step response in the window state: a 5 uA current step
+(1 ns edges) into the load midpoint, cm_step_mv, cm_overshoot_pct and cm_settle_ns (to 2 % of the
+step) are printed. The deck names these inner nets: xafe.xlna.cm (the midpoint), and in the boxcar
+xafe.xbox.vbn, .vbp, .xa.gn, .xo.xo, .xo.gp (held nodes of the window).
+
+### DAC buffer loop (benches/dacbuf_loop.sp)
+
+Block under test: sirdop_dacbuf, in the whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its
+own bias (sirdop_bias): the real DAC at mid-code (512) on its VG, the real LNA's virtual ground on
+its Cfo (transducer BVD on vin), the boxcar on the LNA's Cro, the 2 pF ADC load on RES. Lines are
+static levels through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Two states:
+  reset   the reset part of a cycle: lna_rst = buf_rst = 1, cell A connected and reset, cell B
+          idle, rst_sh = 1, az = 0, ref_smp = 1. The buffer's loop closes through its reset gate.
+  window  j = 3..7 of a gate sample: LNA and buffer integrating, cell A integrating (its source
+          gate held), cell B transferring, rst_sh = az = 0, references held (ref_smp = 0).
+Operating point of the window: the reset state's op gives each integrator's reset level; in the
+window, DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
+frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code current;
+printed as null_buf_na), cell A's input through iin, the held references (to vcm), the boxcar's held
+source gate, the output amplifier's input and coupled gate, ref_hold. Every integrator output's
+offset from its reset level is printed; one over 50 mV writes no loop gain (no figure).
+Loop break: the buffer's pair buf_out / buf_odrv (output net / output devices' drains), Tian's
+method: the probe Vstb between them, one AC run with its voltage, one with a current into the
+output net. Loop gains go to loop_reset.txt and loop_window.txt; the post script (python3 -m
+sirdop.loop) prints pm_reset, pm_window and pm_deg, the worst of them.
+Inner nets named here: in the boxcar xafe.xbox.vbn, .vbp, .xa.gn, .xo.xo, .xo.gp (held nodes).
+
+### Boxcar loops (benches/boxcar_loop.sp)
+
+Block under test: sirdop_boxcar, in the whole AFE (top/sirdop_afe.spice, sirdop_afe_open) fed by its
+own bias (sirdop_bias): the real LNA's Cro on iin (transducer BVD on vin), the DAC at mid-code and its
+buffer on the LNA's virtual ground, the comparator and the 2 pF ADC load on RES. Lines are static
+levels through 1 kOhm (a sky130_fd_sc_hd output) into the AFE's line buffers. Four states (doc/
+interfaces.md, controller timing), three loops in each (cell A, cell B, output amplifier):
+  reset   reset part of a cycle: lna_rst = buf_rst = 1, cell A connected and reset, cell B idle
+          (reset), rst_sh = 1, az = 0, ref_smp = 1           loops reset_a, reset_b, reset_amp
+  win_a   j = 3..7, A integrating (source gate held), B transferring (xfer_b = rst_b = 1), output
+          amplifier integrating (rst_sh = az = 0), LNA and buffer integrating, references held
+                                                             loops int_a, xfer_b_cell, xfer_amp_a
+  (win_b, the same with A and B swapped, is not run: A and B are one cell, and the full sweep at tt
+  gave win_b's three margins equal to win_a's within 0.001 deg; it cost 25 s of the 2-minute budget)
+  guard   j = 1, A connected and reset, B holding its window result into m (xfer_b = 1, rst_b = 0),
+          amplifier in auto-zero (rst_sh = 1), LNA and buffer integrating
+                                                             loops guard_a, hold_b, az_amp
+Operating point: the reset state's op gives each integrator's reset level; in the other states
+DC-only servos (a VCCS driven through a 1e6 s low-pass: silent and open at every analysed
+frequency) hold what has no DC path of its own: the buffer's VG (nulls the DAC's mid-code
+current; printed as null_buf_na_STATE), the input of an integrating or holding cell (from its
+output's error), a held source gate (to vbn), the amplifier's input and coupled gate when it
+integrates, ref_hold (to RES), the held references (to vcm). Each servo acts only in the states
+where its node is held. Every integrator output's offset from its reset level is printed; one
+over 50 mV writes no loop gain for that state (no figure).
+Loop break: each OTA's port pair (o_a / od_a, o_b / od_b, res / od_res), Tian's method: the probe
+between them and a current into the OTA's drain, two AC runs per loop. Loop gains go to
+loop_NAME.txt; the post script (python3 -m sirdop.loop) prints pm_NAME for the nine loops and
+pm_deg, the worst (one method for every loop bench).
+Inner nets named here (boxcar only): xafe.xbox.vbn, .vbp, .xa.x, .xa.gn, .xb.x, .xb.gn, .xo.xo,
+.xo.gp.
+
+### Bias start-up (benches/bias.sp)
+
+The bias is held in PD (every node at a rail, no current) and released by a sky130_fd_sc_hd buffer
+driven with a 0.2 ns edge; its three outputs feed the real LNA, DAC buffer and boxcar (each held in
+its reset state, as outside the gate, and powered down with the bias), each through a 0 V probe.
+startup_us is the time from the release (pd crossing VDD/2) until every output current and vcm are
+within 2% of their settled values (taken 25 us after release), and stay there. It is printed only
+when the start-up reached the right state:
+  - no current before the release: every output below 0.1 uA (1 % of the unit) from 0.5 us to the
+    release, and vcm below 50 mV;
+  - the settled currents at their value: each within 5-20 uA (half to twice the plan's 10 uA unit;
+    8.8-15.7 uA over the corners with this bias) and vcm within 3 % of VDD/2;
+  - settled, not creeping: each current and vcm moves by less than 1 % (half the 2 % band) over
+    the last 5 us (vcm still moves 0.6 % there at ss_hot, 0.2 % at tt).
+Otherwise the deck prints the failing check and no startup_us.
+
+### DAC levels (benches/dac.sp)
+
+Block under test: sirdop_dac (schematic). Loads: the real sirdop_dacbuf with its reset closed, so
+its OTA holds the VG (iin) at vref_buf, the level every code sees at the start of a sample; the
+buffer's Cfo lands on the LNA's virtual ground in reset, whose DC view is its reset switch to the
+LNA's reference (a DC table: Cfo carries no current, and the LNA's own nodes stay out of the
+1024 solutions). Bias currents and references come from sirdop_bias.
+Prints: range_mv (the DAC range at the LNA input); writes dac_levels.txt (code, current into the
+VG in A) to the run folder, from which the post script (python3 -m sirdop.dnl) prints dnl_max_lsb.
+
+Sources: one supply {vdd}; sirdop_bias for the bias currents and the references (tracking vcm);
+every control line through 1 kOhm, the output resistance of a sky130_fd_sc_hd buffer.

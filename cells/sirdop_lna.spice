@@ -129,15 +129,4 @@ XMpd6 pm pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=
 XMpd8 vpg pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd7 vlna pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- estimated wire loads (routing over ~100 um, 0.1 fF/um) ----------------------------------------
-Cw_vg vg VSS 20f
-Cw_vlna vlna VSS 20f
-Cw_out1a out1a VSS 8f
-Cw_out1b out1b VSS 8f
-Cw_sp sp VSS 10f
-Cw_sn sn VSS 10f
-Cw_pm pm VSS 5f
-Cw_pga pga VSS 5f
-Cw_pgb pgb VSS 5f
-Cw_iout iout VSS 10f
 .ends sirdop_lna

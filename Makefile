@@ -40,3 +40,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# The LNA drawn: build/gds/sirdop_lna.gds from layout/sirdop_lna.py (Magic's generators, klayout.db).
+# Always redrawn (a few seconds). The picture doc/lna_layout.png: klayout -zz -r layout/lna_png.py
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout
+layout:
+	$(LAYOUT_PYTHON) layout/sirdop_lna.py

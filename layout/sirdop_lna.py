@@ -6,11 +6,12 @@
 # the schematic, so what is drawn is what the schematic says; the table below holds the layout's
 # own choices (which row, which devices are matched and how).
 #
-# Floorplan, top to bottom: PMOS row, NMOS row, then two rows of MIM units with the resistors.
-# Every row has a wiring channel on each side: a horizontal metal3 track for each net that the row
-# needs there, reached by vertical metal2 (metal4 for the MIM plates) from each pin. Tracks of one
-# net in different channels are joined by the net's vertical metal4 spine at the right edge, where
-# every port is labelled.
+# Floorplan: on the left the PMOS row over the NMOS row; on the right two rows of MIM units over
+# the resistors; between them vertical metal4 spines, a column for each side. Every row has a
+# wiring channel on each side: a horizontal metal3 track for each net that the row needs there,
+# reached by vertical metal2 (metal4 from the MIM plates) from each pin and running to the net's
+# spine on its side. A track below everything joins a net's two spines. The ports' spines run up
+# to the top edge, where the ports are labelled.
 #
 # Transistors: gates contacted at the bottom only (gates leave downwards, diffusion columns
 # upwards, so the two never cross), each strip inside the generator's guard ring (p-tap for NMOS,
@@ -47,11 +48,14 @@ ROWS = {
     "N": ["Mb1", "Mb2", "Mvn", "Mb5", "Mcm", "pair M1a M1b", "matched M3a M3b", "Mn3", "Mn2",
           "Mrn", "Mir", "Msa", "Msb", "Mpdi", "Mpd1", "Mpd3", "Mpd5", "Mpd7"],
     # MIM units: the 2 x 2 Cin/Cri square is the first two columns of the two rows
-    "C1": ["Cin1", "Cri1", "Cro", "Cca", "Rdc", "Rga", "Rgb", "Rnc", "Rvp", "Rla", "Rlb"],
+    "C1": ["Cin1", "Cri1", "Cro", "Cca"],
     "C2": ["Cri2", "Cin2", "Ccb", "Ccm"],
+    "R": [],
 }
-ROW_ORDER = ["P", "N", "C1", "C2"]
-PIN_SIDE = {"C1": "up", "C2": "down"}    # MIM rows: the side their pins leave from
+# Two stacks of rows, left and right of the spines; each row's channels lie above and below it
+STACKS = [["P", "N"], ["C1", "C2", "R"]]
+ROW_ORDER = STACKS[0] + STACKS[1]
+PIN_SIDE = {"C1": "up", "C2": "down", "R": "down"}    # the side that the pins of a row leave from
 RES_SEGMENT_UM = 40.0      # longest straight segment of a bent resistor
 # What each bend of a generated bent res_high_po adds to the length that Magic extracts, by width
 # (from Magic's extraction of this layout: 4 x 38.75 um at 1 um gave 149.28 um); the segments are
@@ -228,7 +232,7 @@ def build_rows(devices):
             elif item in devices:
                 used.add(item)
                 rows[r] += make_strips(devices[item])
-    default = {"pfet": "P", "nfet": "N", "res": "C1", "cap": "C2"}
+    default = {"pfet": "P", "nfet": "N", "res": "R", "cap": "C2"}
     for name, dev in devices.items():
         if name not in used:
             rows[default[kind(dev)]] += make_strips(dev)
@@ -397,176 +401,172 @@ def main():
     top = ly.create_cell(CELL)
     dr = Drawer(ly, top)
 
-    # place: rows from the top down; each row's pins are collected per channel side
-    pins = {}       # (row, side) -> list of (x, y, net, layer, width)
-    row_boxes = {}
-    y_cursor = 0
-    placed = []
+    # 1. each row on its own: left edge at x = 0, top at y = 0
+    placed, size = [], {}
     for r in ROW_ORDER:
-        x = 0
-        row_top = y_cursor
+        side = PIN_SIDE.get(r)
         items = []
         for st in rows[r]:
             ci, wt = gen[gen_key(st)]
             cell = ly.cell(ci)
-            geo = analyse(ly, cell, st)
-            side = PIN_SIDE.get(r)
             rot = 0
             if st["kind"] == "res" and st["nx"] == 1:
                 rot = 1                  # R90: a straight resistor on its side
             elif st["kind"] == "res" and side == "up":
                 rot = 2                  # R180: the bent resistor's terminals are at its bottom
-            if st["kind"] == "cap" and side == "down":
+            elif st["kind"] == "cap" and side == "down":
                 rot = 2
             t = db.Trans(rot, False, 0, 0) * wt
-            bb = cell.bbox().transformed(t)
-            items.append((st, ci, t, bb, geo))
+            items.append((st, ci, t, cell.bbox().transformed(t), analyse(ly, cell, st)))
+        if not items:
+            continue
         height = max(bb.height() for _, _, _, bb, _ in items)
-        y_base = row_top - height        # row bottom
+        x = 0
         for st, ci, t, bb, geo in items:
-            # pins leave upwards (MOS columns, MIM row C1): align tops; downwards: align bottoms
-            dx = x - bb.left
-            dy = y_base - bb.bottom if PIN_SIDE.get(r) == "down" else row_top - bb.top
-            full = db.Trans(dx, dy) * t
-            top.insert(db.CellInstArray(ci, full))
-            placed.append((r, st, full, geo))
-            x = bb.right + dx + um(GAP)
-        row_boxes[r] = (0, y_base, x, row_top)
-        y_cursor = y_base - um(3.0)
+            # pins leave upwards (MOS columns, rows with side up): align tops; else bottoms
+            dy = -height - bb.bottom if side == "down" else -bb.top
+            placed.append((r, st, db.Trans(x - bb.left, dy) * t, geo))
+            x += bb.width() + um(GAP)
+        size[r] = (x - um(GAP), height)
 
-    # channel space: rows were stacked without channels; count tracks, then shift rows down
-    def tr(t, x, y):
-        p = t * db.Point(x, y)
-        return p.x, p.y
-
-    raw_pins = []    # (row, side, x, y, net, kind)
+    # 2. pins, in each row's own coordinates: (row, side, trans, x, y, [y2,] net, what)
+    pins = []
     for r, st, t, geo in placed:
         if st["kind"] in ("nfet", "pfet"):
             for (cx, cy), net in zip(geo["cols"], st["cols"]):
-                raw_pins.append((r, "up", t, cx, cy, net, "col"))
+                pins.append((r, "up", t, cx, cy, net, "col"))
             for (gx, gb, gt), net in zip(geo["pads"], st["gates"]):
-                raw_pins.append((r, "down", t, gx, gb, gt, net, "gate"))
-            raw_pins.append((r, "up", t) + ring_pin(t, geo["ring"], "up") + (st["body"], "ring"))
+                pins.append((r, "down", t, gx, gt, net, "gate"))
+            pins.append((r, "up", t) + ring_pin(t, geo["ring"], "up") + (st["body"], "ring"))
         elif st["kind"] == "res":
             side = PIN_SIDE[r]
             for b, net in zip(geo["terms"], st["pins"]):
                 # bent: the terminal's far end; straight (on its side): the terminal's centre
                 yy = b.center().y if st["nx"] == 1 else b.bottom + 160
-                raw_pins.append((r, side, t, b.center().x, yy, net, "term1" if st["nx"] == 1 else "term"))
-            raw_pins.append((r, side, t) + ring_pin(t, geo["ring"], side) + (st["body"], "ring"))
+                pins.append((r, side, t, b.center().x, yy, net, "term1" if st["nx"] == 1 else "term"))
+            pins.append((r, side, t) + ring_pin(t, geo["ring"], side) + (st["body"], "ring"))
         else:
             pl, sp = geo["plate"], geo["strip"]
             side = PIN_SIDE[r]
-            raw_pins.append((r, side, t, pl.center().x, pl.top, st["pins"][0], "plate"))
-            raw_pins.append((r, side, t, sp.center().x, sp.top, st["pins"][1], "strip"))
+            pins.append((r, side, t, pl.center().x, pl.top, st["pins"][0], "plate"))
+            pins.append((r, side, t, sp.center().x, sp.top, st["pins"][1], "strip"))
 
-    # channels: for each (row, side) its nets, in order of first use
+    # 3. channels: each row side's nets, in order of first use; then the two stacks top-down
     chan_nets = {}
-    for p in raw_pins:
-        key = (p[0], p[1])
-        net = p[-2]
-        chan_nets.setdefault(key, [])
-        if net not in chan_nets[key]:
-            chan_nets[key].append(net)
-    # vertical layout: channel heights, then row offsets
-    order = []
-    for r in ROW_ORDER:
-        order += [("chan", (r, "up")), ("row", r), ("chan", (r, "down"))]
-    shift = {}
-    track_y = {}
-    y = 0
-    row_y_orig = {r: row_boxes[r] for r in ROW_ORDER}
-    for what, key in order:
-        if what == "chan":
-            nets = chan_nets.get(key, [])
-            if not nets:
+    for p in pins:
+        nets = chan_nets.setdefault((p[0], p[1]), [])
+        if p[5] not in nets:
+            nets.append(p[5])
+    offset, track_y = {}, {}
+    for stack in STACKS:
+        y = 0
+        for r in stack:
+            if r not in size:
                 continue
-            h = um(1.5 + TRACK_PITCH * len(nets))
-            for i, net in enumerate(nets):
-                # up-channel: first net nearest the row (bottom); down-channel: nearest the row (top)
-                if key[1] == "up":
-                    track_y[(key, net)] = y - h + um(1.0 + TRACK_PITCH * i)
-                else:
-                    track_y[(key, net)] = y - um(1.0 + TRACK_PITCH * i)
-            y -= h + um(1.0)
-        else:
-            x0, yb, x1, yt = row_y_orig[key]
-            shift[key] = y - yt
-            y -= (yt - yb) + um(3.0)
-    # move the instances of each row
-    top.clear_insts()
-    for r, st, t, geo in placed:
-        ci = gen[gen_key(st)][0]
-        top.insert(db.CellInstArray(ci, db.Trans(0, shift[r]) * t))
-
-    x_right = max(row_boxes[r][2] for r in ROW_ORDER)
+            for side in ("up", "down"):
+                nets = chan_nets.get((r, side), [])
+                if side == "down":
+                    offset[r] = y
+                    y -= size[r][1] + um(1.0)
+                for i, net in enumerate(nets):
+                    # the first net's track is the nearest the row
+                    if side == "up":
+                        track_y[(r, side, net)] = y - um(1.5 + TRACK_PITCH * (len(nets) - 1 - i))
+                    else:
+                        track_y[(r, side, net)] = y - um(1.0 + TRACK_PITCH * i)
+                if nets:
+                    y -= um(1.5 + TRACK_PITCH * len(nets))
+                y -= um(1.0)
+            y -= um(2.0)
     nets_all = []
-    for p in raw_pins:
-        if p[-2] not in nets_all:
-            nets_all.append(p[-2])
+    for p in pins:
+        if p[5] not in nets_all:
+            nets_all.append(p[5])
     for pnet in ports:
         if pnet not in nets_all:
             sys.exit("layout: port %s has no device" % pnet)
-    spine_x = {net: x_right + um(3.0 + TRACK_PITCH * i) for i, net in enumerate(nets_all)}
+    # spines: one column of them for the left stack's tracks and one for the right stack's, so
+    # that tracks of the two stacks never meet; a net in both (and a port of the right stack)
+    # joins its two spines by a track below both stacks
+    in_left = {p[5] for p in pins if p[0] in STACKS[0]}
+    in_right = {p[5] for p in pins if p[0] in STACKS[1]}
+    joined = [n for n in nets_all if n in in_right and (n in in_left or n in ports)]
+    left_w = max(size[r][0] for r in STACKS[0] if r in size)
+    spine_x = {("L", net): left_w + um(3.0 + TRACK_PITCH * i) for i, net in enumerate(nets_all)}
+    x_r = left_w + um(3.0 + TRACK_PITCH * (len(nets_all) + 1))
+    spine_x.update({("R", net): x_r + um(TRACK_PITCH * i) for i, net in enumerate(nets_all)})
+    right_x0 = x_r + um(3.0 + TRACK_PITCH * len(nets_all))
+    xoff = {r: (0 if r in STACKS[0] else right_x0) for r in size}
+    y_join = min(track_y.values()) - um(3.0)
+    join_y = {net: y_join - um(TRACK_PITCH * i) for i, net in enumerate(joined)}
+    for r, st, t, geo in placed:
+        top.insert(db.CellInstArray(gen[gen_key(st)][0], db.Trans(xoff[r], offset[r]) * t))
 
-    # pins and risers
+    # 4. pins and risers
     track_span = {}
-    for p in raw_pins:
-        r, side, t = p[0], p[1], p[2]
-        net, what = p[-2], p[-1]
-        key = (r, side)
-        ty = track_y[(key, net)]
-        t = db.Trans(0, shift[r]) * t
+    for r, side, t, px, py, net, what in pins:
+        ty = track_y[(r, side, net)]
+        p = db.Trans(xoff[r], offset[r]) * t * db.Point(px, py)
+        x, y = p.x, p.y
         if what == "gate":
-            gx, gb, gt = p[3], p[4], p[5]
-            # met1 pad grown downwards from the generator's gate pad, via1, met2 riser down
-            x, yb = tr(t, gx, gt)
-            cy = yb - 160
+            cy = y - 160          # met1 pad grown downwards from the generator's gate pad
             dr.via1_pad(x, cy)
             dr.box(M2, x - 100, cy, x + 100, ty)
             dr.via2_land(x, ty)
-        elif what in ("col",):
-            x, yt = tr(t, p[3], p[4])
-            cy = yt - 160
+        elif what == "col":
+            cy = y - 160          # on the column's top end
             dr.via1_pad(x, cy)
             dr.box(M2, x - 100, cy, x + 100, ty)
             dr.via2_land(x, ty)
         elif what in ("ring", "term", "term1"):
-            x, y0 = tr(t, p[3], p[4])
             # a straight resistor's terminal (term1) already carries metal1; a bent one's and a
             # ring's are li only
-            dr.via1_stack(x, y0, with_mcon=(what != "term1"))
+            dr.via1_stack(x, y, with_mcon=(what != "term1"))
             if what == "ring":
-                dr.sq(LI, x, y0, 85)
-            dr.box(M2, x - 100, y0, x + 100, ty)
+                dr.sq(LI, x, y, 85)
+            dr.box(M2, x - 100, y, x + 100, ty)
             dr.via2_land(x, ty)
         else:
             # MIM plate or bottom-plate strip: metal4 straight to the track, via3 down to it
-            x, ye = tr(t, p[3], p[4])
             half = 500 if what == "plate" else 240
             into = -300 if side == "up" else 300     # overlap the plate's edge
-            dr.box(M4, x - half, ye + into, x + half, ty)
+            dr.box(M4, x - half, y + into, x + half, ty)
             dr.sq(VIA3, x, ty, 100)
             dr.sq(M4, x, ty, 250)
-        span = track_span.setdefault((key, net), [x, x])
+        span = track_span.setdefault((r, side, net), [x, x])
         span[0], span[1] = min(span[0], x), max(span[1], x)
 
-    # tracks to the spines, spines, port labels
+    # 5. tracks to the spines, spines, joins, port labels
     spine_span = {}
-    for (key, net), (xa, xb) in track_span.items():
-        ty = track_y[(key, net)]
-        xs = spine_x[net]
-        dr.box(M3, xa - 300, ty - um(TRACK_W) // 2, xs + 300, ty + um(TRACK_W) // 2)
+
+    def reach(key, y):
+        sp = spine_span.setdefault(key, [y, y])
+        sp[0], sp[1] = min(sp[0], y), max(sp[1], y)
+
+    for (r, side, net), (xa, xb) in track_span.items():
+        ty = track_y[(r, side, net)]
+        key = ("L" if r in STACKS[0] else "R", net)
+        xs = spine_x[key]
+        dr.box(M3, min(xa, xs) - 300, ty - um(TRACK_W) // 2, max(xb, xs) + 300, ty + um(TRACK_W) // 2)
         dr.sq(VIA3, xs, ty, 100)
-        s = spine_span.setdefault(net, [ty, ty])
-        s[0], s[1] = min(s[0], ty), max(s[1], ty)
-    for net, (ya, yb) in spine_span.items():
-        xs = spine_x[net]
+        reach(key, ty)
+    for net, jy in join_y.items():
+        xl, xr = spine_x[("L", net)], spine_x[("R", net)]
+        dr.box(M3, xl - 300, jy - um(TRACK_W) // 2, xr + 300, jy + um(TRACK_W) // 2)
+        for key in (("L", net), ("R", net)):
+            dr.sq(VIA3, spine_x[key], jy, 100)
+            reach(key, jy)
+    y_top = max(yb for _, yb in spine_span.values())
+    for net in ports:
+        xs = spine_x[("L", net)]
+        yb = y_top + um(3.0)           # ports end in a row along the top edge
+        reach(("L", net), yb)
+        dr.box(M4_PIN, xs - 250, yb - 500, xs + 250, yb + 300)
+        for lp in (M4_TXT, M4_PIN):
+            top.shapes(dr.layer(lp)).insert(db.Text(net, db.Trans(xs, yb)))
+    for key, (ya, yb) in spine_span.items():
+        xs = spine_x[key]
         dr.box(M4, xs - 250, ya - 300, xs + 250, yb + 300)
-        if net in ports:
-            dr.box(M4_PIN, xs - 250, yb - 300, xs + 250, yb + 300)
-            for lp in (M4_TXT, M4_PIN):
-                top.shapes(dr.layer(lp)).insert(db.Text(net, db.Trans(xs, yb)))
 
     # keep only the device cells (drop the wrappers and Magic's library cell)
     for name in ["devlib"] + ["dev%d" % i for i in range(len(keys))]:

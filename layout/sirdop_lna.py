@@ -65,6 +65,9 @@ RES_BEND_UM = {0.35: 0.0, 1.0: -1.907}
 FINGER_MAX_UM = 25.0       # widest MOS finger (sets nf where the schematic's finger is wider)
 GAP = 1.5                  # between strips (> 1.27 um n-well spacing)
 TRACK_W, TRACK_PITCH = 0.5, 1.2
+# Nets kept a free track away from every other (the summing node and the OTA's gates): first in
+# each channel and spine column, each followed by an empty slot
+ISOLATE = ["vg", "vgi"]
 RISER_W = 0.2
 
 # GDS layers
@@ -457,6 +460,14 @@ def main():
         nets = chan_nets.setdefault((p[0], p[1]), [])
         if p[5] not in nets:
             nets.append(p[5])
+    def spaced(nets):
+        out = []
+        for n in ISOLATE:
+            if n in nets:
+                out += [n, None]
+        return out + [n for n in nets if n not in ISOLATE]
+
+    chan_nets = {k: spaced(v) for k, v in chan_nets.items()}
     offset, track_y = {}, {}
     for stack in STACKS:
         y = 0
@@ -469,6 +480,8 @@ def main():
                     offset[r] = y
                     y -= size[r][1] + um(1.0)
                 for i, net in enumerate(nets):
+                    if net is None:
+                        continue
                     # the first net's track is the nearest the row
                     if side == "up":
                         track_y[(r, side, net)] = y - um(1.5 + TRACK_PITCH * (len(nets) - 1 - i))
@@ -490,7 +503,8 @@ def main():
     # joins its two spines by a track below both stacks
     in_left = {p[5] for p in pins if p[0] in STACKS[0]}
     in_right = {p[5] for p in pins if p[0] in STACKS[1]}
-    joined = [n for n in nets_all if n in in_right and (n in in_left or n in ports)]
+    joined = spaced([n for n in nets_all if n in in_right and (n in in_left or n in ports)])
+    nets_all = spaced(nets_all)
     left_w = max(size[r][0] for r in STACKS[0] if r in size)
     spine_x = {("L", net): left_w + um(3.0 + TRACK_PITCH * i) for i, net in enumerate(nets_all)}
     x_r = left_w + um(3.0 + TRACK_PITCH * (len(nets_all) + 1))
@@ -498,7 +512,7 @@ def main():
     right_x0 = x_r + um(3.0 + TRACK_PITCH * len(nets_all))
     xoff = {r: (0 if r in STACKS[0] else right_x0) for r in size}
     y_join = min(track_y.values()) - um(3.0)
-    join_y = {net: y_join - um(TRACK_PITCH * i) for i, net in enumerate(joined)}
+    join_y = {net: y_join - um(TRACK_PITCH * i) for i, net in enumerate(joined) if net}
     for r, st, t, geo in placed:
         top.insert(db.CellInstArray(gen[gen_key(st)][0], db.Trans(xoff[r], offset[r]) * t))
 
@@ -567,6 +581,11 @@ def main():
     for key, (ya, yb) in spine_span.items():
         xs = spine_x[key]
         dr.box(M4, xs - 250, ya - 300, xs + 250, yb + 300)
+    # inner nets keep the schematic's names (text only, no pin): benches probe them by name
+    for net in nets_all:
+        if net and net not in ports:
+            key = ("L", net) if ("L", net) in spine_span else ("R", net)
+            top.shapes(dr.layer(M4_TXT)).insert(db.Text(net, db.Trans(spine_x[key], spine_span[key][1])))
 
     # keep only the device cells (drop the wrappers and Magic's library cell)
     for name in ["devlib"] + ["dev%d" % i for i in range(len(keys))]:

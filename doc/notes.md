@@ -164,3 +164,24 @@ Scratch runs below are hand-run decks of the DAC and buffer (build folder, not c
     step) gave 53.6 dB against 52.8 dB suppression, the same wake-up (8.30 us) and power (2.223 mW),
     on the same cells (scratch copy of the deck; both read with the measurement of note 32). The
     residue is ~0.5 LSB rms, so 0.7 dB is a few hundredths of a LSB per window.
+
+## LNA layout (layout/sirdop_lna.py, signoff/lna.toml)
+
+Runs below are `signoff run signoff/lna.toml --only drc,lvs,pex` unless named otherwise.
+
+36. **Metal1/metal2 spacing 0.12 um at the 0.15 um switches.** Via pads 0.32 um square on diffusion
+    columns 0.44 um apart. Fix: pads 0.26 x 0.32 um (the via's 0.085 um enclosure along the column).
+37. **Magic: poly contact too close to the resistor body on the 5.5 um load resistors** (bent into
+    two 2.75 um segments). Fix: resistors up to 40 um are drawn straight, on their side.
+38. **mcon spacing on the straight resistors' terminals**: they already carry metal1, and an extra
+    mcon landed beside the generator's. Fix: via1 only on those terminals.
+39. **LVS: Rnc and Rvp (1 x 155 um) extracted at 149.28 um**: each bend of a bent 1 um res_high_po
+    loses 1.907 um in Magic's extraction. Fix: the segments are lengthened by that much per bend
+    (155.0 um extracted); at 0.35 um the bends add 0.11 % (2002.21 um for 2000), left as drawn.
+40. **LVS: nets shorted when the two stacks of rows came side by side**: a left track running to its
+    spine met a right track of another net at the same height. Fix: a spine column for each stack
+    and one track below both that joins a net's two spines.
+41. **Cin/Cri ratio off by 0.6 % in the extraction**: vg ran on tracks and spines beside vlna (61 fF
+    more on vg-vlna than on vg-vin). Fix: vg and vgi first in every channel and spine column with a
+    free slot beside them: 11 fF left (0.1 %). Run: `signoff extract signoff/lna.toml`, capacitors
+    summed by net pair.

@@ -57,11 +57,11 @@ STACKS = [["P", "N"], ["C1", "C2", "R"]]
 ROW_ORDER = STACKS[0] + STACKS[1]
 PIN_SIDE = {"C1": "up", "C2": "down", "R": "down"}    # the side that the pins of a row leave from
 RES_SEGMENT_UM = 40.0      # longest straight segment of a bent resistor
-# What each bend of a generated bent res_high_po adds to the length that Magic extracts, by width
-# (from Magic's extraction of this layout: 4 x 38.75 um at 1 um gave 149.28 um); the segments are
-# lengthened so that the total is the schematic's. At 0.35 um, 50 x 40 um gave 2002.21 um (+0.11 %,
-# left as it is: a fractional correction there moved it the other way, to 2004.33 um).
-RES_BEND_UM = {0.35: 0.0, 1.0: -1.907}
+# Length that Magic extracts from a generated bent res_high_po of nx segments of l at width w:
+# nx*l + (nx - 1)*(0.48 - w) - 4.16 um (fits Magic's extraction of eight such resistors, 0.35 to
+# 2.85 um wide, 3 to 49 bends, to 0.01 um); segments are sized from it, on a 0.01 um grid.
+RES_BEND_UM = 0.48         # each bend adds this less the width
+RES_ENDS_UM = -4.16        # the two ends together
 FINGER_MAX_UM = 25.0       # widest MOS finger (sets nf where the schematic's finger is wider)
 GAP = 1.5                  # between strips (> 1.27 um n-well spacing)
 TRACK_W, TRACK_PITCH = 0.5, 1.2
@@ -207,9 +207,7 @@ def strips_res(dev):
             nx += 2
     seg = l / nx
     if nx > 1:
-        if w not in RES_BEND_UM:
-            sys.exit("layout: no bend correction for a %g um res_high_po (%s)" % (w, dev["name"]))
-        seg = (l - (nx - 1) * RES_BEND_UM[w]) / nx
+        seg = round((l - (nx - 1) * (RES_BEND_UM - w) - RES_ENDS_UM) / nx, 2)
     return [{"kind": "res", "model": dev["model"], "w": w, "l": seg, "nx": nx,
              "pins": [a, b], "body": body, "name": dev["name"]}]
 

@@ -185,3 +185,7 @@ Runs below are `signoff run signoff/lna.toml --only drc,lvs,pex` unless named ot
     more on vg-vlna than on vg-vin). Fix: vg and vgi first in every channel and spine column with a
     free slot beside them: 11 fF left (0.1 %). Run: `signoff extract signoff/lna.toml`, capacitors
     summed by net pair.
+42. **A per-bend correction alone did not hold** (1 um wide: -1.91 um a bend at 3 bends, -0.98 at
+    9). Eight bent resistors, 0.35 to 2.85 um wide, fit nx*l + (nx - 1)*(0.48 - w) - 4.16 um to
+    0.01 um; the script sizes segments from that (2000.21 um for 2000, 155.0 for 155). Run: `signoff
+    extract signoff/lna.toml` on a scratch copy of the schematic with five extra resistors.

@@ -28,10 +28,12 @@ for layer, dt, colour in LAYERS:
     lp.transparent = True
     view.insert_layer(view.end_layers(), lp)
 lp = pya.LayerPropertiesNode()
-lp.source = "71/5@1"
+lp.source = "71/16@1"      # port labels only
 lp.frame_color = 0x000000
 view.insert_layer(view.end_layers(), lp)
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1000, 700)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 1000
+view.save_image(PNG, width, int(width * box.height() / box.width()) + 40)
 print("wrote", PNG)

@@ -10,7 +10,7 @@
 # the resistors; between them vertical metal4 spines, a column for each side. Every row has a
 # wiring channel on each side: a horizontal metal3 track for each net that the row needs there,
 # reached by vertical metal2 (metal4 from the MIM plates) from each pin and running to the net's
-# spine on its side. A track below everything joins a net's two spines. The ports' spines run up
+# spine on its side. A track above both stacks joins a net's two spines. The ports' spines run up
 # to the top edge, where the ports are labelled.
 #
 # Transistors: gates contacted at the bottom only (gates leave downwards, diffusion columns
@@ -50,12 +50,15 @@ ROWS = {
     # MIM units: the 2 x 2 Cin/Cri square is the first two columns of the two rows
     "C1": ["Cin1", "Cri1", "Cro", "Cca"],
     "C2": ["Cri2", "Cin2", "Ccb", "Ccm"],
+    # resistors of the OTA and its bias beside the transistors; the others (the 2 MOhm DC path)
+    # with the MIM units
+    "RL": ["Rla", "Rlb", "Rnc", "Rvp"],
     "R": [],
 }
 # Two stacks of rows, left and right of the spines; each row's channels lie above and below it
-STACKS = [["P", "N"], ["C1", "C2", "R"]]
+STACKS = [["P", "N", "RL"], ["C1", "C2", "R"]]
 ROW_ORDER = STACKS[0] + STACKS[1]
-PIN_SIDE = {"C1": "up", "C2": "down", "R": "down"}    # the side that the pins of a row leave from
+PIN_SIDE = {"C1": "up", "C2": "down", "RL": "up", "R": "down"}    # the side a row's pins leave from
 RES_SEGMENT_UM = 40.0      # longest straight segment of a bent resistor
 # Length that Magic extracts from a generated bent res_high_po of nx segments of l at width w:
 # nx*l + (nx - 1)*(0.48 - w) - 4.16 um (fits Magic's extraction of eight such resistors, 0.35 to
@@ -498,7 +501,7 @@ def main():
             sys.exit("layout: port %s has no device" % pnet)
     # spines: one column of them for the left stack's tracks and one for the right stack's, so
     # that tracks of the two stacks never meet; a net in both (and a port of the right stack)
-    # joins its two spines by a track below both stacks
+    # joins its two spines by a track above both stacks
     in_left = {p[5] for p in pins if p[0] in STACKS[0]}
     in_right = {p[5] for p in pins if p[0] in STACKS[1]}
     joined = spaced([n for n in nets_all if n in in_right and (n in in_left or n in ports)])
@@ -509,8 +512,8 @@ def main():
     spine_x.update({("R", net): x_r + um(TRACK_PITCH * i) for i, net in enumerate(nets_all)})
     right_x0 = x_r + um(3.0 + TRACK_PITCH * len(nets_all))
     xoff = {r: (0 if r in STACKS[0] else right_x0) for r in size}
-    y_join = min(track_y.values()) - um(3.0)
-    join_y = {net: y_join - um(TRACK_PITCH * i) for i, net in enumerate(joined) if net}
+    y_join = max(track_y.values()) + um(3.0)
+    join_y = {net: y_join + um(TRACK_PITCH * i) for i, net in enumerate(joined) if net}
     for r, st, t, geo in placed:
         top.insert(db.CellInstArray(gen[gen_key(st)][0], db.Trans(xoff[r], offset[r]) * t))
 

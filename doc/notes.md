@@ -189,3 +189,14 @@ Runs below are `signoff run signoff/lna.toml --only drc,lvs,pex` unless named ot
     9). Eight bent resistors, 0.35 to 2.85 um wide, fit nx*l + (nx - 1)*(0.48 - w) - 4.16 um to
     0.01 um; the script sizes segments from that (2000.21 um for 2000, 155.0 for 155). Run: `signoff
     extract signoff/lna.toml` on a scratch copy of the schematic with five extra resistors.
+43. **lna_loop gives no phase margin at ss_cold on the frozen LNA** (noise branch 7bf0cd3: Rga/Rgb
+    gone). Cause: this branch's deck gives pga/pgb no DC level while the LNA integrates (UGF read
+    0.3 MHz at tt); not a layout failure. With DC-only servos to vpg on pga/pgb added to a scratch
+    copy of the rewritten loop deck (window and reset states), the extracted LNA gave 77.4 deg at tt,
+    81.5 at ss_cold, 79.3 at ss_hot and 70.3 at ff_hot (the window state's, the worse of the two);
+    the schematic 87.9, 90.8, 89.3 and 81.0. The drawn block costs ~10 deg, mostly the fingers'
+    column-to-column and channel coupling on sn, out1a/b, p1a/b, n1a/b (160-235 fF each). The
+    common-mode step's overshoot rose from 68-98 % to 92-125 %. One ss_cold run of the window op on
+    the extracted LNA failed gmin and source stepping (the schematic needed true gmin stepping);
+    the next layout converged. Runs: `signoff sim signoff/lna.toml lna_loop --corner C` (and
+    --schematic) in a scratch copy.

@@ -6,8 +6,9 @@
 # the schematic, so what is drawn is what the schematic says; the table below holds the layout's
 # own choices (which row, which devices are matched and how).
 #
-# Floorplan: on the left the PMOS row over the NMOS row; on the right two rows of MIM units over
-# the resistors; between them vertical metal4 spines, a column for each side. Every row has a
+# Floorplan: on the left the PMOS row over the NMOS row over the OTA's resistors; on the right two
+# rows of MIM units over the 2 MOhm DC path; between them vertical metal4 spines, a column for each
+# side. Every row has a
 # wiring channel on each side: a horizontal metal3 track for each net that the row needs there,
 # reached by vertical metal2 (metal4 from the MIM plates) from each pin and running to the net's
 # spine on its side. A track above both stacks joins a net's two spines. The ports' spines run up
@@ -27,7 +28,6 @@
 # Run: $PYTHON_EXE layout/sirdop_lna.py  (make layout). Needs magic and $PDK_ROOT (sky130A).
 
 import os
-import re
 import subprocess
 import sys
 
@@ -71,7 +71,7 @@ TRACK_W, TRACK_PITCH = 0.5, 1.2
 # Nets kept a free track away from every other (the summing node and the OTA's gates): first in
 # each channel and spine column, each followed by an empty slot
 ISOLATE = ["vg", "vgi"]
-RISER_W = 0.2
+RISER = 100                # half width of a metal2 riser, nm
 
 # GDS layers
 LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), \
@@ -313,7 +313,8 @@ def ring_sides(boxes, outer):
 
 
 def analyse(ly, cell, st):
-    """Pins of a generated device in its own coordinates: (x, y, layer, net-role, width)."""
+    """Where a generated device can be reached, in its own coordinates: MOS diffusion columns (top
+    ends), gate pads (bottom), guard ring (its li box); resistor terminals; MIM plate and strip."""
     lis = shapes(ly, cell, LI)
     outer = db.Box()
     for b in lis:
@@ -526,12 +527,12 @@ def main():
         if what == "gate":
             cy = y - 160          # met1 pad grown downwards from the generator's gate pad
             dr.via1_pad(x, cy)
-            dr.box(M2, x - 100, cy, x + 100, ty)
+            dr.box(M2, x - RISER, cy, x + RISER, ty)
             dr.via2_land(x, ty)
         elif what == "col":
             cy = y - 160          # on the column's top end
             dr.via1_pad(x, cy)
-            dr.box(M2, x - 100, cy, x + 100, ty)
+            dr.box(M2, x - RISER, cy, x + RISER, ty)
             dr.via2_land(x, ty)
         elif what in ("ring", "term", "term1"):
             # a straight resistor's terminal (term1) already carries metal1; a bent one's and a
@@ -539,7 +540,7 @@ def main():
             dr.via1_stack(x, y, with_mcon=(what != "term1"))
             if what == "ring":
                 dr.sq(LI, x, y, 85)
-            dr.box(M2, x - 100, y, x + 100, ty)
+            dr.box(M2, x - RISER, y, x + RISER, ty)
             dr.via2_land(x, ty)
         else:
             # MIM plate or bottom-plate strip: metal4 straight to the track, via3 down to it

@@ -68,9 +68,10 @@ RES_ENDS_UM = -4.16        # the two ends together
 FINGER_MAX_UM = 25.0       # widest MOS finger (sets nf where the schematic's finger is wider)
 GAP = 1.5                  # between strips (> 1.27 um n-well spacing)
 TRACK_W, TRACK_PITCH = 0.5, 1.2
-# Nets kept a free track away from every other (the summing node and the OTA's gates): first in
-# each channel and spine column, each followed by an empty slot
-ISOLATE = ["vg", "vgi"]
+# Nets kept a free track away from every other, first in each channel and spine column, each
+# followed by an empty slot: the summing node and the OTA's gates (Cin/Cri ratio), the first
+# stage's outputs and the mirror node (the poles beyond the crossover)
+ISOLATE = ["vg", "vgi", "out1a", "out1b", "pm"]
 RISER = 100                # half width of a metal2 riser, nm
 
 # GDS layers

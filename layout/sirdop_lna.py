@@ -45,7 +45,7 @@ OUT = os.path.join(ROOT, "build", "gds", CELL + ".gds")
 ROWS = {
     "P": ["Mb3", "Mb4", "Mvp", "Mpt", "pair M2a M2b", "matched M4a M4b", "Mp3", "Mp2",
           "Mrp", "Mipr", "Mpdip", "Mpd2", "Mpd6", "Mpd8"],
-    "N": ["Mb1", "Mb2", "Mvn", "Mb5", "Mcm", "pair M1a M1b", "matched M3a M3b", "Mn3", "Mn2",
+    "N": ["Mb1", "Mb2", "Mvn", "Mb5", "Mtf", "Mcm", "pair M1a M1b", "matched M3a M3b", "Mn3", "Mn2",
           "Mrn", "Mir", "Msa", "Msb", "Mpdi", "Mpd1", "Mpd3", "Mpd5", "Mpd7"],
     # MIM units: the 2 x 2 Cin/Cri square is the first two columns of the two rows
     "C1": ["Cin1", "Cri1", "Cro", "Cca"],

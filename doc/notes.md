@@ -200,3 +200,14 @@ Runs below are `signoff run signoff/lna.toml --only drc,lvs,pex` unless named ot
     the extracted LNA failed gmin and source stepping (the schematic needed true gmin stepping);
     the next layout converged. Runs: `signoff sim signoff/lna.toml lna_loop --corner C` (and
     --schematic) in a scratch copy.
+44. **Poles beyond the crossover moved by the drawn wiring.** Removing the extracted capacitors of
+    out1a/out1b alone gave back 7 of the ~10 deg (window state, tt); they held 175 fF each. Fix: out1a,
+    out1b and pm also get a free track beside them (130, 130 and 57 fF), 77.4 -> 80.2 deg at tt.
+    Run: scratch copy of the rewritten loop deck with DC-only servos on pga/pgb, `signoff sim
+    signoff/lna.toml lna_loop --corner tt`, the extracted netlist edited through `extracted`.
+45. **Device list 22240c4 (Mtf added, Mcm 36/0.5)** drawn the same way: DRC, LVS and extraction
+    pass. In the scratch deck above, the extracted LNA gives 80.0 deg at tt, 80.7 at ss_hot and 71.8
+    at ff_hot (schematic 87.8 at tt, 80.3 at ff_hot, 91.2 at ss_cold); common-mode overshoot 7-20 %.
+    At ss_cold the window operating point does not converge on the extracted LNA (gmin and source
+    stepping fail, also with 50 steps each; the transient op lands with vlna 736 mV off), so that
+    corner gives no figure there; the schematic converges.

@@ -236,3 +236,49 @@ CPU times are ngspice's user time.
   2.2229 mW, pilot gain 0.995 against 0.976; with the landed settings the deck gave 52.24 dB, and with
   trtol 7 50.95 dB (5 ns: 51.88 dB). The spread, 1-2 dB at 52 dB, is a few hundredths of an LSB per
   window.
+## LNA layout (layout/sirdop_lna.py, signoff/lna.toml)
+
+Runs below are `signoff run signoff/lna.toml --only drc,lvs,pex` unless named otherwise.
+
+36. **Metal1/metal2 spacing 0.12 um at the 0.15 um switches.** Via pads 0.32 um square on diffusion
+    columns 0.44 um apart. Fix: pads 0.26 x 0.32 um (the via's 0.085 um enclosure along the column).
+37. **Magic: poly contact too close to the resistor body on the 5.5 um load resistors** (bent into
+    two 2.75 um segments). Fix: resistors up to 40 um are drawn straight, on their side.
+38. **mcon spacing on the straight resistors' terminals**: they already carry metal1, and an extra
+    mcon landed beside the generator's. Fix: via1 only on those terminals.
+39. **LVS: Rnc and Rvp (1 x 155 um) extracted at 149.28 um**: each bend of a bent 1 um res_high_po
+    loses 1.907 um in Magic's extraction. Fix: the segments are lengthened by that much per bend
+    (155.0 um extracted); at 0.35 um the bends add 0.11 % (2002.21 um for 2000), left as drawn.
+40. **LVS: nets shorted when the two stacks of rows came side by side**: a left track running to its
+    spine met a right track of another net at the same height. Fix: a spine column for each stack
+    and one track below both that joins a net's two spines.
+41. **Cin/Cri ratio off by 0.6 % in the extraction**: vg ran on tracks and spines beside vlna (61 fF
+    more on vg-vlna than on vg-vin). Fix: vg and vgi first in every channel and spine column with a
+    free slot beside them: 11 fF left (0.1 %). Run: `signoff extract signoff/lna.toml`, capacitors
+    summed by net pair.
+42. **A per-bend correction alone did not hold** (1 um wide: -1.91 um a bend at 3 bends, -0.98 at
+    9). Eight bent resistors, 0.35 to 2.85 um wide, fit nx*l + (nx - 1)*(0.48 - w) - 4.16 um to
+    0.01 um; the script sizes segments from that (2000.21 um for 2000, 155.0 for 155). Run: `signoff
+    extract signoff/lna.toml` on a scratch copy of the schematic with five extra resistors.
+43. **lna_loop gives no phase margin at ss_cold on the frozen LNA** (noise branch 7bf0cd3: Rga/Rgb
+    gone). Cause: this branch's deck gives pga/pgb no DC level while the LNA integrates (UGF read
+    0.3 MHz at tt); not a layout failure. With DC-only servos to vpg on pga/pgb added to a scratch
+    copy of the rewritten loop deck (window and reset states), the extracted LNA gave 77.4 deg at tt,
+    81.5 at ss_cold, 79.3 at ss_hot and 70.3 at ff_hot (the window state's, the worse of the two);
+    the schematic 87.9, 90.8, 89.3 and 81.0. The drawn block costs ~10 deg, mostly the fingers'
+    column-to-column and channel coupling on sn, out1a/b, p1a/b, n1a/b (160-235 fF each). The
+    common-mode step's overshoot rose from 68-98 % to 92-125 %. One ss_cold run of the window op on
+    the extracted LNA failed gmin and source stepping (the schematic needed true gmin stepping);
+    the next layout converged. Runs: `signoff sim signoff/lna.toml lna_loop --corner C` (and
+    --schematic) in a scratch copy.
+44. **Poles beyond the crossover moved by the drawn wiring.** Removing the extracted capacitors of
+    out1a/out1b alone gave back 7 of the ~10 deg (window state, tt); they held 175 fF each. Fix: out1a,
+    out1b and pm also get a free track beside them (130, 130 and 57 fF), 77.4 -> 80.2 deg at tt.
+    Run: scratch copy of the rewritten loop deck with DC-only servos on pga/pgb, `signoff sim
+    signoff/lna.toml lna_loop --corner tt`, the extracted netlist edited through `extracted`.
+45. **Device list 22240c4 (Mtf added, Mcm 36/0.5)** drawn the same way: DRC, LVS and extraction
+    pass. In the scratch deck above, the extracted LNA gives 80.0 deg at tt, 80.7 at ss_hot and 71.8
+    at ff_hot (schematic 87.8 at tt, 80.3 at ff_hot, 91.2 at ss_cold); common-mode overshoot 7-20 %.
+    At ss_cold the window operating point does not converge on the extracted LNA (gmin and source
+    stepping fail, also with 50 steps each; the transient op lands with vlna 736 mV off), so that
+    corner gives no figure there; the schematic converges.

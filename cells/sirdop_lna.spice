@@ -12,12 +12,16 @@
 * Port beyond the plan's: vgi (loop-break pair with vg).
 *
 * OTA: two stages. First stage is a cascoded current-reuse pair: NMOS and PMOS input pairs share
-* one 200 uA current, so gm per side is gmn + gmp for one current. SKY130's pfet_01v8 needs |Vgs|
+* one 300 uA current, so gm per side is gmn + gmp for one current (300 rather than the
+* first cut's 200 uA: the pairs' thermal noise was the largest term left once the bias paths were
+* closed). SKY130's pfet_01v8 needs |Vgs|
 * ~ 0.95 V at this density, so an NMOS and a PMOS pair on one gate at VDD/2 do not fit 1.62 V: the
 * PMOS gates are AC-coupled (Cc 5 pF) from vg and vref_in and set to vpg = VDD - 0.25 V - |Vgs| by a
-* replica, through a switch closed with the integrator reset (every sample) and 2 MOhm
-* of res_high_po (DC path for the small-signal benches). The kT/C and injection of that switch are a constant per
-* sample, which the window's difference removes. Resistive load between the two
+* replica, through a switch closed with the integrator reset (every sample), and are held on their
+* coupling capacitors in between: no resistor ties them to the bias, whose noise would reach the pair
+* (the plan, section 10, "Noise"). The kT/C and injection of that switch are a constant per sample,
+* which the window's difference removes. In PD the gates go to VDD. The small-signal benches give
+* pga and pgb their DC level with DC-only servos to vpg. Resistive load between the two
 * outputs (A1 ~ 10) whose midpoint drives the NMOS tail (common-mode feedback: the tail carries
 * exactly the PMOS tail's current, and the output common mode settles at the tail's Vgs, which the
 * second stage's NMOS devices replicate). Second stage is a push-pull pair: Mn2 from out1b, and Mp2
@@ -41,11 +45,12 @@ XCro vlna iout sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 * ---- reset switch and DC path across Cri ----------------------------------------------------------
 * Transmission gate at mid-rail: the nfet carries it (pfet_01v8 is nearly off at VDD/2 below 1.8 V).
-* A W = 2 gate measured 4.8 kOhm at tt (~70 kOhm at ss_cold); W = 8 scales that to ~1.2 kOhm at tt
-* (tau with Cri 12 ns, inside one 31 ns clock) and ~17 kOhm at ss_cold (estimates, not measured),
-* where the reset is partial; a partial reset only leaves a level that the window's difference
-* removes (the system deck prints the LNA's peak excursion).
-XMrn vg rst vlna VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.7 as=1.7 pd=9.2 ps=9.2
+* The reset lasts one clock (31.25 ns) per sample, so Cri must discharge in it at ss_cold, where the
+* nfet has only ~0.2 V of overdrive at VDD/2: W = 8 left most of the previous sample on Cri there
+* (~17 kOhm, tau 170 ns), and the output walked from sample to sample. W = 120 (15 fingers of 8)
+* gives ~1 kOhm at ss_cold; the residue is measured in doc/notes.md. A complete reset also makes the
+* switch's charge injection the same every sample (it always opens from vg = vlna = vref).
+XMrn vg rst vlna VSS sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=15 ad=18.6 as=18.6 pd=137 ps=137
 XMrp vg rstb vlna VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.7 as=1.7 pd=9.2 ps=9.2
 * inverter for the complement; pfet L = 0.25 (at L = 0.15 an off pfet leaks ~30 nA/um at ff_hot)
 XMir rstb rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,8 +74,8 @@ XRnc ncas ncd VSS sky130_fd_pr__res_high_po W=1 L=155
 XMb5 ncd ncd VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- first stage --------------------------------------------------------------------------------
-* PMOS tail 20 x 10 uA = 200 uA; wide so it stays saturated with ~0.1 V at ss_cold, 1.62 V
-XMpt sp pb VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=160 nf=16 ad=24.6 as=24.6 pd=170 ps=170
+* PMOS tail 30 x 10 uA = 300 uA; wide so it stays saturated with ~0.1 V at ss_cold, 1.62 V
+XMpt sp pb VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=240 nf=24 ad=36.3 as=36.3 pd=254 ps=254
 * PMOS input pair: 200 um x 0.5 um each (100 um2: flicker), weak inversion for gm/Id ~ 20 and a
 * low |Vgs| (the current-reuse stack must fit 1.62 V); body tied to the common source
 XM2a p1a pga sp sp sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=8 ad=32.6 as=32.6 pd=110 ps=110
@@ -78,16 +83,15 @@ XM2b p1b pgb sp sp sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=8 ad=32.6 as=32.6 pd=1
 * AC coupling of the PMOS gates: 5 pF against ~0.5 pF of gate keeps 90% of the PMOS gm
 XCca vgi pga sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCcb vref_in pgb sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-* gate bias switches, closed with rst: the gates start each sample at vpg (and after PD at once)
+* gate bias switches, closed with rst: the gates start each sample at vpg (and after PD at once);
+* open, they hold the gates for the rest of the sample (7 clocks), with ~0 V across them
 XMsa pga rst vpg VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsb pgb rst vpg VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2 MOhm DC paths to vpg (corner 14 kHz with ~5.5 pF; noise ~4 nV/rtHz at VIN over the band for both)
-XRga pga vpg VSS sky130_fd_pr__res_high_po W=0.35 L=2000
-XRgb pgb vpg VSS sky130_fd_pr__res_high_po W=0.35 L=2000
-* vpg replica: 1/20 of a pair device at 5 uA, its source 0.25 V (5 uA x 50 kOhm) below VDD, so the
-* pair's common source sits at VDD - 0.25 V and the PMOS tail keeps 0.25 V at every corner
+* vpg replica: 1/30 of a pair device at 5 uA (the pair's 150 uA / 30), its source 0.25 V (5 uA x
+* 50 kOhm) below VDD, so the pair's common source sits at VDD - 0.25 V and the PMOS tail keeps 0.25 V
+* at every corner
 XRvp VDD vps VSS sky130_fd_pr__res_high_po W=1 L=155
-XMvp vpg vpg vps VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMvp vpg vpg vps VDD sky130_fd_pr__pfet_01v8 L=0.5 W=6.67 nf=1 ad=1.93 as=1.93 pd=13.9 ps=13.9
 XMvn vpg ib VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
 * PMOS cascodes, gates at VSS: pfet_01v8's |Vgs| ~ 1.0-1.1 V at this density puts the pair drains
 * 0.27 V (ss_cold, 1.62 V) to 0.9 V (ff_hot) below the common source, with no bias line at all
@@ -96,24 +100,29 @@ XM4b out1b VSS p1b VDD sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=8 ad=32.6 as=32.6 
 * NMOS cascodes
 XM3a out1a ncas n1a VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=4 ad=18.1 as=18.1 pd=56 ps=56
 XM3b out1b ncas n1b VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=4 ad=18.1 as=18.1 pd=56 ps=56
-* NMOS input pair: 200 um x 0.5 um each (the ~170 um2 of NMOS per side that keeps flicker at
-* 0.5 MHz under the 5 nV/rtHz budget is shared with the PMOS pair's 100 um2)
-XM1a n1a vgi sn VSS sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=8 ad=32.6 as=32.6 pd=110 ps=110
-XM1b n1b vref_in sn VSS sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=8 ad=32.6 as=32.6 pd=110 ps=110
-* NMOS tail driven by the load midpoint (common-mode feedback); it carries the PMOS tail's 200 uA
-XMcm sn cm VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=96 nf=8 ad=15.7 as=15.7 pd=55 ps=55
-* Load: 2 x 2.2 kOhm (A1 = (gmn + gmp) x 2.2k ~ 10); midpoint is the common-mode sense
-XRla out1a cm VSS sky130_fd_pr__res_high_po W=1 L=5.5
-XRlb out1b cm VSS sky130_fd_pr__res_high_po W=1 L=5.5
+* NMOS input pair: 400 um x 1 um each (400 um2 per side: at 200 x 0.5 its flicker was ~10 nV/rtHz
+* at VIN per device, the largest LNA term once the bias paths were closed); same W/L, so the same gm
+* in weak inversion; its ~1.5 pF more gate on vg raises the noise gain by ~4 %
+XM1a n1a vgi sn VSS sky130_fd_pr__nfet_01v8 L=1 W=400 nf=16 ad=60.9 as=60.9 pd=218 ps=218
+XM1b n1b vref_in sn VSS sky130_fd_pr__nfet_01v8 L=1 W=400 nf=16 ad=60.9 as=60.9 pd=218 ps=218
+* NMOS tail driven by the load midpoint (common-mode feedback); it carries the PMOS tail's 300 uA
+XMcm sn cm VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=144 nf=12 ad=22.6 as=22.6 pd=80 ps=80
+* Load: 2 x 4.4 kOhm (A1 = (gmn + gmp) x 4.4k ~ 20-25: the second stage's Mn2/Mn3 were ~10 nV/rtHz
+* each at VIN with A1 ~ 10); the loads carry only the differential current, so the DC levels stay;
+* midpoint is the common-mode sense
+XRla out1a cm VSS sky130_fd_pr__res_high_po W=1 L=11
+XRlb out1b cm VSS sky130_fd_pr__res_high_po W=1 L=11
 * common-mode loop compensation: the loop (cm -> Mcm -> sn -> pair -> out1 -> cm) has gain ~3 and
 * poles at sn and out1 near 0.5-1 GHz; without a dominant pole it oscillated (0.25 V p-p at cm,
 * doc/notes.md). 5 pF puts one at ~30 MHz; the midpoint is quiet for differential signals.
 XCcm cm VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
-* ---- second stage: push-pull, ~25 uA per branch ---------------------------------------------------
-* Mn2, Mn3 are 1/8 of Mcm at the same Vgs: the common-mode loop sets their current to ~25 uA
-XMn2 vlna out1b VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=2.6 as=2.6 pd=14 ps=14
-XMn3 pm out1a VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=2.6 as=2.6 pd=14 ps=14
+* ---- second stage: push-pull, ~26 uA per branch ---------------------------------------------------
+* Mn2, Mn3 sit at Mcm's Vgs, so the common-mode loop sets their current: 14/1 carries 26 uA at tt
+* (33 uA at ff_hot). L = 1 rather than 0.5 for 2.3x the area: their flicker, divided only by the
+* first stage's gain, was ~10 nV/rtHz each at VIN
+XMn2 vlna out1b VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=14 nf=2 ad=3.0 as=3.0 pd=16 ps=16
+XMn3 pm out1a VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=14 nf=2 ad=3.0 as=3.0 pd=16 ps=16
 * PMOS mirror 1:1 (its pole gm/C ~ 0.4 mS / 0.05 pF is far above the 30 MHz crossover)
 XMp3 pm pm VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=2 ad=2.6 as=2.6 pd=14 ps=14
 XMp2 vlna pm VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=12 nf=2 ad=2.6 as=2.6 pd=14 ps=14
@@ -127,6 +136,9 @@ XMpd3 ncd pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XMpd5 cm pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd6 pm pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd8 vpg pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the held PMOS gates to VDD; L = 1 so that, off, they leak ~pA into the held gates at ff_hot
+XMpd9 pga pdb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd10 pgb pdb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd7 vlna pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- estimated wire loads (routing over ~100 um, 0.1 fF/um) ----------------------------------------

@@ -132,8 +132,9 @@ XChold ref_hold VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 * ---- power-down ----------------------------------------------------------------------------------
 XMpdr res pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * m to VDD like the cell outputs, so the off xfer switches see no voltage (a PMOS at Vgs = 0 leaks
-* ~25 nA/um at ff_hot)
-XMpdm m pdb VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ~25 nA/um at ff_hot). L = 1, as XMpdg: m floats between transfers, and an L 0.15 device off at
+* Vgs = 0 leaked into it at ff_hot
+XMpdm m pdb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpdh ref_hold pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the PMOS gate to VDD itself (the NMOS gate switch passes vbp = VDD only as VDD - Vt); L 1:
 * gp floats through each transfer, and an L 0.15 device at Vgs = 0 leaks 4 nA into it at ff_hot
@@ -159,10 +160,17 @@ Cw_od od VSS 2f
 * so the output amplifier's bias (vbp) cannot disturb the cells.
 XRc ib vbn VSS sky130_fd_pr__res_high_po W=1 L=85
 XMb1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 3 pF on vbn and 2 pF on the ib port (vcn): the cells hold their source gates through each
-* window, and these keep the kicks of switching small between windows
+* 3 pF on vbn: the cells hold their source gates through each window, and it keeps the kicks of
+* switching small between windows. 20 pF on the ib port (vcn, the cascodes' gates, which are not
+* held): with the 29 kOhm it is an RC filter (corner ~270 kHz) on the bias line. The integrating
+* cell's source sits ~0.1 V above its saturation edge, so its current follows the cascode's gate
+* through the source's gds; with 2 pF here the bias core's noise reached VIN that way (9 % of the
+* in-band noise at ss_hot, 0.8 % with 20 pF). It settles in ~0.6 us after a wake.
 XCbn vbn VSS sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6
-XCcn ib VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+XCcn1 ib VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCcn2 ib VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCcn3 ib VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCcn4 ib VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * 10 uA into the PMOS diode vbp (the output amplifier's PMOS is 9.5 of it: ~80 uA); the cascode
 * Mb2c keeps vbp's swings (the amplifier's coupled gate is reconnected to it every sample) off vbn
 XMb2 nb2 vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -17,6 +17,9 @@ The noise is referred to VIN by |h(f)|. Figures:
                  against the full-scale clutter.
   en_vin_nv      the in-band noise as a flat density at VIN (nV/rtHz).
   share_<group>  each block's part of the in-band output noise power, in percent.
+The deck's DC-only servos (VCCS through a 1e6 s low-pass) must be silent at every analysed
+frequency: the bench's own elements (group "bench") may hold at most BENCH_SHARE_MAX_PCT of the
+in-band output noise, else the figures are not the channel's and NoiseDataError is raised.
 A missing file, vector or point, or a non-finite value, raises NoiseDataError.
 """
 import math
@@ -32,6 +35,7 @@ FS = 4e6                                # sample rate
 CRO = 5e-12
 CBOX = 0.5e-12
 K_B = 1.380649e-23
+BENCH_SHARE_MAX_PCT = 0.5               # servos and other bench elements: silent in band
 
 DEVICE_ENDINGS = ("fet_01v8", "fet_01v8_hvt", ".rhead", ".rbody")
 GROUPS = {"xlna": "lna", "xbuf": "dacbuf", "xdac": "dac", "xbox": "boxcar", "xbias": "bias",
@@ -159,6 +163,9 @@ def figures(inband, ac_in, wide, ac_wide, temp_c):
     if not shares:
         raise NoiseDataError("noise_inband.raw has no per-device contributions")
     shares = {g: 100.0 * p / total for g, p in shares.items()}
+    if shares.get("bench", 0.0) > BENCH_SHARE_MAX_PCT:
+        raise NoiseDataError(f"bench elements make {shares['bench']:.2f} % of the in-band noise "
+                             f"(at most {BENCH_SHARE_MAX_PCT} %): a servo is not silent")
 
     fw, ow, hw = spectrum_and_transfer(wide, ac_wide, "wide")
     if fw[-1] < 199e6:

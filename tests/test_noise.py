@@ -24,18 +24,19 @@ def write_raw(path, plotname, names, columns, cplx=False):
     path.write_text("\n".join(lines) + "\n")
 
 
-def make(tmp_path, density=28.2e-9, gain=1.0, lna_part=0.8, wide_density=None):
-    """White output noise 'density' x gain (V/rtHz) in band, split between an LNA device and the
-    transducer resistor; |h| = gain everywhere."""
+def make(tmp_path, density=28.2e-9, gain=1.0, lna_part=0.8, wide_density=None, bench_part=0.0):
+    """White output noise 'density' x gain (V/rtHz) in band, split between an LNA device, the
+    transducer resistor and a bench servo's resistor (bench_part); |h| = gain everywhere."""
     f = np.linspace(0.5e6, 1.5e6, 21)
     on = np.full_like(f, density * gain)
     lna = on * math.sqrt(lna_part)
-    rm = on * math.sqrt(1 - lna_part)
+    rm = on * math.sqrt(1 - lna_part - bench_part)
+    rs = on * math.sqrt(bench_part)
     write_raw(tmp_path / "noise_inband.raw", "Noise Spectral Density Curves",
               ["frequency", "inoise_spectrum", "onoise.m.xafe.xlna.xm1a.msky130_fd_pr__nfet_01v8",
                "onoise.m.xafe.xlna.xm1a.msky130_fd_pr__nfet_01v8.id", "onoise_rm",
-               "onoise_rm_thermal", "onoise_spectrum"],
-              [f, on, lna, lna, rm, rm, on])
+               "onoise_rm_thermal", "onoise_rsga", "onoise_spectrum"],
+              [f, on, lna, lna, rm, rm, rs, on])
     write_raw(tmp_path / "ac_inband.raw", "AC Analysis", ["frequency", "h"],
               [f.astype(complex), np.full(f.size, gain + 0j)], cplx=True)
     fw = np.logspace(4, math.log10(2.2e8), 300)
@@ -135,3 +136,23 @@ def test_wide_run_must_reach_200mhz(tmp_path):
               ["frequency", "onoise_spectrum"], [fw, np.full_like(fw, 1e-8)])
     with pytest.raises(nz.NoiseDataError):
         run(tmp_path)
+
+
+def test_servo_noise_rejected(tmp_path):
+    # a servo resistor at 0.3 % of the noise passes and is printed as the bench's share ...
+    make(tmp_path, bench_part=0.003)
+    r = run(tmp_path)
+    assert r["shares"]["bench"] == pytest.approx(0.3, abs=0.01)
+    assert r["shares"]["transducer"] == pytest.approx(19.7, abs=0.01)
+    # ... at 1 % (a servo that is not silent in band) the figures are refused
+    make(tmp_path, bench_part=0.01)
+    with pytest.raises(nz.NoiseDataError):
+        run(tmp_path)
+
+
+def test_servo_names_are_bench():
+    for name in ("onoise_rsga", "onoise_rsgb", "onoise_rsgn", "onoise_rsx", "onoise_rsv",
+                 "onoise_rsl", "onoise_rsb"):
+        assert nz.group_of(name) == "bench"
+    assert nz.group_of("onoise_rvin") == "transducer"
+    assert nz.group_of("onoise.m.xafe.xc.xbox.xa.xmn.msky130_fd_pr__nfet_01v8") == "boxcar"

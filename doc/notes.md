@@ -164,3 +164,43 @@ Scratch runs below are hand-run decks of the DAC and buffer (build folder, not c
     step) gave 53.6 dB against 52.8 dB suppression, the same wake-up (8.30 us) and power (2.223 mW),
     on the same cells (scratch copy of the deck; both read with the measurement of note 32). The
     residue is ~0.5 LSB rms, so 0.7 dB is a few hundredths of a LSB per window.
+
+## Dynamic range, LNA reset, boxcar repairs (second cut)
+
+Noise figures below are from the noise bench (`signoff sim signoff/sirdop.toml noise --corner C`);
+scratch runs are copies of a bench or cell under build/ (not committed).
+
+36. **The noise bench held the wrong state.** Symptom: 67.79 dB at tt, the bias core 47 % of the
+    in-band noise. Cause: the deck had boxcar cell A auto-zeroed (rst_a = 1), so its source gate
+    tracked vbn and the bias core's noise reached VIN through the x5.5 mirror; in the window the
+    gate is held. Fix: the deck holds the window state (rst_a = 0, cell A integrating, its source
+    gate held), with DC-only servos on the held nodes (cell A's x and gn, the LNA's pga and pgb).
+    Run: noise at tt, 70.32 dB on the landed cells.
+37. **Bias noise through the LNA's PMOS-gate resistors.** Symptom: Rgb alone 15.8 nV/rtHz at VIN
+    (tt), and vpg's devices (Mvn, Mb1) another ~12 nV through Rga/Rgb. Cause: 2 MOhm from each held
+    gate to vpg. Fix: resistors removed; the gates are refreshed by their switches each sample and
+    pulled to VDD in PD (pfet L 1). Run: noise at tt, with notes 38 and 39: 75.91 dB.
+38. **Floating 4 pF vref_lna hold.** Cause: the LNA tail's noise couples into the held M1b gate and
+    Ccb, and what the hold lets move there is differential. Fix: 20 pF. Run: as note 37.
+39. **LNA first stage.** Symptom (after notes 37-38): the NMOS pair's flicker ~10 nV/rtHz a device at
+    VIN, the second stage's Mn2/Mn3 ~10 nV/rtHz each. Fix: pair 400/1, loads 4.4 kOhm (A1 ~ 20),
+    Mn2/Mn3 14/1; then the first stage at 300 uA (the pairs' thermal noise was the largest term):
+    76.63 dB at tt, 76.03 dB at ss_hot. LNA loop (landed lna_loop deck plus servos on pga/pgb,
+    scratch copy): PM 82-92 deg, unity gain 26-45 MHz over the corners.
+40. **Bias noise through the boxcar cascode gates.** Symptom: bias 9 % of the noise at ss_hot with
+    the source gates held. Cause: the integrating cell's source sits ~0.1 V above its saturation
+    edge (gds 11 uS at ss_cold), so its current follows the cascode gate (the ib port, 2 pF).
+    Scratch runs at ss_hot with the ib_lna, ib_buf and ib_box lines AC-grounded in turn: only ib_box
+    removed it (76.03 -> 76.44 dB). Fix: 20 pF on the port, an RC filter with the 29 kOhm: 76.41 dB
+    at ss_hot. Run: noise at four corners: 77.12 (tt), 77.35 (ss_cold), 76.41 (ss_hot),
+    76.61 dB (ff_hot).
+41. **LNA reset incomplete at ss_cold** (review R3-10). Scratch transient at ss_cold (the AFE with
+    every block, vin stepped by 100 mV through 500 Ohm between resets, one-clock resets every 8
+    clocks): with the W 8 switch the level after a reset kept 56 % of a -78 mV output step and ~95 %
+    of a +82 mV step. Fix: W 120: 2.0 % and 3.5 % (W 200: 2.5 % and 2.0 %, so the switch is no
+    longer what limits it); the level after each reset with no step before it was -13.57, -13.66
+    and -13.45 mV against vref_lna (the injection is the same every sample).
+42. **The landed lna_loop deck measures a dead LNA once pga/pgb are held.** With no DC path on the
+    PMOS gates in the window state its operating point puts them where leakage leaves them: it
+    printed PM 89.7 deg at a 0.4 MHz unity gain, a figure that passes. A deck must servo
+    xafe.xlna.pga and xafe.xlna.pgb to xafe.xlna.vpg (note 39 for the figures with them).

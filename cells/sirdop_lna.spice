@@ -105,8 +105,15 @@ XM3b out1b ncas n1b VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=4 ad=18.1 as=18.1
 * in weak inversion; its ~1.5 pF more gate on vg raises the noise gain by ~4 %
 XM1a n1a vgi sn VSS sky130_fd_pr__nfet_01v8 L=1 W=400 nf=16 ad=60.9 as=60.9 pd=218 ps=218
 XM1b n1b vref_in sn VSS sky130_fd_pr__nfet_01v8 L=1 W=400 nf=16 ad=60.9 as=60.9 pd=218 ps=218
-* NMOS tail driven by the load midpoint (common-mode feedback); it carries the PMOS tail's 300 uA
-XMcm sn cm VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=144 nf=12 ad=22.6 as=22.6 pd=80 ps=80
+* NMOS tail in two parts. Mtf, a fixed 20 x 10 uA mirror of the ib diode, carries ~3/4 of the PMOS
+* tail's 300 uA; Mcm, driven by the load midpoint (common-mode feedback), carries the rest (~77 uA
+* at tt, 54-123 uA over the corners). With all 300 uA in Mcm and 4.4 kOhm loads the common-mode
+* loop's gain above its zero (gm_cm x R/2) was ~8 and a 2 uA kick at cm rang at ~160 MHz, decaying
+* only ~3x a period at ff_hot (doc/notes.md); with Mcm at a quarter of the current it settles with
+* one small undershoot. Mcm's current density is the first cut's, so cm, and the second stage's
+* current that it sets, stay where they were.
+XMtf sn ib VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=4 ad=18.1 as=18.1 pd=56 ps=56
+XMcm sn cm VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=4 ad=6.5 as=6.5 pd=24 ps=24
 * Load: 2 x 4.4 kOhm (A1 = (gmn + gmp) x 4.4k ~ 20-25: the second stage's Mn2/Mn3 were ~10 nV/rtHz
 * each at VIN with A1 ~ 10); the loads carry only the differential current, so the DC levels stay;
 * midpoint is the common-mode sense

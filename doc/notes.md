@@ -204,3 +204,10 @@ scratch runs are copies of a bench or cell under build/ (not committed).
     PMOS gates in the window state its operating point puts them where leakage leaves them: it
     printed PM 89.7 deg at a 0.4 MHz unity gain, a figure that passes. A deck must servo
     xafe.xlna.pga and xafe.xlna.pgb to xafe.xlna.vpg (note 39 for the figures with them).
+43. **LNA common-mode loop rang after the load and current were raised** (note 39). Symptom: a 2 uA,
+    20 ns current pulse into cm (scratch transient on the noise bench's state) rang at ~160 MHz and
+    decayed only ~3x a period at ff_hot; the landed LNA settled at once. Cause: the loop's gain
+    above the zero of Ccm with the half-load, gm_cm x R/2, went from ~3 to ~8. Fix: the NMOS tail
+    split into a fixed 200 uA mirror (Mtf) and Mcm at about a quarter of the current, at the first
+    cut's density: one small undershoot at tt, ss_cold and ff_hot; second stage 26 uA at tt. Noise
+    unchanged (noise bench at four corners); lna_loop (scratch copy with pga/pgb servos) PM 81-93 deg.

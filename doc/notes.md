@@ -211,3 +211,16 @@ scratch runs are copies of a bench or cell under build/ (not committed).
     split into a fixed 200 uA mirror (Mtf) and Mcm at about a quarter of the current, at the first
     cut's density: one small undershoot at tt, ss_cold and ff_hot; second stage 26 uA at tt. Noise
     unchanged (noise bench at four corners); lna_loop (scratch copy with pga/pgb servos) PM 81-93 deg.
+44. **Pilot gain 0.31 at tt, -0.10 at ss_cold; no wake at ss_cold** (system deck run by hand from
+    signoff's deck, after notes 36-43; suppression read 57.3 and 63.8 dB but means nothing with
+    that pilot). Cause: the linear run (cycle 1) and the no-clutter run (cycle 3) differed by a
+    near-constant -84 mV at RES (~3.7 LSB): vref_buf, the DAC's zero, was sampled 6.8 mV low in
+    cycle 1 and 1.2 mV low in cycle 3. vref_lna droops during the gate (the LNA's activity, ~1 mV/us
+    in the first cycles), and when both holds are resampled from the one vcm its loss is shared
+    into vref_buf, which the 15 kOhm divider did not restore in the 0.75 us sampling window; the
+    ratio was paid for by the stiffer reference, not the hold size. Scratch runs of the deck cut
+    at 14.8 us (cycles 1-3, tt): offset of cycle 1 against cycle 3, mean over the windows: landed
+    cells -7 mV; landed LNA with the new bias and boxcar -21 mV; new cells -84 mV, and -85, -82 and
+    -81 mV with the LNA's reset switch, PMOS-gate resistors or first-stage current put back each in
+    turn (so none of those is the cause; the LNA's droop of vref_lna itself is not traced yet);
+    new cells with a 3.75 kOhm divider -18 mV. Fix: divider 2 x 7.5 kOhm, top switch W 20.

@@ -1,5 +1,6 @@
 # Sirdop receive channel: build, tests and sign-off.
-#   make build     the controller for the co-simulation (Verilator library for ngspice d_cosim)
+#   make build     the controller for the co-simulation (Verilator library for ngspice d_cosim) and
+#                  the drawn LNA (build/gds/sirdop_lna.gds)
 #   make test      pytest and the controller's self-checking Icarus bench
 #   make signoff   signoff run on every configuration in signoff/ (last line decides)
 #   make system    the whole channel at tt (system deck, one thread)
@@ -17,7 +18,7 @@ COSIM_SO := $(RTL_BUILD)/sirdop_ctrl_cosim.so
 .PHONY: all build test signoff system pending clean crossed records
 all: build test
 
-build: $(COSIM_SO)
+build: $(COSIM_SO) layout
 
 # ngspice's vlnggen script runs Verilator (default flags, no host-specific tuning) in the current
 # folder and names the library after the first .v file; it wants .v names, hence the copies.

@@ -83,6 +83,16 @@ Esb esb 0 xafe.vcm xafe.vref_buf 1
 Rsb esb efb 1
 Csb efb 0 1e6
 Gsb 0 xafe.vref_buf efb 0 1e-3
+* the LNA's AC-coupled PMOS gates (no DC path while the LNA integrates): to vpg, the level their
+* switches set them to in every reset (always on; in the reset state they sit there already)
+Elpa elpa 0 xafe.xlna.vpg xafe.xlna.pga 1
+Rlpa elpa eflpa 1
+Clpa eflpa 0 1e6
+Glpa 0 xafe.xlna.pga eflpa 0 1e-6
+Elpb elpb 0 xafe.xlna.vpg xafe.xlna.pgb 1
+Rlpb elpb eflpb 1
+Clpb eflpb 0 1e6
+Glpb 0 xafe.xlna.pgb eflpb 0 1e-6
 * targets: each integrator output's reset level (set from the reset state's op)
 Vtbo tbo 0 0
 Vtoa toa 0 0

@@ -1,6 +1,6 @@
 # Sirdop receive channel: build, tests and sign-off.
-#   make build     the controller for the co-simulation (Verilator library for ngspice d_cosim) and
-#                  the drawn LNA (build/gds/sirdop_lna.gds)
+#   make build     the controller for the co-simulation (Verilator library for ngspice d_cosim), the
+#                  drawn LNA (build/gds/sirdop_lna.gds) and its extraction with merged fingers
 #   make test      pytest and the controller's self-checking Icarus bench
 #   make signoff   signoff run on every configuration in signoff/ (last line decides)
 #   make system    the whole channel at tt (system deck, one thread)
@@ -18,7 +18,7 @@ COSIM_SO := $(RTL_BUILD)/sirdop_ctrl_cosim.so
 .PHONY: all build test signoff system pending clean crossed records
 all: build test
 
-build: $(COSIM_SO) layout
+build: $(COSIM_SO) layout extract
 
 # ngspice's vlnggen script runs Verilator (default flags, no host-specific tuning) in the current
 # folder and names the library after the first .v file; it wants .v names, hence the copies.
@@ -78,6 +78,12 @@ clean:
 # The LNA drawn: build/gds/sirdop_lna.gds from layout/sirdop_lna.py (Magic's generators, klayout.db).
 # Always redrawn (a few seconds). The picture doc/lna_layout.png: klayout -zz -r layout/lna_png.py
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-.PHONY: layout
+.PHONY: layout extract
 layout:
 	$(LAYOUT_PYTHON) layout/sirdop_lna.py
+
+# The drawn LNA's extraction (Magic, through signoff's extract), with its parallel fingers merged
+# into one device each: the netlist every channel bench simulates (layout/merge_fingers.py).
+extract: layout
+	signoff extract layout/extract.toml sirdop_lna > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/sirdop_lna.spice build/extracted/sirdop_lna.merged.spice

@@ -3,7 +3,8 @@ Design review of the Sirdop plan
 
 Two reviews of the plan, both by reading and hand calculation before the circuits existed: the first
 (DR-1 to DR-9) on the architecture plan, the second (R2-1 to R2-5) on the plan and the
-specification. Each row gives the failing case, its severity, what the design does about it, and the
+specification; and a third (R3-1 to R3-13) of the first channel as landed, by reading it and rerunning
+its benches. Each row gives the failing case, its severity, what the design does about it, and the
 test or run of this project that covers it now; "not built yet" names the part that will cover it
 and stands in ``signoff/pending`` until then.
 
@@ -109,7 +110,7 @@ and stands in ``signoff/pending`` until then.
      - false pass of wake_up and suppression
      - Held for the plan. The system deck adds a pilot echo (0.5 % of the clutter, sign flipped each
        cycle) after lock; sirdop/system.py requires its gain (from two cycles' difference, against
-       the linear run's) within 0.7-1.3 in the measured cycles and in every wake cycle, and ends
+       the linear run's) within PILOT_BAND in the measured cycles and in every wake cycle, and ends
        wake-up at the first cycle after which none fails.
      - tests/test_system.py (dead chain, doubled gain, swapped sign, fail-pass orders); the system
        deck at every corner.
@@ -130,3 +131,89 @@ and stands in ``signoff/pending`` until then.
        and votes at PD, start a new ensemble when blanking ends, mark each ensemble's first cycle on
        an output, and test PD in mid-ensemble.
      - Not built yet (tracking in the controller and its bench).
+   * - R3-1
+     - Clean clone under an 8-way load: the system deck reached 66.9 of 71.8 us in 20 minutes at every
+       corner; 497 co-simulation "time is behind" messages in one run.
+     - breaks every landing on a slower machine
+     - Where the steps go was measured (doc/notes.md, S1): clocks with line changes, at reltol 1e-4;
+       KLU, device bypass and trtol 14; the controller's code outputs left digital. The drawn LNA's
+       fingers are merged after extraction so that the drawn block costs what the schematic did.
+     - Scratch runs side by side at tt: 694 s against 1338 s of CPU for the same 82.8 us (1.93 times
+       per simulated microsecond); step check S2 (53.3 against 52.1 dB); the CI run's times.
+   * - R3-2
+     - Dynamic range 66.95 dB at ff_hot: bias noise reaches VIN through the PMOS-gate 2 MOhm
+       resistors, the boxcar's source-gate line and the floating 4 pF vref_lna hold.
+     - breaks dynamic_range
+     - The noise bench holds the window state; Rga/Rgb removed (gates refreshed by their switches,
+       pulled to VDD in PD); vref_lna hold 20 pF; NMOS pair 400/1, 4.4 kOhm loads, 300 uA; 20 pF on
+       the boxcar's cascode line (doc/notes.md, notes 36-40).
+     - ``noise.dr_db`` at every corner on the extracted LNA (row ``dynamic_range``).
+   * - R3-3
+     - lna_loop ran with the buffer and boxcar in reset; the LNA's common-mode loop had no margin
+       shown.
+     - margin unproven
+     - The loop benches measure the window and the reset state and print the worst; lna_loop prints
+       a common-mode step (overshoot, settling); the tail was split so that the common-mode loop no
+       longer rings.
+     - ``lna_loop.pm_deg`` (worst of both states) and ``cm_overshoot_pct`` at every corner, extracted.
+   * - R3-4
+     - 0 V probes inside cells fail LVS of a drawn block.
+     - blocks the layout
+     - Every loop break is a port pair of its cell, joined in sirdop_afe and open in sirdop_afe_open.
+     - ``signoff run signoff/lna.toml``: LVS of the drawn LNA.
+   * - R3-5
+     - Ideal 10 uA sources, ideal VDD/2 and Iref sources and a 5 kOhm load stood in for neighbours in
+       boxcar_loop, dac and dacbuf_loop.
+     - benches not of the real circuit
+     - The loop benches run the whole AFE on its own bias with DC-only servos; the dac bench takes
+       its currents and references from sirdop_bias.
+     - The benches themselves (doc/design.md, "Benches").
+   * - R3-6
+     - The three loop benches took the margin three ways; none checked the low-end gain or phase.
+     - a wrong loop can print a passing margin
+     - One method (sirdop/loop.py): every 0 dB crossing, the worst margin, no figure unless the low
+       end has gain and a sane phase and the high end ends below 0 dB.
+     - tests/test_loop.py (crossings in every order, sign error, no crossing, factor 2).
+   * - R3-7
+     - The bias bench printed a start-up time with the start-up device disabled.
+     - a dead bias can pass
+     - startup_us only with no current before the release, the settled currents and vcm at their
+       values and steady.
+     - The planted fault ``bias_startup_gate`` (the start-up pull-up's gate on VDD) fails
+       ``bias_startup`` at every corner.
+   * - R3-8
+     - Suppression ignored the chain gain that the pilot measures; its band let 6 dB through.
+     - overstated figure
+     - Suppression is 20 log10(g rms C / rms r), g the pilot's gain at the acquired codes; the band
+       is narrowed to what the chain shows (PILOT_BAND in sirdop/system.py).
+     - tests/test_system.py (a chain at 0.8 of the gain reads the unscaled suppression).
+   * - R3-9
+     - A 3.6 us PD is shorter than the LNA's gate-node time constant; only two wake cycles judged.
+     - wake_up unproven for real PDs
+     - The gate resistors are gone (R3-2) and every held node is pulled to its rail in PD; the deck
+       holds PD 8.6 us, checks the held nodes at its end (pd_hold_mv, no wake figure over 50 mV) and
+       judges five cycles, to 20.3 us after the release.
+     - ``system.pd_hold_mv`` and ``system.wake_us`` at every corner; tests/test_system.py.
+   * - R3-10
+     - LNA reset at ss_cold ~17 kOhm x 10 pF = 170 ns against a 31 ns reset.
+     - memory across samples
+     - Measured (56 % and 95 % of a previous step kept); reset switch W 120: 2.0 % and 3.5 %.
+     - doc/notes.md, note on the LNA reset (scratch transient at ss_cold).
+   * - R3-11
+     - Boxcar XMpdm (L 0.15) leaked into node m at ff_hot; linear swing small at ss_cold.
+     - drift, compression
+     - XMpdm at L 1; the cell's swing (see doc/notes.md for what was done and measured).
+     - ``system.pilot_gain`` at ss_cold.
+   * - R3-12
+     - The controller bench never held acquire high nor put PD on trial 9's commit edge; the dropped
+       Icarus route was still built.
+     - weak bench
+     - Cases (i) and (j) added; the Icarus co-simulation target removed.
+     - ``make rtl-test``; a level-sensitive acquire and a PD that drops the commit each fail it
+       (scratch copies of the controller).
+   * - R3-13
+     - The acquired residue is one-sided (mean +0.53 LSB at tt).
+     - margin; tracking
+     - Not built yet: the threshold shift and tracking (plan, section 10) come with tracking.
+     - Not built yet (pending row ``tracking``).
+

@@ -100,11 +100,10 @@ XM4b out1b VSS p1b VDD sky130_fd_pr__pfet_01v8 L=0.5 W=200 nf=8 ad=32.6 as=32.6 
 * NMOS cascodes
 XM3a out1a ncas n1a VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=4 ad=18.1 as=18.1 pd=56 ps=56
 XM3b out1b ncas n1b VSS sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=4 ad=18.1 as=18.1 pd=56 ps=56
-* NMOS input pair: 400 um x 1 um each (400 um2 per side: at 200 x 0.5 its flicker was ~10 nV/rtHz
-* at VIN per device, the largest LNA term once the bias paths were closed); same W/L, so the same gm
-* in weak inversion; its ~1.5 pF more gate on vg raises the noise gain by ~4 %
-XM1a n1a vgi sn VSS sky130_fd_pr__nfet_01v8 L=1 W=400 nf=16 ad=60.9 as=60.9 pd=218 ps=218
-XM1b n1b vref_in sn VSS sky130_fd_pr__nfet_01v8 L=1 W=400 nf=16 ad=60.9 as=60.9 pd=218 ps=218
+* NMOS input pair: 200 um x 0.5 um each. 400 x 1 (4x the area, for flicker) gave ~0.5 dB of dynamic
+* range, but after a wake at ss_cold the LNA was not settled in the first T/R cycle (doc/notes.md)
+XM1a n1a vgi sn VSS sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=8 ad=32.6 as=32.6 pd=110 ps=110
+XM1b n1b vref_in sn VSS sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=8 ad=32.6 as=32.6 pd=110 ps=110
 * NMOS tail in two parts. Mtf, a fixed 20 x 10 uA mirror of the ib diode, carries ~3/4 of the PMOS
 * tail's 300 uA; Mcm, driven by the load midpoint (common-mode feedback), carries the rest (~77 uA
 * at tt, 54-123 uA over the corners). With all 300 uA in Mcm and 4.4 kOhm loads the common-mode

@@ -224,3 +224,16 @@ scratch runs are copies of a bench or cell under build/ (not committed).
     -81 mV with the LNA's reset switch, PMOS-gate resistors or first-stage current put back each in
     turn (so none of those is the cause; the LNA's droop of vref_lna itself is not traced yet);
     new cells with a 3.75 kOhm divider -18 mV. Fix: divider 2 x 7.5 kOhm, top switch W 20.
+45. **No wake at ss_cold; pilot gain -0.05** (system deck at ss_cold, run by hand, after note 44;
+    tt passed: 52.9 dB, pilot 0.93, wake 8.3 us). Cause: the LNA had not settled when the first
+    T/R cycle (the linear run) began, 5 us after the PD release: vlna reached its level only at
+    ~6.5 us, and window 0 of cycle 1 read -690 mV. Scratch runs of the deck cut at 14.8 us at
+    ss_cold, offset of cycle 1 against cycle 3 (mean over the windows): new cells -135 mV; with the
+    landed LNA -10 mV; with the NMOS pair back at 200/0.5 -1 mV; with the reset switch at W 8
+    -95 mV, with the cascode-line capacitor or the vref_lna hold back at their landed values -135
+    and -180 mV, with the second stage and loads back -472 mV. Fix: pair back to 200/0.5. Noise
+    bench after it: 76.03 (tt), 76.20 (ss_cold), 75.41 (ss_hot), 75.60 dB (ff_hot).
+46. **lna_loop and dacbuf_loop (landed decks) print no margin** with the LNA's PMOS gates held
+    (note 42): dacbuf_loop found the LNA output 1.05 V from its reset level and printed no figure,
+    lna_loop found no crossing. Both decks need DC-only servos on xafe.xlna.pga and xafe.xlna.pgb
+    (to xafe.xlna.vpg), as benches/noise.sp has.

@@ -11,7 +11,7 @@
 * transducer: C0 200 pF || (500 Ohm, 79.6 uH, 318 pF) in series with the EMF; VIN also sees Cin 10 pF
 * into the LNA's virtual ground. At 1 MHz VIN/EMF = Zc/(500 + Zc), Zc = 1/(j w 210 pF):
 * |VIN/EMF| = 0.8347, VIN lags the EMF by 33.43 deg.
-* full: the clutter after cycle 4 as a share of 200 mVpk (0 for a no-clutter acquisition); dphase:
+* full: the clutter from cycle 5 on as a share of 200 mVpk (0 for a no-clutter acquisition); dphase:
 * a clutter phase shift in degrees (90 puts windows 0, 2, 4, 6 on VIN's extremes: no net charge);
 * the sign-off run takes the defaults
 .param full = 1
@@ -26,8 +26,10 @@ Vacq acq 0 0
 Vpdr pdr 0 pwl(0 0 53.80u 0 53.8002u {vdd} 62.375u {vdd} 62.3752u 0)
 
 * ---- the EMF: clutter and pilot ------------------------------------------------------------------
-* clutter envelope: 1/100 until cycle 2's gate (edge 302), 0 until cycle 4's gate (edge 494), then 1
-Venv env 0 pwl(0 0.01 9.4542u 0.01 9.4592u 0 15.4542u 0 15.4592u {full})
+* clutter envelope: 1/100 until cycle 3's gate (edge 398), 0 until cycle 5's tx_trig (edge 558, in
+* cycle 4's tail, where the LNA is in reset), then 1. Cycle 1 is left to the chain's start: at
+* ss_cold the LNA is not yet settled 5 us after the release (doc/notes.md)
+Venv env 0 pwl(0 0.01 12.4542u 0.01 12.4592u 0 17.4542u 0 17.4592u {full})
 * pilot: sign toggles on every tx_trig; on only while locked
 adff dqb d34 null null dq dqb dffm
 .model dffm d_dff clk_delay=1e-12

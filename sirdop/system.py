@@ -8,8 +8,8 @@ decision instant, and computes:
               zero net charge into the LNA (the boxcar's correlated double sampling leaves its own
               offset, ~0.15 LSB in its block runs, which is not separated here).
   reference   C[k] = 100 x (R_lin[k] - R_zero[k]): the clutter charge per window at mid-code, read at
-              RES through the chain gain of the linear run (clutter at 1/100, cycle 1) less the same
-              codes' reading with no clutter (cycle 3), so the DAC's mid-code current (its zero is
+              RES through the chain gain of the linear run (clutter at 1/100, cycle 2) less the same
+              codes' reading with no clutter (cycle 4), so the DAC's mid-code current (its zero is
               VDD/2 against the held VG) cancels.
   pilot gain  the measured cycles carry a pilot echo eps x clutter whose sign flips every cycle; half
               the difference of two cycles is that pilot alone, so
@@ -52,7 +52,7 @@ WAKE_SPAN = 20e-6        # the wake cycles judged must end this long after the r
 PD_NODES = (("vref_lna", 0.0), ("vref_buf", 0.0), ("vlna", 0.0), ("vbuf", 0.0))  # (column, rail/VDD)
 PD_SETTLED_MV = 50.0     # a held node further than this from its PD rail at the end of PD
 # cycle numbers of the deck's schedule (1 = first cycle after the first PD release)
-CYC_LINEAR, CYC_ZERO = 1, 3
+CYC_LINEAR, CYC_ZERO = 2, 4
 CYC_ACQ = range(5, 15)
 CYC_MEAS = (15, 16)
 

@@ -182,10 +182,13 @@ Cold start: supply on with every node discharged, reset pulse, PD until the cont
 T/R cycles of 96 clocks (3 us) start 160 clocks after PD release, on clock edge 174 (5.454 us):
 
 ```
-  cycle 1      blanked, codes 512, clutter at 1/100: the linear run (chain gain x clutter charge)
-  cycle 2      blanked, clutter switched off at its gate start (BVD settles for 3 us)
-  cycle 3      blanked, no clutter: the chain's own level at mid-code, subtracted from every reading
-  cycle 4      blanked, full clutter switched on at its gate start
+  cycle 1      blanked, codes 512, clutter at 1/100: the chain's start (at ss_cold the LNA is
+               not settled 5 us after the release), not read
+  cycle 2      blanked, clutter at 1/100: the linear run (chain gain x clutter charge)
+  cycle 3      blanked, clutter switched off at its gate start (the BVD settles)
+  cycle 4      blanked, no clutter: the chain's own level at mid-code; the full clutter is switched
+               on at the end of its gate, in its tail (LNA in reset), one microsecond before
+               cycle 5's gate
   cycles 5-14  binary search, bit 9 first; locked after cycle 14's tail
   cycles 15-16 measured: suppression from their mean; a pilot echo of 0.5 % of the clutter, with
                its sign flipped every cycle (a toggle on tx_trig, while locked), shows in their
@@ -200,7 +203,7 @@ T/R cycles of 96 clocks (3 us) start 160 clocks after PD release, on clock edge 
 
 sirdop/system.py, the post script, reads system.dat and prints the figures: the residue of each
 window is RES - ref_hold just before its decision, as the comparator sees it; the reference is the
-clutter charge per window read through the chain in the linear run (100 x (cycle 1 - cycle 3)); the
+clutter charge per window read through the chain in the linear run (100 x (cycle 2 - cycle 4)); the
 suppression refers the measured residue back through the chain gain that the pilot shows at the
 acquired codes, 20 log10(g rms C / rms r); wake_us ends at the first cycle after the release after
 which no judged cycle fails (its own suppression under 40 dB, or its pilot gain outside the live

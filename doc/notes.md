@@ -237,3 +237,7 @@ scratch runs are copies of a bench or cell under build/ (not committed).
     (note 42): dacbuf_loop found the LNA output 1.05 V from its reset level and printed no figure,
     lna_loop found no crossing. Both decks need DC-only servos on xafe.xlna.pga and xafe.xlna.pgb
     (to xafe.xlna.vpg), as benches/noise.sp has.
+47. **System deck on the final cells** (signoff's deck run by hand: ngspice took 20m54s at tt and
+    20m59s at ss_cold of one core, over the bench's 20-minute limit): tt 56.0 dB, pilot gain 0.93,
+    wake 8.3 us, 2.56 mW; ss_cold 56.9 dB, pilot gain 0.56, wake 11.3 us (first wake cycle fails),
+    1.78 mW. The low pilot gain at ss_cold is not traced: the boxcar's swing was not changed.

@@ -45,8 +45,10 @@ TCLK = 31.25e-9          # 32 MHz master clock
 N_TR = 96                # clocks per bench T/R cycle
 GATE = 32                # first gate clock (reset part 0..31)
 EPS = 0.005              # pilot amplitude as a share of the clutter (the deck's eps)
-PILOT_BAND = (0.5, 1.5)  # pilot gain that counts as live: a dead or saturated chain shows ~0, a
-                         # wrong gain 2; a live chain at the slow corners shows 0.7-0.8 (cell swing)
+PILOT_BAND = (0.6, 1.4)  # pilot gain that counts as live: a dead or saturated chain shows ~0, a
+                         # wrong gain 2; the channel showed 0.69-1.04 in its measured and wake
+                         # cycles over the four corners (the boxcar cells compress at the slow ones,
+                         # which the suppression's division by g takes out)
 LIMIT_DB = 40.0          # suppression a wake cycle must reach
 WAKE_SPAN = 20e-6        # the wake cycles judged must end this long after the release, or later
 PD_NODES = (("vref_lna", 0.0), ("vref_buf", 0.0), ("vlna", 0.0), ("vbuf", 0.0))  # (column, rail/VDD)

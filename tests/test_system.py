@@ -288,3 +288,15 @@ def test_codes_read_from_the_dac_lines():
     d["t3"][:] = 0.0                                                  # a hole: not a thermometer
     with pytest.raises(s.SystemDataError):
         s.dac_code(d, 0.5e-6, VDD / 2)
+
+
+def test_pilot_band_edges(tmp_path):
+    # a chain at 0.55 of the linear run's gain is outside the band: no suppression figure, exit 1;
+    # at 0.65 it is inside
+    p = tmp_path / "system.dat"
+    write(p, build(REF, 0.55 * RESID, ZERO, pilot_gain=0.55))
+    assert s.main([str(tmp_path)]) == 1
+    write(p, build(REF, 0.65 * RESID, ZERO, pilot_gain=0.65))
+    assert s.main([str(tmp_path)]) == 0
+    write(p, build(REF, 1.45 * RESID, ZERO, pilot_gain=1.45))
+    assert s.main([str(tmp_path)]) == 1

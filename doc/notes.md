@@ -240,27 +240,27 @@ CPU times are ngspice's user time.
 
 Runs below are `signoff run signoff/lna.toml --only drc,lvs,pex` unless named otherwise.
 
-36. **Metal1/metal2 spacing 0.12 um at the 0.15 um switches.** Via pads 0.32 um square on diffusion
+D1. **Metal1/metal2 spacing 0.12 um at the 0.15 um switches.** Via pads 0.32 um square on diffusion
     columns 0.44 um apart. Fix: pads 0.26 x 0.32 um (the via's 0.085 um enclosure along the column).
-37. **Magic: poly contact too close to the resistor body on the 5.5 um load resistors** (bent into
+D2. **Magic: poly contact too close to the resistor body on the 5.5 um load resistors** (bent into
     two 2.75 um segments). Fix: resistors up to 40 um are drawn straight, on their side.
-38. **mcon spacing on the straight resistors' terminals**: they already carry metal1, and an extra
+D3. **mcon spacing on the straight resistors' terminals**: they already carry metal1, and an extra
     mcon landed beside the generator's. Fix: via1 only on those terminals.
-39. **LVS: Rnc and Rvp (1 x 155 um) extracted at 149.28 um**: each bend of a bent 1 um res_high_po
+D4. **LVS: Rnc and Rvp (1 x 155 um) extracted at 149.28 um**: each bend of a bent 1 um res_high_po
     loses 1.907 um in Magic's extraction. Fix: the segments are lengthened by that much per bend
     (155.0 um extracted); at 0.35 um the bends add 0.11 % (2002.21 um for 2000), left as drawn.
-40. **LVS: nets shorted when the two stacks of rows came side by side**: a left track running to its
+D5. **LVS: nets shorted when the two stacks of rows came side by side**: a left track running to its
     spine met a right track of another net at the same height. Fix: a spine column for each stack
     and one track below both that joins a net's two spines.
-41. **Cin/Cri ratio off by 0.6 % in the extraction**: vg ran on tracks and spines beside vlna (61 fF
+D6. **Cin/Cri ratio off by 0.6 % in the extraction**: vg ran on tracks and spines beside vlna (61 fF
     more on vg-vlna than on vg-vin). Fix: vg and vgi first in every channel and spine column with a
     free slot beside them: 11 fF left (0.1 %). Run: `signoff extract signoff/lna.toml`, capacitors
     summed by net pair.
-42. **A per-bend correction alone did not hold** (1 um wide: -1.91 um a bend at 3 bends, -0.98 at
+D7. **A per-bend correction alone did not hold** (1 um wide: -1.91 um a bend at 3 bends, -0.98 at
     9). Eight bent resistors, 0.35 to 2.85 um wide, fit nx*l + (nx - 1)*(0.48 - w) - 4.16 um to
     0.01 um; the script sizes segments from that (2000.21 um for 2000, 155.0 for 155). Run: `signoff
     extract signoff/lna.toml` on a scratch copy of the schematic with five extra resistors.
-43. **lna_loop gives no phase margin at ss_cold on the frozen LNA** (noise branch 7bf0cd3: Rga/Rgb
+D8. **lna_loop gives no phase margin at ss_cold on the frozen LNA** (noise branch 7bf0cd3: Rga/Rgb
     gone). Cause: this branch's deck gives pga/pgb no DC level while the LNA integrates (UGF read
     0.3 MHz at tt); not a layout failure. With DC-only servos to vpg on pga/pgb added to a scratch
     copy of the rewritten loop deck (window and reset states), the extracted LNA gave 77.4 deg at tt,
@@ -271,12 +271,12 @@ Runs below are `signoff run signoff/lna.toml --only drc,lvs,pex` unless named ot
     the extracted LNA failed gmin and source stepping (the schematic needed true gmin stepping);
     the next layout converged. Runs: `signoff sim signoff/lna.toml lna_loop --corner C` (and
     --schematic) in a scratch copy.
-44. **Poles beyond the crossover moved by the drawn wiring.** Removing the extracted capacitors of
+D9. **Poles beyond the crossover moved by the drawn wiring.** Removing the extracted capacitors of
     out1a/out1b alone gave back 7 of the ~10 deg (window state, tt); they held 175 fF each. Fix: out1a,
     out1b and pm also get a free track beside them (130, 130 and 57 fF), 77.4 -> 80.2 deg at tt.
     Run: scratch copy of the rewritten loop deck with DC-only servos on pga/pgb, `signoff sim
     signoff/lna.toml lna_loop --corner tt`, the extracted netlist edited through `extracted`.
-45. **Device list 22240c4 (Mtf added, Mcm 36/0.5)** drawn the same way: DRC, LVS and extraction
+D10. **Device list 22240c4 (Mtf added, Mcm 36/0.5)** drawn the same way: DRC, LVS and extraction
     pass. In the scratch deck above, the extracted LNA gives 80.0 deg at tt, 80.7 at ss_hot and 71.8
     at ff_hot (schematic 87.8 at tt, 80.3 at ff_hot, 91.2 at ss_cold); common-mode overshoot 7-20 %.
     At ss_cold the window operating point does not converge on the extracted LNA (gmin and source
@@ -358,3 +358,22 @@ scratch runs are copies of a bench or cell under build/ (not committed).
     20m59s at ss_cold of one core, over the bench's 20-minute limit): tt 56.0 dB, pilot gain 0.93,
     wake 8.3 us, 2.56 mW; ss_cold 56.9 dB, pilot gain 0.56, wake 11.3 us (first wake cycle fails),
     1.78 mW. The low pilot gain at ss_cold is not traced: the boxcar's swing was not changed.
+
+## The channel on the final cells (benches/system.sp)
+
+- **S3. No figure at ss_cold: the linear run read an unsettled chain.** Symptom: system at ss_cold
+  (signoff sim, the drawn LNA, final cells) exited with pilot gain -0.008; cycle 1's windows read
+  -673 to -8 mV where cycle 3 read a flat -31 mV, while the search still converged. Cause: cycle 1,
+  5 us after the cold start's release, held the linear run, and at ss_cold the LNA has not settled
+  then (note 45). Fix: cycle 1 is left to the chain's start, the linear run is cycle 2 and the zero
+  run cycle 4 (the full clutter switched on in cycle 4's tail); the controller's four blanked cycles
+  hold them all. Run: system at ss_cold: 55.8 dB, pilot 0.85, wake 11.3 us (the first wake cycle
+  fails there, 17.2 dB, for the same reason; the next ones pass), and at tt 50.2 dB, pilot 0.94.
+- **S4. The drawn LNA made the system deck 1.6 times slower.** Symptom: 41 us of the deck in 427 s
+  of CPU against ~260 s on the schematic LNA. Cause: Magic extracts every finger as a transistor of
+  its own: 179 for the schematic's 38 (45 with the kept dummies), each a model evaluation at every
+  time point. Fix: layout/merge_fingers.py merges parallel fingers (same nets, gate, bulk and
+  length) into one device with their widths, finger counts and each net's junction area, and both
+  configurations simulate that netlist (`extracted`; signoff checks it against the schematic and
+  Magic's capacitance). Runs: the LNA loop at tt 80.1 against 80.0 deg unmerged, noise 77.05 dB
+  both (the 400/1 pair then); the whole deck at tt 646 s of CPU.

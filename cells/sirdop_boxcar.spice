@@ -1,45 +1,10 @@
-* sirdop_boxcar: ping-pong boxcar integrator of the Sirdop receive channel (SKY130, schematic).
-*
-* Ports: iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib o_a od_a o_b od_b od_res VDD VSS
-*   iin       virtual-ground input; the LNA's Cro (5 pF) lands here
-*   res       held residue (output amplifier), to the system ADC (2 pF) and the comparator's inp
-*   ref_hold  RES sampled while az is high (auto-zero level), to the comparator's inn
-*   int_x rst_x xfer_x  cell X (A or B): connected to iin / shorted in-out / output to node m
-*   rst_sh    output amplifier reset (Csh shorted); az: ref_hold tracks RES
-*   pd        high = powered down: no current; ib, vbn to VSS, vbp to VDD, cell outputs and m to
-*             VDD, res and ref_hold to VSS (the controller holds rst_a = rst_b = rst_sh = 1 in PD)
-*   ib        10 uA sourced into the cell by sirdop_bias. The port sits 0.29 V above the cell's
-*             NMOS diode (0.88-1.01 V over corners) and is the cascodes' gate.
-* Transfer (correlated double sampling): res - ref_hold = (Cs/Csh) x Q/Cbox, Q = charge drawn out
-* of iin over the window; charge flowing out of iin makes res rise.
-*
-* OTAs. SKY130's pfet_01v8 needs |Vgs| ~ 1.0-1.1 V and nfet_01v8 ~ 0.7 V at these densities
-* (1.7-1.8 V together at ss_cold), so the planned four-high current-starved inverter does not fit
-* 1.62 V: at ss_cold it carried 5 uA instead of 70 uA, both starving devices in triode
-* (doc/notes.md). Each OTA here has one input device and one current source from the ib mirror:
-*   cells: PMOS input, diode-connected by the reset, so the trip point is VDD - |Vgs_p| (0.51 V
-*          at ss_cold, 0.75 V at tt, 1.01 V at ff_hot): every cell switch sits where an NMOS
-*          has ~1 V of drive (mid-rail at 1.62 V is dead for nfet_01v8 and pfet_01v8 switches).
-*          NMOS current source, cascoded (gain gm_p/gds_p ~ 500: integration error ~5%, and the
-*          cell's swings stay off the shared bias), with its gate held from the window's start to
-*          the next reset (the other cell's switching kicks the shared vbn; see the device notes).
-*          An NMOS gate AC-coupled from the input (push-pull) was tried: its gate-drain
-*          capacitance against the floating gate degenerates the output (gain 92 against 126).
-*   output amplifier: NMOS input, diode-connected by rst_sh (trip Vgs_n = 0.65-0.72 V: RES's
-*          reset level, which centres its +-0.5 V at 1.62 V); PMOS from the vbp mirror with its
-*          gate AC-coupled from the input (Cc 1 pF, set to vbp while rst_sh is high): class AB.
-* Loop-break port pairs (joined by the AFE top): o_a/od_a and o_b/od_b, each cell's output node and
-* its OTA's drain; od_res, the output amplifier's drain, joins res. benches/boxcar_loop.sp breaks them.
-*
-* Capacitors: cap_mim_m3_1, ~2.0 fF/um2 (simulated: 10 x 10 um -> 206 fF at tt). The second
-* terminal is written as the M3 bottom plate; its parasitic to substrate (~2%) is in the Cw_
-* estimates. Feedback capacitors are drawn short of their nominal by the OTA's gate-drain
-* overlap, which adds to them: Cbox + Cgd_p = 0.5 pF, Csh + Cgd = 0.1 pF (overlaps from the
-* simulated gain). Finite gain then leaves ~5% (integration) and ~15% (transfer) below 10 mV/fC.
-* Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um.
+* sirdop_boxcar: ping-pong boxcar integrator, two PMOS-input cells and a class-AB output amplifier (SKY130, schematic)
+* Ports: iin (virtual ground, Cro lands here), res (held residue), ref_hold (RES sampled while az),
+*   int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b (lines, doc/interfaces.md), pd (high = powered
+*   down), ib (10 uA in, the cascodes' gate), o_a od_a o_b od_b od_res (loop-break pairs: each OTA's
+*   output and drain, joined in the AFE top), VDD, VSS. Design: doc/design.md, "Boxcar integrator".
+*   Junction areas: ad = as = 0.29 W um2 per finger end; Cw_ are estimated wire loads and bottom plates.
 
-* ==================================================================================================
-* One integrating cell: PMOS-input OTA with cascoded NMOS source, Cbox, int / rst / xfer gates.
 .subckt sirdop_boxcar_cell iin m int intb rst rstb xfer xferb vbn vcn pdb o od VDD VSS
 * ---- OTA -----------------------------------------------------------------------------------------
 * PMOS input, diode-connected in reset: 55 uA in weak inversion, gm ~ 0.86 mS (the guard's

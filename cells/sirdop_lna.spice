@@ -1,36 +1,9 @@
-* sirdop_lna: capacitively coupled current LNA of the Sirdop receive channel (SKY130, schematic).
-*
-* Ports: vin vg vgi vref_in vlna iout rst pd ib VDD VSS
-*   vin     transducer terminal (Cin couples it to the virtual ground)
-*   vg      virtual ground; the DAC buffer's Cfo lands here (cancellation node)
-*   vgi     the OTA's inverting gates; the AFE top joins it to vg (the loop-break pair)
-*   vref_in held reference (VDD/2) for the OTA's non-inverting input
-*   vlna    OTA output (integrator output, gain Cin/Cri = 1)
-*   iout    far plate of Cro: current output into the boxcar's virtual ground
-*   rst     high = integrator reset (Cri shorted); pd high = powered down
-*   ib      10 uA sourced into the cell by sirdop_bias
-* Port beyond the plan's: vgi (loop-break pair with vg).
-*
-* OTA: two stages. First stage is a cascoded current-reuse pair: NMOS and PMOS input pairs share
-* one 300 uA current, so gm per side is gmn + gmp for one current (300 rather than the
-* first cut's 200 uA: the pairs' thermal noise was the largest term left once the bias paths were
-* closed). SKY130's pfet_01v8 needs |Vgs|
-* ~ 0.95 V at this density, so an NMOS and a PMOS pair on one gate at VDD/2 do not fit 1.62 V: the
-* PMOS gates are AC-coupled (Cc 5 pF) from vg and vref_in and set to vpg = VDD - 0.25 V - |Vgs| by a
-* replica, through a switch closed with the integrator reset (every sample), and are held on their
-* coupling capacitors in between: no resistor ties them to the bias, whose noise would reach the pair
-* (the plan, section 10, "Noise"). The kT/C and injection of that switch are a constant per sample,
-* which the window's difference removes. In PD the gates go to VDD. The small-signal benches give
-* pga and pgb their DC level with DC-only servos to vpg. Resistive load between the two
-* outputs (A1 ~ 10) whose midpoint drives the NMOS tail (common-mode feedback: the tail carries
-* exactly the PMOS tail's current, and the output common mode settles at the tail's Vgs, which the
-* second stage's NMOS devices replicate). Second stage is a push-pull pair: Mn2 from out1b, and Mp2
-* through the mirror Mn3/Mp3 from out1a, so both halves of the first stage drive the output. The
-* output node carries the dominant pole (Cro + Cri load, ~12 pF).
-* Inverting input is vg: vg up -> out1a down, out1b up -> Mn2 on harder, Mp2 weaker -> vlna down.
-*
-* Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W+0.29) um; for nf
-* fingers the shared inner diffusions are counted once (ad = as ~ 0.29*W*(nf+1)/(2*nf)).
+* sirdop_lna: capacitively coupled current LNA, cascoded current-reuse two-stage OTA (SKY130, schematic)
+* Ports: vin (transducer), vg (virtual ground, Cfo lands here), vgi (the OTA's inverting gates; the
+*   loop-break pair with vg, joined in the AFE top), vref_in (held VDD/2), vlna (output), iout (Cro's
+*   far plate, into the boxcar), rst (high = Cri shorted), pd (high = powered down), ib (10 uA in),
+*   VDD, VSS. Design: doc/design.md, "LNA". Drawn: layout/sirdop_lna.py (no estimated wire loads here;
+*   the extraction carries the wiring). Junction areas: ad = as = 0.29 W um2 per finger end.
 
 .subckt sirdop_lna vin vg vgi vref_in vlna iout rst pd ib VDD VSS
 

@@ -8,7 +8,33 @@ while designing, not committed).
 
 ## LNA (cells/sirdop_lna.spice)
 
-LNA_STORY
+OTA: two stages. First stage is a cascoded current-reuse pair: NMOS and PMOS input pairs share
+one 300 uA current, so gm per side is gmn + gmp for one current (300 rather than the
+first cut's 200 uA: the pairs' thermal noise was the largest term left once the bias paths were
+closed). SKY130's pfet_01v8 needs |Vgs|
+~ 0.95 V at this density, so an NMOS and a PMOS pair on one gate at VDD/2 do not fit 1.62 V: the
+PMOS gates are AC-coupled (Cc 5 pF) from vg and vref_in and set to vpg = VDD - 0.25 V - |Vgs| by a
+replica, through a switch closed with the integrator reset (every sample), and are held on their
+coupling capacitors in between: no resistor ties them to the bias, whose noise would reach the pair
+(the plan, section 10, "Noise"). The kT/C and injection of that switch are a constant per sample,
+which the window's difference removes. In PD the gates go to VDD. The small-signal benches give
+pga and pgb their DC level with DC-only servos to vpg. Resistive load between the two
+outputs (A1 ~ 10) whose midpoint drives the NMOS tail (common-mode feedback: the tail carries
+exactly the PMOS tail's current, and the output common mode settles at the tail's Vgs, which the
+second stage's NMOS devices replicate). Second stage is a push-pull pair: Mn2 from out1b, and Mp2
+through the mirror Mn3/Mp3 from out1a, so both halves of the first stage drive the output. The
+output node carries the dominant pole (Cro + Cri load, ~12 pF).
+Inverting input is vg: vg up -> out1a down, out1b up -> Mn2 on harder, Mp2 weaker -> vlna down.
+
+The LNA is drawn (layout/sirdop_lna.py, `make layout`): Magic's generators for the devices,
+klayout.db for placement and wiring. Both input pairs are interdigitated A B B A with shorted dummy
+fingers at each end, the cascodes are unit strips in the same order, Cin and Cri form a 2 x 2
+common-centroid square of 5 pF MIM units, every strip has its own guard ring and the ports are
+labelled on metal 4. The script reads the sizes and nets from this schematic, so the drawing
+follows it; the drawn block is 108000 um2. Its extraction (capacitance) with the parallel fingers
+merged (layout/merge_fingers.py) is what every bench simulates: it costs the loop 5-10 deg against
+the schematic, mostly the coupling of neighbouring diffusion columns and channels on the first
+stage's outputs and the mirror node (doc/notes.md, D-notes).
 
 ## DAC (cells/sirdop_dac.spice)
 
@@ -78,8 +104,8 @@ OTA: two-stage Miller. First stage NMOS pair into a PMOS mirror (NMOS input beca
 Mp6 from x, Mn7 from x through Cb (capacitively coupled, biased from ib through Rb); both halves
 drive the output, which carries 240 uA quiescent and sources or sinks several times that on a
 step. Miller Cc = 14 pF (83.5 x 83.5 um MIM) with Rz ~0.36 kOhm in series (res_high_po W=2 L=1).
-Loop (benches/dacbuf_loop.sp, DAC at mid-code on iin, real LNA VG on out_fo): crossover 27 MHz,
-PM 96 deg at tt; a one-pole loop of that speed lags a ramp by slope/(2 pi fc): 8 mV of VG at full
+Loop (benches/dacbuf_loop.sp, the whole AFE, window and reset states): PM 94 deg at tt, 91-96 deg
+over the crossed corners (doc/corners.md); in the first cut's bench the crossover was 27 MHz at tt; a one-pole loop of that speed lags a ramp by slope/(2 pi fc): 8 mV of VG at full
 scale, a constant in the window (a gain error of the code, not a nonlinearity).
 Budget at tt (simulated): 530 uA with the 10 uA of ib (tail 280, output stage 240); e_n 6.5 / 6.8 /
 7.5 nV/rtHz at 0.5 / 1 / 1.5 MHz (.noise, buffer devices only), the input pair 88 % of it: its
@@ -109,7 +135,44 @@ Cfi and Cfo, ~22000 um2 at ~0.03 fF/um2, plus routing), out_fo 30 fF (route to t
 
 ## Boxcar integrator (cells/sirdop_boxcar.spice)
 
-BOXCAR_STORY
+Transfer (correlated double sampling): res - ref_hold = (Cs/Csh) x Q/Cbox, Q = charge drawn out
+of iin over the window; charge flowing out of iin makes res rise.
+
+Transfer (correlated double sampling): res - ref_hold = (Cs/Csh) x Q/Cbox, Q = charge drawn out
+of iin over the window; charge flowing out of iin makes res rise.
+
+OTAs. SKY130's pfet_01v8 needs |Vgs| ~ 1.0-1.1 V and nfet_01v8 ~ 0.7 V at these densities
+(1.7-1.8 V together at ss_cold), so the planned four-high current-starved inverter does not fit
+1.62 V: at ss_cold it carried 5 uA instead of 70 uA, both starving devices in triode
+(doc/notes.md). Each OTA here has one input device and one current source from the ib mirror:
+  cells: PMOS input, diode-connected by the reset, so the trip point is VDD - |Vgs_p| (0.51 V
+         at ss_cold, 0.75 V at tt, 1.01 V at ff_hot): every cell switch sits where an NMOS
+         has ~1 V of drive (mid-rail at 1.62 V is dead for nfet_01v8 and pfet_01v8 switches).
+         NMOS current source, cascoded (gain gm_p/gds_p ~ 500: integration error ~5%, and the
+         cell's swings stay off the shared bias), with its gate held from the window's start to
+         the next reset (the other cell's switching kicks the shared vbn; see the device notes).
+         An NMOS gate AC-coupled from the input (push-pull) was tried: its gate-drain
+         capacitance against the floating gate degenerates the output (gain 92 against 126).
+  output amplifier: NMOS input, diode-connected by rst_sh (trip Vgs_n = 0.65-0.72 V: RES's
+         reset level, which centres its +-0.5 V at 1.62 V); PMOS from the vbp mirror with its
+         gate AC-coupled from the input (Cc 1 pF, set to vbp while rst_sh is high): class AB.
+
+Capacitors: cap_mim_m3_1, ~2.0 fF/um2 (simulated: 10 x 10 um -> 206 fF at tt). The second
+terminal is written as the M3 bottom plate; its parasitic to substrate (~2%) is in the Cw_
+estimates. Feedback capacitors are drawn short of their nominal by the OTA's gate-drain
+overlap, which adds to them: Cbox + Cgd_p = 0.5 pF, Csh + Cgd = 0.1 pF (overlaps from the
+simulated gain). Finite gain then leaves ~5% (integration) and ~15% (transfer) below 10 mV/fC.
+
+
+==================================================================================================
+One integrating cell: PMOS-input OTA with cascoded NMOS source, Cbox, int / rst / xfer gates.
+
+Linear swing: inside a window the clutter's current and the DAC's constant current cancel only in
+the window's total, so a cell's output swings far from its trip point mid-window and must come back
+by the window's end. At the slow corners the chain then reads the pilot echo at 0.69-0.89 of the
+linear run's gain in the measured and wake cycles (system deck, ss_hot and ss_cold), against
+0.94-1.04 at tt and ff_hot; the suppression figure refers the residue back through that gain. The
+swing has not been widened in this cut.
 
 ## Comparator (cells/sirdop_comp.spice)
 
@@ -124,7 +187,13 @@ Junction areas: one finger of width W gives ad = as = 0.29*W um2, pd = ps = 2*(W
 
 ## Bias and references (cells/sirdop_bias.spice)
 
-BIAS_STORY
+Core: beta multiplier. M1 (diode) and M2 (4 x M1, source degenerated by R) carry equal currents
+set by the PMOS mirror M3/M4; in weak inversion I = n Vt ln(4) / R ~ 0.05 V / R, so R ~ 5 kOhm
+gives ~10 uA; res_high_po's +0.5e-3/K and Vt's +1/T partly cancel over 0-70 C.
+Start-up: while the core carries no current, n1 is low, Ms3 is off and Ms2 pulls x high, so Ms1
+pulls pg low and current flows; once n1 rises, Ms3 pulls x low and Ms1 is off. Ms2 is long and
+weak (W/L 0.42/20, ~0.1 uA) against Ms3 (10/0.5, microamps as soon as n1 nears Vth), so x
+falls even at ss_cold; Ms2 is itself off in PD.
 
 ## AFE top (top/sirdop_afe.spice)
 

@@ -25,21 +25,7 @@ class ChainZeroError(ValueError):
 
 
 def load(path):
-    if not os.path.isfile(path):
-        raise ChainZeroError(f"{path}: no such file (did the chain_zero deck run?)")
-    try:
-        raw = np.loadtxt(path, dtype=float, ndmin=2)
-    except ValueError as exc:
-        raise ChainZeroError(f"{path}: not a table of numbers: {exc}") from exc
-    if raw.shape[1] != 2 * len(COLUMNS) or raw.shape[0] < 100:
-        raise ChainZeroError(f"{path}: {raw.shape[0]} rows of {raw.shape[1]} columns, expected "
-                             f"100 or more of {2 * len(COLUMNS)}")
-    if not np.all(np.isfinite(raw)):
-        raise ChainZeroError(f"{path}: non-finite values")
-    data = {"time": raw[:, 0]}
-    for i, name in enumerate(COLUMNS):
-        data[name] = raw[:, 2 * i + 1]
-    return data
+    return system.read_wrdata(path, COLUMNS, ChainZeroError, "chain_zero")
 
 
 def figures(data):

@@ -63,26 +63,33 @@ class SystemDataError(ValueError):
     """The deck's output is missing, short or not what the schedule says."""
 
 
-def load(path):
-    """Read system.dat into a dict of equal-length arrays, 'time' first."""
+def read_wrdata(path, columns, error=None, deck="system"):
+    """Read a deck's wrdata table (a time column before every vector) into a dict of arrays,
+    'time' first, one entry per name in columns; a missing, garbled or short file raises error."""
+    error = error or SystemDataError
     if not os.path.isfile(path):
-        raise SystemDataError(f"{path}: no such file (did the system deck run?)")
+        raise error(f"{path}: no such file (did the {deck} deck run?)")
     try:
         raw = np.loadtxt(path, dtype=float, ndmin=2)
     except ValueError as exc:
-        raise SystemDataError(f"{path}: not a table of numbers: {exc}") from exc
-    if raw.shape[1] != 2 * len(COLUMNS):
-        raise SystemDataError(f"{path}: {raw.shape[1]} columns, expected {2 * len(COLUMNS)}")
+        raise error(f"{path}: not a table of numbers: {exc}") from exc
+    if raw.shape[1] != 2 * len(columns):
+        raise error(f"{path}: {raw.shape[1]} columns, expected {2 * len(columns)}")
     if raw.shape[0] < 100:
-        raise SystemDataError(f"{path}: only {raw.shape[0]} rows")
+        raise error(f"{path}: only {raw.shape[0]} rows")
     if not np.all(np.isfinite(raw)):
-        raise SystemDataError(f"{path}: non-finite values")
+        raise error(f"{path}: non-finite values")
     data = {"time": raw[:, 0]}
-    for i, name in enumerate(COLUMNS):
+    for i, name in enumerate(columns):
         data[name] = raw[:, 2 * i + 1]
     if np.any(np.diff(data["time"]) <= 0):
-        raise SystemDataError(f"{path}: time is not increasing")
+        raise error(f"{path}: time is not increasing")
     return data
+
+
+def load(path):
+    """Read system.dat into a dict of equal-length arrays, 'time' first."""
+    return read_wrdata(path, COLUMNS)
 
 
 def rising_edges(t, v, level):

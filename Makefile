@@ -6,7 +6,7 @@
 #   make system    the whole channel at tt (system deck, one thread)
 # Records too long for CI (outside signoff/, results written into doc/ by hand, failures too):
 #   make crossed   every block's shortest bench at the crossed corners of records/crossed.toml
-#   make records   the system deck at tt under three fixed mismatch seeds, the no-clutter and
+#   make -j4 records   the system deck at tt under three fixed mismatch seeds, the no-clutter and
 #                  zero-charge acquisitions at tt and ff_hot, and the channel's no-clutter residue
 #                  (chain_zero) over 30 fixed mismatch seeds at tt
 
@@ -15,7 +15,7 @@ include rtl/Makefile.inc
 
 COSIM_SO := $(RTL_BUILD)/sirdop_ctrl_cosim.so
 
-.PHONY: all build test signoff system pending clean crossed records
+.PHONY: all build test signoff system pending clean crossed records records-seeds records-zero
 all: build test
 
 build: $(COSIM_SO) layout extract
@@ -53,21 +53,26 @@ crossed: build
 	    || tail -n 3 build/records/crossed/$$b.$$c.log; \
 	done; done
 
-records: build
+# `make -j4 records` runs the parts side by side; each signoff run below uses one core a run
+REC_ACQ := tt.full-0 tt.dphase-90 ff_hot.full-0 ff_hot.dphase-90
+records: records-seeds records-zero $(addprefix records-acq.,$(REC_ACQ))
+
+records-seeds: build
 	@mkdir -p build/records
-	@echo "== system at tt, three fixed mismatch seeds"
-	@signoff sim signoff/sirdop.toml system --corner tt --samples 3 --seed 1 \
-	  --out build/records/seeds > build/records/seeds.log 2>&1; grep -E "^system|row" build/records/seeds.log
-	@echo "== chain_zero at tt, 30 fixed mismatch seeds"
-	@signoff sim signoff/sirdop.toml chain_zero --corner tt --samples 30 --seed 1 \
-	  --out build/records/chain_zero > build/records/chain_zero.log 2>&1; \
-	  grep -E "^chain_zero" build/records/chain_zero.log
-	@for c in tt ff_hot; do for a in full=0 dphase=90; do \
-	  echo "== system at $$c, $$a"; \
-	  signoff sim signoff/sirdop.toml system --corner $$c --at $$a \
-	    --out build/records/acq.$$c.$$a > build/records/acq.$$c.$$a.log 2>&1; \
-	  grep -E "^system|code of|row" build/records/acq.$$c.$$a.log || tail -n 3 build/records/acq.$$c.$$a.log; \
-	done; done
+	signoff sim signoff/sirdop.toml system --corner tt --samples 3 --seed 1 -j 4 \
+	  --out build/records/seeds > build/records/seeds.log 2>&1; grep -E "^system|^row" build/records/seeds.log
+
+records-zero: build
+	@mkdir -p build/records
+	signoff sim signoff/sirdop.toml chain_zero --corner tt --samples 30 --seed 1 -j 2 \
+	  --out build/records/chain_zero > build/records/chain_zero.log 2>&1; grep -E "^chain_zero" build/records/chain_zero.log
+
+records-acq.%: build
+	@mkdir -p build/records
+	signoff sim signoff/sirdop.toml system --corner $(word 1,$(subst ., ,$*)) \
+	  --at $(subst -,=,$(word 2,$(subst ., ,$*))) -j 1 \
+	  --out build/records/acq.$* > build/records/acq.$*.log 2>&1; grep -E "^system|code of" build/records/acq.$*.log \
+	  || tail -n 3 build/records/acq.$*.log
 
 pending:
 	@cat signoff/pending

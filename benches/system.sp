@@ -17,7 +17,7 @@
 .param full = 1
 .param dphase = 0
 .param aemf = '0.2/0.8347'
-.param phemf = '(33.43 + dphase)*3.14159265358979/180'
+.param phemf = '33.43*3.14159265358979/180'
 .param eps = 0.005
 
 * rst_n: high, a 250 ns reset pulse (the asynchronous reset needs an edge), then high
@@ -34,7 +34,7 @@ Venv env 0 pwl(0 0.01 12.4542u 0.01 12.4592u 0 17.4542u 0 17.4592u {full})
 adff dqb d34 null null dq dqb dffm
 .model dffm d_dff clk_delay=1e-12
 adacp [dq] [sq] d2a
-Bemf emf 0 V = {aemf}*(v(env) + {eps}*(v(lk)/{vdd})*(2*v(sq)/{vdd} - 1))*sin(2*pi*1e6*(time - tw0) + phemf)
+Bemf emf 0 V = {aemf}*(v(env) + {eps}*(v(lk)/{vdd})*(2*v(sq)/{vdd} - 1))*sin(2*pi*1e6*(time - tw0) + phemf + {dphase}*3.14159265358979/180)
 
 .control
 set num_threads=1

@@ -32,47 +32,65 @@ timing.
 
 ## Results
 
-Figures come from one `signoff run signoff/sirdop.toml` inside `.ci/run` on a clean clone (the
-benches in `benches/`, at the corners of `signoff/sirdop.limits.toml`: tt 1.8 V 27 C; ss_cold
-1.62 V 0 C; ss_hot 1.62 V 70 C; ff_hot 1.98 V 70 C). Every figure is from the schematic: no block is
-drawn yet and there is no model yet. The run ended SIGNOFF OPEN: what failed is on the pending list
-(`signoff/pending`), which also names every part not built yet. Acquired codes at tt: 846, 562,
-173, 457, 844, 562, 173, 457 for samples 0-7 (window 0 on a VIN zero crossing).
+Figures come from one `bash .ci/run` on a clean clone beside the specification's folder (8 cores,
+the four corners side by side: `signoff run signoff/lna.toml`, then `signoff run
+signoff/sirdop.toml`), at the corners of `signoff/sirdop.limits.toml`: tt 1.8 V 27 C; ss_cold
+1.62 V 0 C; ss_hot 1.62 V 70 C; ff_hot 1.98 V 70 C (res and cap high at the slow corners, low at
+ff_hot). The LNA is drawn (`layout/`) and every bench simulates its extraction (capacitance, with
+each transistor's parallel fingers merged); the other blocks are schematics with estimated wire
+loads. `signoff run signoff/lna.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the LNA's row and
+the layout fault); `signoff run signoff/sirdop.toml` ended SIGNOFF OPEN, open only for the parts not
+built yet (model, agreement, logic bench, OpenROAD flow: `signoff/pending`). The datasheet's
+curves and the model's figures are not built yet.
 
-| row (limit) | figure | bench | corner | value | netlist |
+| row (limit) | figure | worst (corner) | margin at the worst | all four corners (tt / ss_cold / ss_hot / ff_hot) | netlist |
 |---|---|---|---|---|---|
-| suppression (>= 40 dB, every corner) | system.suppression_db | system | tt / ss_cold / ss_hot / ff_hot | 52.4 / 58.8 / 56.5 / 49.4 dB | schematic |
-| suppression_tt (>= 40 dB) | system.suppression_db | system | tt | 52.4 dB | schematic |
-| wake_up (<= 20 us) | system.wake_us | system | all four | 8.30 us | schematic |
-| active_power (<= 3.6 mW) | system.power_mw | system | tt | 2.22 mW (analog transistors and line buffers; the controller draws nothing in co-simulation) | schematic |
-| pd_current (<= 2 uA) | system.pd_current_ua | system | ff_hot | 0.54 uA | schematic |
-| peak excursion during the search (printed; budget +-0.45 V) | system.lna_peak_v, buf_peak_v | system | four corners | LNA 0.25 V, buffer 0.26-0.29 V | schematic |
-| pilot echo gain in the measured cycles (printed; 0.5-1.5 required) | system.pilot_gain | system | four corners | 0.80-1.02 | schematic |
-| dynamic_range (>= 74 dB) | noise.dr_db | noise | worst ff_hot, best ss_cold | 66.95 dB, 68.4 dB: **unmet**, pending | schematic (row wants the extracted LNA) |
-| dynamic_range_80 (stretch) | noise.dr_db | noise | ff_hot | 66.95 dB, unmet | schematic |
-| sampled dynamic range (architecture 5, printed) | noise.dr_sampled_db | noise | four corners | 60.7-63.2 dB | schematic, .noise estimate |
-| dnl (<= 0.5 LSB, 30 mismatch samples) | dac.dnl_max_lsb | dac | tt, 30 fixed seeds | 0.162 LSB worst | schematic |
-| DAC range (printed) | dac.range_mv | dac | tt | 285 mV-equivalent | schematic |
-| lna_phase_margin (>= 50 deg) | lna_loop.pm_deg | lna_loop | worst ff_hot | 95.8 deg | schematic (row wants the extracted LNA) |
-| dacbuf_phase_margin (>= 50 deg) | dacbuf_loop.pm_deg | dacbuf_loop | worst ff_hot | 88.6 deg | schematic |
-| boxcar_phase_margin (>= 50 deg) | boxcar_loop.pm_deg | boxcar_loop | worst tt | 72.3 deg | schematic |
-| bias_startup (<= 5 us) | bias.startup_us | bias | worst ss_hot | 2.60 us | schematic |
+| suppression (>= 40 dB) | system.suppression_db | 50.2 dB (tt) | 10.2 dB | 50.2 / 55.8 / 55.2 / 50.7 | extracted LNA |
+| suppression_tt (>= 40 dB) | system.suppression_db | 50.2 dB (tt) | 10.2 dB | tt only | extracted LNA |
+| dynamic_range (>= 74 dB) | noise.dr_db | 75.36 dB (ss_hot) | 1.36 dB | 75.98 / 76.15 / 75.36 / 75.56 | extracted LNA |
+| dnl (<= 0.5 LSB, 30 fixed seeds at tt) | dac.dnl_max_lsb | 0.180 LSB (sample 22) | 0.32 LSB | tt only | schematic |
+| lna_phase_margin (>= 50 deg) | lna_loop.pm_deg | 73.7 deg (ff_hot) | 23.7 deg | 81.4 / 84.8 / 81.5 / 73.7 | extracted LNA |
+| wake_up (<= 20 us) | system.wake_us | 11.30 us (ss_cold) | 8.7 us | 8.30 / 11.30 / 8.30 / 8.30 | extracted LNA |
+| active_power (<= 3.6 mW, tt) | system.power_mw | 2.55 mW | 1.05 mW | tt only (1.77 / 2.13 / 3.87 at the others, printed) | extracted LNA |
+| pd_current (<= 2 uA, ff_hot) | system.pd_current_ua | 0.022 uA | 1.98 uA | ff_hot only | extracted LNA |
+| dacbuf_phase_margin (>= 50 deg) | dacbuf_loop.pm_deg | 92.6 deg (ff_hot) | 42.6 deg | 94.1 / 94.1 / 94.9 / 92.6 | extracted LNA |
+| boxcar_phase_margin (>= 50 deg) | boxcar_loop.pm_deg | 69.7 deg (tt) | 19.7 deg | 69.7 / 70.2 / 70.2 / 69.7 | extracted LNA |
+| bias_startup (<= 5 us) | bias.startup_us | 3.40 us (ss_cold) | 1.60 us | 2.29 / 3.40 / 2.81 / 1.48 | schematic |
+| dynamic_range_80 (stretch) | noise.dr_db | 75.36 dB (ss_hot) | unmet | as dynamic_range | extracted LNA |
+| comp_offset_lsb (printed, 30 seeds at tt) | comp_offset.offset_lsb | -0.23 to +0.19 LSB | | tt only | schematic |
+| dac_zero_lsb (printed, 30 seeds at tt) | dac_zero.zero_lsb | -2.19 to +4.47 LSB | | tt only | schematic |
 | suppression_mismatch, model_agreement, doppler_snr | model, agreement | not built | | pending | model |
 | logic_*, flow_*, register_leakage | logic, flow | not built | | pending | |
 
+Printed beside the rows by the same run (system deck): the pilot echo's gain at the acquired codes
+0.94 / 0.85 / 0.96 / 1.00 (the suppression is referred back through it), the held nodes 8-16 mV from
+their rails at the end of PD, the peak excursion during the search 0.26 V at the LNA and 0.26-0.29 V
+at the buffer (budget 0.45 V); the LNA's common-mode step overshoots 0-10 % (lna_loop). In-band noise
+at VIN 22.0-24.1 nV/rtHz; sampled dynamic range 64.7-66.7 dB (noise bench, the estimate of the
+plan's section 5). The drawn LNA is 108000 um2.
+
+Outside CI (recorded, failures too): every block's shortest bench at seven crossed corners,
+`doc/corners.md` (nothing failed); the system deck at tt under three fixed mismatch seeds and the
+no-clutter and zero-charge acquisitions, `doc/records.md`; the channel's residue with no clutter
+over 30 seeds, `doc/records.md`.
+
 ## Set-up
 
-Two commands, from the repository root, on a machine with ngspice 45 (d_cosim), Verilator, Icarus
-Verilog, the sky130A kit under `$PDK_ROOT` and `signoff`:
+From the repository root, on a machine with ngspice 45 (d_cosim), Verilator, Icarus Verilog, Magic,
+KLayout, Netgen, the sky130A kit under `$PDK_ROOT` and `signoff`:
 
 ```
-make system        # builds the controller and runs the whole channel at tt (system deck, one thread)
+make build         # the controller for the co-simulation, the drawn LNA and its extraction
 make test          # the controller's self-checking Icarus bench and the pytest cases
+make system        # the whole channel at tt (system deck, one thread)
+make crossed       # records: every block's shortest bench at the crossed corners
+make -j4 records   # records: system deck under three seeds, no-clutter and zero-charge acquisitions
 ```
 
-The system deck takes 473 s at tt on one thread on an otherwise idle machine (`signoff sim
-signoff/sirdop.toml system --corner tt`), and 565 s and 638 s in two CI runs, where the four corners
-run side by side on 8 cores; every other bench run takes under 40 s; `.ci/run` took 672 s and 669 s.
+The system deck (82.8 us of the channel with its controller) took 12.8-13.8 minutes a corner in
+the CI run above, the four corners beside each other and the other benches on 8 cores; 646 s of
+CPU at tt in a scratch run beside one or two other runs; doc/notes.md (S1) has where its time goes. `.ci/run` took
+1029 s.
 
 `bash .ci/run` is the whole check: it installs what it uses, builds, runs the tests, then
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
@@ -85,8 +103,13 @@ list, which is not a sign-off.
 
 - `cells/` the six leaf blocks, one hand-written SPICE subcircuit each, sizes explained beside the
   devices; `top/sirdop_afe.spice` wires them with the line buffers (not a sign-off cell).
+- `layout/` the LNA's layout script (`sirdop_lna.py`), its picture generator, the finger merge of
+  its extraction; `doc/lna_layout.png` is the picture.
 - `rtl/` the controller (`sirdop_ctrl.sv`), its co-simulation wrapper and its Icarus bench.
-- `benches/` plain ngspice decks; `sirdop/` the measurements (suppression and wake-up, noise, DNL)
-  with their tests in `tests/`.
-- `signoff/` the configuration, the locked rows (an unchanged copy) and the pending list.
-- `doc/` interfaces and timing, the design review's table, design notes.
+- `benches/` plain ngspice decks (`channel.inc`: the channel with its controller, for the
+  whole-channel decks); `sirdop/` the measurements (suppression and wake-up, noise, DNL, loop
+  margins, the no-clutter residue) with their tests in `tests/`; `tests/faults/` the planted faults.
+- `signoff/` the configurations (the channel, the drawn LNA), the locked rows (unchanged copies) and
+  the pending list; `records/` the crossed-corner configuration, run outside CI.
+- `doc/` `design.md` (each block's design and each bench), `interfaces.md` (ports, signs, timing),
+  `design_review.rst` (the reviews' table), `notes.md` (failures met), `corners.md`, `records.md`.

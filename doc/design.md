@@ -19,9 +19,13 @@ coupling capacitors in between: no resistor ties them to the bias, whose noise w
 (the plan, section 10, "Noise"). The kT/C and injection of that switch are a constant per sample,
 which the window's difference removes. In PD the gates go to VDD. The small-signal benches give
 pga and pgb their DC level with DC-only servos to vpg. Resistive load between the two
-outputs (A1 ~ 10) whose midpoint drives the NMOS tail (common-mode feedback: the tail carries
-exactly the PMOS tail's current, and the output common mode settles at the tail's Vgs, which the
-second stage's NMOS devices replicate). Second stage is a push-pull pair: Mn2 from out1b, and Mp2
+outputs (2 x 4.4 kOhm, A1 ~ 20) whose midpoint drives the common-mode part of the NMOS tail (Mcm;
+common-mode feedback: the tail carries the PMOS tail's current, and the output common mode settles
+at the tail's Vgs, which the second stage's NMOS devices replicate). A fixed mirror of ib, Mtf,
+carries about three quarters of the tail current, so that the common-mode loop's gain is low enough
+not to ring (it did at ~160 MHz with the whole tail in Mcm and the 4.4 kOhm loads: doc/notes.md).
+The input pairs are 200/0.5 um: 400/1 (for flicker) gave ~0.9 dB of dynamic range but left the LNA
+unsettled in the first T/R cycle after a wake at ss_cold. Second stage is a push-pull pair: Mn2 from out1b, and Mp2
 through the mirror Mn3/Mp3 from out1a, so both halves of the first stage drive the output. The
 output node carries the dominant pole (Cro + Cri load, ~12 pF).
 Inverting input is vg: vg up -> out1a down, out1b up -> Mn2 on harder, Mp2 weaker -> vlna down.

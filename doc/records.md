@@ -1,0 +1,57 @@
+# Records outside CI
+
+Runs too long for CI, made with `make -j4 records` on the final cells (the drawn LNA extracted with
+merged fingers, the other blocks schematic) on 2026-12-20, each a `signoff sim` of
+`signoff/sirdop.toml` with one ngspice thread a run; results as printed, failures too.
+
+## System deck at tt under three fixed mismatch seeds
+
+`signoff sim signoff/sirdop.toml system --corner tt --samples 3 --seed 1` (samples 10001-10003,
+and the nominal run beside them).
+
+| run | suppression_db | wake_us | pilot_gain | resid_rms_mv | codes of samples 0-7 |
+|---|---|---|---|---|---|
+| nominal | 50.21 | 8.298 | 0.942 | 16.99 | 864 546 160 478 863 546 160 477 |
+| seed 10001 | 54.11 | 8.298 | 0.999 | 11.43 | 861 543 156 475 860 543 157 475 |
+| seed 10002 | 53.57 | 8.298 | 1.006 | 12.29 | 865 549 161 477 864 549 161 477 |
+| seed 10003 | 51.80 | 8.298 | 0.992 | 14.93 | 865 546 161 480 865 546 161 480 |
+
+Every sample keeps suppression >= 40 dB (row suppression's limit) and wakes at the first cycle. The
+codes move by up to 4 LSB between samples: the DAC's zero (the VCM divider's mismatch, below).
+
+## No-clutter and zero-charge acquisitions (review R2-1)
+
+`signoff sim signoff/sirdop.toml system --corner C --at full=0` (no clutter from cycle 5 on; the
+linear run keeps its 1/100 clutter, so the reference exists) and `--at dphase=90` (the clutter's
+phase moved by 90 degrees, so the samples that held the largest window charge now sit on VIN's
+extremes and the others take their place).
+
+| corner, case | codes of samples 0-7 | resid_rms_mv | buf_peak_v (search) | lna_peak_v (search) | suppression_db |
+|---|---|---|---|---|---|
+| tt, no clutter | 512 512 512 512 512 512 512 512 | 8.43 | 0.153 | 0.196 | (no clutter: not a suppression) |
+| ff_hot, no clutter | 513 513 513 513 513 513 513 513 | 16.39 | 0.218 | 0.284 | (no clutter: not a suppression) |
+| tt, phase +90 deg | 547 160 478 864 547 160 478 864 | 9.20 | 0.295 | 0.255 | 56.04 |
+| ff_hot, phase +90 deg | 531 260 495 766 531 260 495 766 | 20.77 | 0.294 | 0.262 | 48.89 |
+
+With no clutter every code ends at mid-code (one LSB above it at ff_hot, the DAC's zero there), the
+residue is 0.37 LSB rms at tt (0.71 at ff_hot, in the chain's LSB at RES at tt, 23 mV), and the
+buffer stays within 0.22 V of its reset level. With the phase moved, the codes are the nominal run's
+moved by one sample (the window charges follow the clutter), the search keeps the buffer within its
+0.45 V budget and suppression stays above 40 dB. The samples meant to sit on VIN's extremes do not
+read exactly zero charge (547 and 478, 35 LSB from mid-code at tt): the window grid sits about 16 ns
+(6 degrees of the clutter) from where the deck's phase puts it, so their charge is small, not zero.
+
+## The channel's residue with no clutter at mid-code, 30 fixed seeds at tt
+
+`signoff sim signoff/sirdop.toml chain_zero --corner tt --samples 30 --seed 1`: the first cycle
+after the wake, every sample at code 512, no charge in (benches/chain_zero.sp).
+
+| figure | nominal | 30 samples |
+|---|---|---|
+| res_mean_lsb (mean of the 8 windows) | -2.98 (before the VCM divider's change, scratch run) | -4.25 to +2.00, sigma 1.43 |
+| res_max_lsb (furthest window) | | -4.31 to +2.06 |
+
+The spread is that of the DAC's zero (dac_zero in CI: -2.19 to +4.47 LSB over its 30 samples),
+which the VCM divider's resistor mismatch sets; the eight windows of a sample agree within a few
+hundredths of an LSB, so what the boxcar's and the LNA's double sampling leave is far smaller. A
+constant offset of every sample moves every code alike and costs range, not suppression.

@@ -52,6 +52,7 @@ after the wake, every sample at code 512, no charge in (benches/chain_zero.sp).
 | res_max_lsb (furthest window) | | -4.31 to +2.06 |
 
 The spread is that of the DAC's zero (dac_zero in CI: -2.19 to +4.47 LSB over its 30 samples),
-which the VCM divider's resistor mismatch sets; the eight windows of a sample agree within a few
-hundredths of an LSB, so what the boxcar's and the LNA's double sampling leave is far smaller. A
+which the VCM divider's resistor mismatch sets; the eight windows of a sample agree within 0.17 LSB
+(samples 10001-10003: spreads of 0.17, 0.10 and 0.12 LSB), so what the boxcar's and the LNA's double
+sampling leave differently from window to window is of that order. A
 constant offset of every sample moves every code alike and costs range, not suppression.

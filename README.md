@@ -87,10 +87,10 @@ make crossed       # records: every block's shortest bench at the crossed corner
 make -j4 records   # records: system deck under three seeds, no-clutter and zero-charge acquisitions
 ```
 
-The system deck (82.8 us of the channel with its controller) took 12.8-13.8 minutes a corner in
-the CI run above, the four corners beside each other and the other benches on 8 cores; 646 s of
+The system deck (82.8 us of the channel with its controller) took 12.8-14.1 minutes a corner in
+two CI runs like the one above, the four corners beside each other and the other benches on 8 cores; 646 s of
 CPU at tt in a scratch run beside one or two other runs; doc/notes.md (S1) has where its time goes. `.ci/run` took
-1029 s.
+1029 s and 1035 s (the same figures both times).
 
 `bash .ci/run` is the whole check: it installs what it uses, builds, runs the tests, then
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

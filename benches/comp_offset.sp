@@ -4,8 +4,8 @@
 * 1 kOhm (the output amplifier's and the az switch's resistance) onto 2 pF of kit MIM (the ADC load
 * and the hold capacitor), at the output amplifier's trip level; the clock comes through a
 * sky130_fd_sc_hd__buf_1 line buffer with 20 fF of wire, from 0.2 ns edges.
-* Prints offset_mv (inp - inn at the trip) and offset_lsb in the chain's LSB at RES: 23 mV at tt (the
-* system deck's linear run and acquired codes, lsb_res_mv).
+* Prints offset_mv (inp - inn at the trip) and offset_lsb in the chain's LSB at RES: 23 mV at tt (a
+* constant here, read off an earlier tt run of the system deck: residue at RES per LSB of code).
 .param vcmc = 0.70
 Vdd VDD 0 {vdd}
 * ramp of inp: -15 mV to +15 mV about vcmc over 300 decisions (0.1 mV a decision)

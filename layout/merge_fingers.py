@@ -56,7 +56,7 @@ def fmt(x):
 
 def merge(lines):
     """The netlist's lines with parallel fingers merged; returns (lines, fingers in, devices out)."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     n_in = 0
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt line")
@@ -71,7 +71,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "d": d, "s": s, "g": g, "b": b, "model": model,
                            "l": p["l"], "w": 0.0, "nf": 0.0, "area": {}, "perim": {}}
-            order.append(key)
             out.append(("dev", key))
         grp = groups[key]
         grp["w"] += p["w"]
@@ -95,7 +94,7 @@ def merge(lines):
         text.append(f"{g['name']} {d} {g['g']} {s} {g['b']} {g['model']} w={fmt(g['w'])} "
                     f"l={fmt(g['l'])} nf={int(round(g['nf']))} ad={fmt(ad)} as={fmt(as_)} "
                     f"pd={fmt(pd)} ps={fmt(ps)}")
-    return text, n_in, len(order)
+    return text, n_in, len(groups)
 
 
 def main(argv=None):

@@ -17,7 +17,7 @@ import numpy as np
 from sirdop import system
 
 COLUMNS = ["vdd", "res", "ref_hold", "comp_clk", "trig"]
-LSB_RES_MV = 23.0   # the chain's LSB at RES at tt (system deck: linear run against acquired codes)
+LSB_RES_MV = 23.0   # the chain's LSB at RES at tt, a constant read off an earlier tt system run
 
 
 class ChainZeroError(ValueError):

@@ -22,7 +22,7 @@ Vlo lo 0 0
 Xbf vgb vref_buf fo hi pd ib2l bfo bfo VDD 0 sirdop_dacbuf
 XCvg fo vref_lna sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * boxcar: cell A connected and auto-zeroed, B idle, output amplifier reset; iin from a 5 pF Cro
-Xbx bin res refh hi lo lo lo lo hi hi hi pd ib3l boa boa bob bob res VDD 0 sirdop_boxcar
+Xbx bin res refh hi lo lo lo lo hi hi hi lo lo pd ib3l boa boa bob bob res VDD 0 sirdop_boxcar
 XCro bin vref_lna sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 .ic v(vcm)=0 v(vref_lna)=0 v(vref_buf)=0
 .control

@@ -59,7 +59,7 @@ Rrstb srstb rst_b 1k
 
 * ---- the channel, the boxcar's three loops broken at their port pairs -----------------------------
 Xafe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst
-+ buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd vg vg bo bo oa oda
++ buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk 0 0 pd vg vg bo bo oa oda
 + ob odb odo VDD 0 sirdop_afe_open
 * Tian's voltage probes (+ at the OTA's drain) and current probes into the drains
 Vlta oda oa 0

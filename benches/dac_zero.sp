@@ -10,9 +10,9 @@ Vdd VDD 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Xafe vin res cmp_q lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi lo lo lo lo lo lo
-+ hi hi hi hi lo lo lo lo hi hi hi lo lo VDD 0 sirdop_afe
++ hi hi hi hi lo lo lo lo hi hi hi lo lo lo lo VDD 0 sirdop_afe
 * lines: t14..t0 (code 512), b5..b0, lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh
-*        rst_a rst_b comp_clk pd
+*        rst_a rst_b comp_clk thr_s thr_t pd
 XCadc res 0 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 Rm 0 m1 500
 Lm m1 m2 79.6u

@@ -59,7 +59,7 @@ Rrstb srstb rst_b 1k
 
 * ---- the channel, the buffer's loop broken at buf_out / buf_odrv ----------------------------------
 Xafe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst
-+ buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd vg vg bo bodrv boa boa
++ buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk 0 0 pd vg vg bo bodrv boa boa
 + bob bob res VDD 0 sirdop_afe_open
 Vstb bo bodrv 0
 * Tian's current probe into the output net

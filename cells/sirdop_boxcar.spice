@@ -1,6 +1,7 @@
 * sirdop_boxcar: ping-pong boxcar integrator, two PMOS-input cells and a class-AB output amplifier (SKY130, schematic)
 * Ports: iin (virtual ground, Cro lands here), res (held residue), ref_hold (RES sampled while az),
-*   int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b (lines, doc/interfaces.md), pd (high = powered
+*   int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b thr_s thr_t (lines, doc/interfaces.md; thr_s and
+*   thr_t step the comparator's threshold through small MIM capacitors into ref_hold), pd (high = powered
 *   down), ib (10 uA in, the cascodes' gate), o_a od_a o_b od_b od_res (loop-break pairs: each OTA's
 *   output and drain, joined in the AFE top), VDD, VSS. Design: doc/design.md, "Boxcar integrator".
 *   Junction areas: ad = as = 0.29 W um2 per finger end; Cw_ are estimated wire loads and bottom plates.
@@ -56,7 +57,7 @@ Cw_gn gn VSS 5f
 
 * ==================================================================================================
 * Output amplifier: NMOS-input class-AB OTA, Cs from m, Csh to res, rst_sh, az and the hold capacitor.
-.subckt sirdop_boxcar_amp m res ref_hold rst_sh rst_shb az azb vbp pd pdb od VDD VSS
+.subckt sirdop_boxcar_amp m res ref_hold rst_sh rst_shb az azb thr_s thr_t vbp pd pdb od VDD VSS
 * ---- capacitors ----------------------------------------------------------------------------------
 * Cs 0.5 pF = 5 units of 0.1 pF (6.92 um square), bottom plates on m (driven by the cell)
 XCs1 xo m sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
@@ -94,6 +95,17 @@ XMapd ref_hold az ref_hold VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 a
 * |Vgs| >= 0.6 V); equal to RES's 2 pF ADC load, so the comparator's kickback (~4 mV common
 * mode) moves both of its inputs alike
 XChold ref_hold VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
+* ---- threshold shift (doc/design.md, "Centred residue") ---------------------------------------
+* A line that moves by dV between az's sample and the decision moves ref_hold by dV x Cx / C(ref_hold),
+* C(ref_hold) ~ 2.07 pF (Chold, the comparator's gate, the az switches, wires). The step in LSB at RES
+* is R_th x Cin / chain gain x Cx / C(ref_hold): VDD cancels, the rest moves -17 % (ff_hot) to +31 %
+* (ss_cold) about tt.
+* thr_s: search threshold -s. 2.4 um square (~12.9 fF with its edge): ~11.2 mV = 0.47 LSB of 23.7 mV
+* at tt, a little under 0.5 so that the corners' spread of the step sits about the half LSB
+XCts thr_s ref_hold sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
+* thr_t: tracking threshold +-t. 2.95 um square (~18.8 fF): ~16.3 mV = 0.69 LSB at tt, so that
+* t >= 0.55 LSB at ff_hot (-17 %)
+XCtt thr_t ref_hold sky130_fd_pr__cap_mim_m3_1 W=2.95 L=2.95
 * ---- power-down ----------------------------------------------------------------------------------
 XMpdr res pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * m to VDD like the cell outputs, so the off xfer switches see no voltage (a PMOS at Vgs = 0 leaks
@@ -107,17 +119,21 @@ XMpdh ref_hold pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 XMpdg gp pdb VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- estimated wire loads and bottom plates ------------------------------------------------------
 * m: Cs bottom plates (2% of 0.5 pF) plus ~60 um from both cells (6 fF); res: Csh plate, ~60 um
-* to the port; gp: Cc bottom plate (2% of 1 pF); ref_hold: ~60 um to the comparator
+* to the port; gp: Cc bottom plate (2% of 1 pF); ref_hold: ~60 um to the comparator; thr_s, thr_t:
+* the step capacitors' bottom plates and ~100 um of route each, kept off ref_hold's side (a fF of
+* coupling to ref_hold would move the step by 7 %)
 Cw_xo xo VSS 4f
 Cw_m m VSS 16f
 Cw_res res VSS 8f
 Cw_gp gp VSS 22f
 Cw_hold ref_hold VSS 6f
 Cw_od od VSS 2f
+Cw_ths thr_s VSS 10f
+Cw_tht thr_t VSS 10f
 .ends sirdop_boxcar_amp
 
 * ==================================================================================================
-.subckt sirdop_boxcar iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib o_a od_a o_b od_b od_res VDD VSS
+.subckt sirdop_boxcar iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b thr_s thr_t pd ib o_a od_a o_b od_b od_res VDD VSS
 * ---- bias ----------------------------------------------------------------------------------------
 * ib enters through 29 kOhm of res_high_po (W 1, L 85; ~340 Ohm/sq simulated) into the NMOS diode:
 * the diode's gate is vbn (the cells' sources are 5.5 of it, W 10 L 2) and the port itself is vcn,
@@ -165,7 +181,7 @@ XIp9 pdb pd VDD VDD sky130_fd_pr__pfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 * ---- cells and output amplifier ------------------------------------------------------------------
 Xa iin m int_a int_ab rst_a rst_ab xfer_a xfer_ab vbn ib pdb o_a od_a VDD VSS sirdop_boxcar_cell
 Xb iin m int_b int_bb rst_b rst_bb xfer_b xfer_bb vbn ib pdb o_b od_b VDD VSS sirdop_boxcar_cell
-Xo m res ref_hold rst_sh rst_shb az azb vbp pd pdb od_res VDD VSS sirdop_boxcar_amp
+Xo m res ref_hold rst_sh rst_shb az azb thr_s thr_t vbp pd pdb od_res VDD VSS sirdop_boxcar_amp
 * ---- power-down: bias nodes to rails -------------------------------------------------------------
 XMpd1 ib pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd3 vbn pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

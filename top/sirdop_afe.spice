@@ -3,7 +3,7 @@
 * port pair; sirdop_afe joins every pair. Ports and lines: doc/interfaces.md; design: doc/design.md,
 * "AFE top". Cw_ are estimated wire loads (0.1 fF/um of routing).
 
-.subckt sirdop_afe_open vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd
+.subckt sirdop_afe_open vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk thr_s thr_t pd
 + vg vgi buf_out buf_odrv box_o_a box_od_a box_o_b box_od_b res_od VDD VSS
 
 * ---- line buffers (A VGND VNB VPB VPWR X) ---------------------------------------------------------
@@ -40,6 +40,8 @@ Xbuf_rst_sh rst_sh VSS VSS VDD VDD rst_sh_i sky130_fd_sc_hd__buf_1
 Xbuf_rst_a rst_a VSS VSS VDD VDD rst_a_i sky130_fd_sc_hd__buf_1
 Xbuf_rst_b rst_b VSS VSS VDD VDD rst_b_i sky130_fd_sc_hd__buf_1
 Xbuf_comp_clk comp_clk VSS VSS VDD VDD comp_clk_i sky130_fd_sc_hd__buf_1
+Xbuf_thr_s thr_s VSS VSS VDD VDD thr_s_i sky130_fd_sc_hd__buf_1
+Xbuf_thr_t thr_t VSS VSS VDD VDD thr_t_i sky130_fd_sc_hd__buf_1
 Xbuf_pd pd VSS VSS VDD VDD pd_i sky130_fd_sc_hd__buf_1
 * comparator decision back to the controller
 Xbuf_q q_i VSS VSS VDD VDD cmp_q sky130_fd_sc_hd__buf_1
@@ -49,7 +51,7 @@ Xbias pd_i vcm ref_smp_i vref_lna vref_buf ib_lna ib_buf ib_box VDD VSS sirdop_b
 Xlna vin vg vgi vref_lna vlna iout lna_rst_i pd_i ib_lna VDD VSS sirdop_lna
 Xdac t14_i t13_i t12_i t11_i t10_i t9_i t8_i t7_i t6_i t5_i t4_i t3_i t2_i t1_i t0_i b5_i b4_i b3_i b2_i b1_i b0_i idac pd_i VDD VSS sirdop_dac
 Xbuf idac vref_buf vg buf_rst_i pd_i ib_buf buf_out buf_odrv VDD VSS sirdop_dacbuf
-Xbox iout res ref_hold int_a_i int_b_i xfer_a_i xfer_b_i az_i rst_sh_i rst_a_i rst_b_i pd_i ib_box box_o_a box_od_a box_o_b box_od_b res_od VDD VSS sirdop_boxcar
+Xbox iout res ref_hold int_a_i int_b_i xfer_a_i xfer_b_i az_i rst_sh_i rst_a_i rst_b_i thr_s_i thr_t_i pd_i ib_box box_o_a box_od_a box_o_b box_od_b res_od VDD VSS sirdop_boxcar
 Xcmp res ref_hold comp_clk_i q_i qb_i VDD VSS sirdop_comp
 
 * ---- estimated wire loads ----------------------------------------------------------------------------
@@ -100,12 +102,14 @@ Cw_rst_sh rst_sh_i VSS 20f
 Cw_rst_a rst_a_i VSS 20f
 Cw_rst_b rst_b_i VSS 20f
 Cw_comp_clk comp_clk_i VSS 20f
+Cw_thr_s thr_s_i VSS 20f
+Cw_thr_t thr_t_i VSS 20f
 Cw_pd pd_i VSS 20f
 Cw_q q_i VSS 5f
 .ends sirdop_afe_open
 
 * The channel: every loop-break pair joined.
-.subckt sirdop_afe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd VDD VSS
-Xc vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd
+.subckt sirdop_afe vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk thr_s thr_t pd VDD VSS
+Xc vin res cmp_q t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 b5 b4 b3 b2 b1 b0 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk thr_s thr_t pd
 + vg vg buf_out buf_out box_o_a box_o_a box_o_b box_o_b res VDD VSS sirdop_afe_open
 .ends sirdop_afe

@@ -1,6 +1,7 @@
 # Sirdop receive channel: build, tests and sign-off.
-#   make build     the controller for the co-simulation (Verilator library for ngspice d_cosim), the
-#                  drawn LNA (build/gds/sirdop_lna.gds) and its extraction with merged fingers
+#   make build     the controller for the co-simulation (Verilator libraries for ngspice d_cosim,
+#                  N_ENS = 64 and 4: make cosim), the drawn LNA (build/gds/sirdop_lna.gds) and its
+#                  extraction with merged fingers
 #   make test      pytest and the controller's self-checking Icarus bench
 #   make signoff   signoff run on every configuration in signoff/ (last line decides)
 #   make system    the whole channel at tt (system deck, one thread)
@@ -13,24 +14,36 @@
 PYTHON ?= python3
 include rtl/Makefile.inc
 
-COSIM_SO := $(RTL_BUILD)/sirdop_ctrl_cosim.so
+COSIM_SO  := $(RTL_BUILD)/sirdop_ctrl_cosim.so
+COSIM_SO4 := $(RTL_BUILD)/sirdop_ctrl_cosim_ens4.so
 
-.PHONY: all build test signoff system pending clean crossed records records-seeds records-zero
+.PHONY: all build test signoff system pending clean crossed records records-seeds records-zero cosim
 all: build test
 
-build: $(COSIM_SO) layout extract
+build: cosim layout extract
+
+# The co-simulation libraries: N_ENS = 64 (the product) and N_ENS = 4 (short tracking decks).
+cosim: $(COSIM_SO) $(COSIM_SO4)
 
 # ngspice's vlnggen script runs Verilator (default flags, no host-specific tuning) in the current
 # folder and names the library after the first .v file; it wants .v names, hence the copies.
-$(COSIM_SO): $(RTL_COSIM) $(RTL_SRC) | $(RTL_BUILD)
-	rm -rf $(RTL_BUILD)/vl && mkdir -p $(RTL_BUILD)/vl
-	cp $(RTL_COSIM) $(RTL_BUILD)/vl/sirdop_ctrl_cosim.v
-	cp $(RTL_SRC) $(RTL_BUILD)/vl/sirdop_ctrl.v
-	cd $(RTL_BUILD)/vl && ngspice vlnggen -- -sv -Wno-fatal --top-module sirdop_ctrl_cosim \
+# $(call vlnggen,FOLDER,VERILATOR FLAGS) builds FOLDER/sirdop_ctrl_cosim.so and renames it to $@, so
+# that a run still using the old library keeps its copy.
+define vlnggen
+	rm -rf $(1) && mkdir -p $(1)
+	cp $(RTL_COSIM) $(1)/sirdop_ctrl_cosim.v
+	cp $(RTL_SRC) $(1)/sirdop_ctrl.v
+	cd $(1) && ngspice vlnggen -- -sv -Wno-fatal $(2) --top-module sirdop_ctrl_cosim \
 	    sirdop_ctrl_cosim.v sirdop_ctrl.v > vlnggen.log 2>&1
-	test -f $(RTL_BUILD)/vl/sirdop_ctrl_cosim.so || { cat $(RTL_BUILD)/vl/vlnggen.log; exit 1; }
-	# replaced by a rename, so that a run still using the old library keeps its copy
-	cp $(RTL_BUILD)/vl/sirdop_ctrl_cosim.so $@.tmp && mv $@.tmp $@
+	test -f $(1)/sirdop_ctrl_cosim.so || { cat $(1)/vlnggen.log; exit 1; }
+	cp $(1)/sirdop_ctrl_cosim.so $@.tmp && mv $@.tmp $@
+endef
+
+$(COSIM_SO): $(RTL_COSIM) $(RTL_SRC) | $(RTL_BUILD)
+	$(call vlnggen,$(RTL_BUILD)/vl,)
+
+$(COSIM_SO4): $(RTL_COSIM) $(RTL_SRC) | $(RTL_BUILD)
+	$(call vlnggen,$(RTL_BUILD)/vl_ens4,-GN_ENS=4)
 
 test: rtl-test
 	$(PYTHON) -m pytest -q

@@ -7,7 +7,8 @@ module sirdop_ctrl #(
   parameter int GATE_DELAY = 0,    // clocks from tx_trig to the reset part (depth of the gate)
   parameter int GUARD      = 3,    // guard clocks per sample (2..4): DAC step and loop settle before the window
   parameter int N_WAIT     = 4,    // blanked T/R cycles after reset and every PD release
-  parameter int N_WAKE     = 160   // clocks from PD release to the first tx_trig: 5 us for bias, VCM
+  parameter int N_WAKE     = 160,  // clocks from PD release to the first tx_trig: 5 us for bias, VCM
+  parameter int N_ENS      = 64    // T/R cycles per Doppler ensemble (even, >= 4): codes frozen through one
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -33,7 +34,10 @@ module sirdop_ctrl #(
   output logic [9:0]  code,
   output logic [2:0]  code_idx,
   output logic        code_valid,
-  output logic        locked
+  output logic        locked,
+  output logic        thr_s,       // search threshold line into ref_hold (step ~0.5 LSB)
+  output logic        thr_t,       // tracking threshold line into ref_hold (step ~0.7 LSB)
+  output logic        ens_first    // high with tx_trig of an ensemble's first cycle
 );
 
   // ---- cycle geometry (clock numbers inside a T/R cycle, c = 0 issues tx_trig) ----
@@ -60,8 +64,13 @@ module sirdop_ctrl #(
   if (N_WAKE < 1 || N_WAIT < 0 || GATE_DELAY < 0) begin : g_bad_wait
     $error("sirdop_ctrl: N_WAKE >= 1, N_WAIT >= 0, GATE_DELAY >= 0");
   end
+  if (N_ENS < 4 || (N_ENS % 2) != 0) begin : g_bad_ens
+    $error("sirdop_ctrl: N_ENS must be even and at least 4");
+  end
 
   typedef enum logic [1:0] {M_PD = 2'd0, M_WAKE = 2'd1, M_RUN = 2'd2} mode_t;
+  // Threshold of a cycle's eight decisions: none (0), search -0.5 LSB, tracking +t or -t.
+  localparam logic [1:0] TH_NONE = 2'd0, TH_SEARCH = 2'd1, TH_UP = 2'd2, TH_DN = 2'd3;
 
   // ---- reset and input synchronisers ----
   logic [1:0] rst_sync;
@@ -95,6 +104,8 @@ module sirdop_ctrl #(
   logic            acq_req,   acq_req_n;         // acquisition waiting for a cycle start
   logic [6:0]      dec,       dec_n;             // decisions of windows 0..6 (7's at the tail end)
   logic [7:0][9:0] code_q,    code_n;            // per-sample code (the trial code while searching)
+  logic [1:0]      thr_g,     thr_g_n;           // threshold of the cycle whose gate runs (set at its start)
+  logic [1:0]      thr_tl,    thr_tl_n;          // threshold of the cycle whose tail runs
 
   // ---- next state ----
   logic       in_gate, cyc_start, d;
@@ -125,6 +136,8 @@ module sirdop_ctrl #(
     acq_req_n   = acq_req | acq_rise;            // acquire is latched in every mode, PD included
     dec_n       = dec;
     code_n      = code_q;
+    thr_g_n     = thr_g;
+    thr_tl_n    = thr_tl;
     cyc_start   = 1'b0;
 
     case (mode)
@@ -170,6 +183,7 @@ module sirdop_ctrl #(
           in_tail_n = 1'b1;
           tail_j_n  = 3'd0;
           tail_ok_n = ~cyc_blank;
+          thr_tl_n  = thr_g;                     // window 7 is decided against its own cycle's threshold
         end
         if (int'(c) == N_TR - 1) begin
           c_n       = '0;
@@ -205,6 +219,12 @@ module sirdop_ctrl #(
         tail_ok_n   = 1'b0;
       end
     end
+
+    // A cycle's threshold is fixed as its gate starts: by then any earlier tail has committed (the
+    // tail ends G + 104 clocks after tx_trig, the next gate starts at N_TR + G + 32 at the earliest).
+    // Blanked cycles store nothing and get no shift.
+    if (mode_n == M_RUN && int'(c_n) == GATE_FIRST)
+      thr_g_n = (searching_n && !cyc_blank_n) ? TH_SEARCH : TH_NONE;
   end
 
   // ---- output decode of the next state ----
@@ -212,14 +232,20 @@ module sirdop_ctrl #(
   localparam int L_T = 0, L_B = 15, L_LNA_RST = 21, L_BUF_RST = 22, L_REF_SMP = 23, L_INT_A = 24;
   localparam int L_INT_B = 25, L_XFER_A = 26, L_XFER_B = 27, L_AZ = 28, L_RST_SH = 29, L_RST_A = 30;
   localparam int L_RST_B = 31, L_COMP_CLK = 32, L_PD = 33, L_TX_TRIG = 34, L_CODE = 35;
-  localparam int L_CODE_IDX = 45, L_CODE_VALID = 48, L_LOCKED = 49;
+  localparam int L_CODE_IDX = 45, L_CODE_VALID = 48, L_LOCKED = 49, L_THR_S = 50, L_THR_T = 51;
+  localparam int L_ENS_FIRST = 52, NL = 53;
   // PD and reset: DAC lines 0, integrators reset, cell A connected and reset, B and Csh reset.
-  localparam logic [49:0] LINES_PD = (50'd1 << L_LNA_RST) | (50'd1 << L_BUF_RST)
-                                   | (50'd1 << L_INT_A)   | (50'd1 << L_RST_A)
-                                   | (50'd1 << L_RST_B)   | (50'd1 << L_RST_SH) | (50'd1 << L_PD);
+  localparam logic [NL-1:0] LINES_PD = (NL'(1) << L_LNA_RST) | (NL'(1) << L_BUF_RST)
+                                     | (NL'(1) << L_INT_A)   | (NL'(1) << L_RST_A)
+                                     | (NL'(1) << L_RST_B)   | (NL'(1) << L_RST_SH) | (NL'(1) << L_PD);
 
-  logic [49:0] lines_q, lines_n;
-  logic        in_gate_n, rst_x, xfer_y, rst_y;
+  logic [NL-1:0] lines_q, lines_n;
+  logic        in_gate_n, rst_x, xfer_y, rst_y, thr_rest;
+  logic [1:0]  thr_kind;
+  logic        thr_s_last, thr_t_last;        // levels the lines hold now
+  assign thr_s_last = lines_q[L_THR_S];
+  assign thr_t_last = lines_q[L_THR_T];
+  logic [2:0]  thr_pos;
   logic [5:0]  gpos_n;
   logic [2:0]  k_n, j_n;
   logic [9:0]  dac_code;
@@ -238,6 +264,9 @@ module sirdop_ctrl #(
     lines_n[L_PD]       = 1'b0;
     lines_n[L_LOCKED]   = lock_n;
     dac_code            = code_n[in_gate_n ? k_n : 3'd0];
+    thr_kind            = TH_NONE;
+    thr_pos             = 3'd0;
+    thr_rest            = 1'b0;
 
     case (mode_n)
       M_PD: begin                                // DAC lines 0; locked reads 0 while powered down
@@ -283,6 +312,21 @@ module sirdop_ctrl #(
           lines_n[L_XFER_B]   = 1'b1;
           lines_n[L_RST_B]    = (int'(tail_j_n) >= XFER_RST_J);
         end
+        // Threshold lines: rest level A at j = 1..3 (ref_hold sampled at az, j = 2), decision level
+        // D from j = 4 to j = 0 of the next sample (the decision at j = 7); ref_hold moves by
+        // step x (D - A). They change only at j = 1 and j = 4 (tail likewise): settled a clock
+        // before az falls and before comp_clk. Sample 0's j = 0 and the clocks outside gate and
+        // tail keep the last level (no az is open there).
+        lines_n[L_THR_S] = thr_s_last;
+        lines_n[L_THR_T] = thr_t_last;
+        thr_kind = in_gate_n ? thr_g_n : thr_tl_n;
+        thr_pos  = in_gate_n ? j_n : tail_j_n;
+        thr_rest = (thr_pos >= 3'd1) && (thr_pos <= 3'd3);
+        if ((in_gate_n && !(k_n == 3'd0 && j_n == 3'd0)) || in_tail_n) begin
+          lines_n[L_THR_S] = (thr_kind == TH_SEARCH) && thr_rest;            // A = 1, D = 0: -0.5 LSB
+          lines_n[L_THR_T] = ((thr_kind == TH_UP) && !thr_rest)              // A = 0, D = 1: +t
+                          || ((thr_kind == TH_DN) && thr_rest);              // A = 1, D = 0: -t
+        end
       end
     endcase
     lines_n[L_T +: 15] = ~(15'h7fff << 4'(dac_code >> 6));  // t[i] = 1 for i < code[9:6]
@@ -306,6 +350,8 @@ module sirdop_ctrl #(
       acq_req   <= 1'b1;
       dec       <= '0;
       code_q    <= {8{MID_CODE}};
+      thr_g     <= TH_NONE;
+      thr_tl    <= TH_NONE;
       lines_q   <= LINES_PD;
     end else begin
       mode      <= mode_n;
@@ -322,6 +368,8 @@ module sirdop_ctrl #(
       acq_req   <= acq_req_n;
       dec       <= dec_n;
       code_q    <= code_n;
+      thr_g     <= thr_g_n;
+      thr_tl    <= thr_tl_n;
       lines_q   <= lines_n;
     end
 
@@ -345,5 +393,8 @@ module sirdop_ctrl #(
   assign code_idx   = lines_q[L_CODE_IDX +: 3];
   assign code_valid = lines_q[L_CODE_VALID];
   assign locked     = lines_q[L_LOCKED];
+  assign thr_s      = lines_q[L_THR_S];
+  assign thr_t      = lines_q[L_THR_T];
+  assign ens_first  = lines_q[L_ENS_FIRST];
 
 endmodule

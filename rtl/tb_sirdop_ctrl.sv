@@ -11,12 +11,14 @@
 // The reference model predicts every output on every clock from the contract (doc/interfaces.md),
 // the channel answers from the DAC lines seen during each window, and the directed cases check end
 // results (codes, lock time, wake time) from the outputs alone. Every output of every controller is
-// checked for X/Z on every clock of the run, reset included. Fixed seeds.
+// checked for X/Z on every clock of the run, reset included. The threshold lines thr_s and thr_t are
+// predicted on every clock too, and checked from the outputs alone to be steady from the clock before
+// az to the clock after it and over the four clocks ending with comp_clk. Fixed seeds.
 //
 // Prints "checks = N", "failures = M", "reset_unknowns = K", "P passed, M failed"; $fatal if M or K.
 
 // ------------------------------------------------------------------------------------------------
-// Bit fields of the 50-bit output vector (doc/interfaces.md, "Co-simulation vectors").
+// Bit fields of the 53-bit output vector (doc/interfaces.md, "Co-simulation vectors").
 `define F_LNA     21
 `define F_BUF     22
 `define F_SMP     23
@@ -35,6 +37,9 @@
 `define F_IDX_LO  45
 `define F_CV      48
 `define F_LOCK    49
+`define F_THRS    50
+`define F_THRT    51
+`define F_ENS     52
 
 // ------------------------------------------------------------------------------------------------
 // Behavioural channel and comparator. Each cell (A, B) remembers the DAC code applied over its
@@ -53,7 +58,7 @@ module tb_chan #(
   parameter int SEED = 1
 ) (
   input  logic        clk,
-  input  logic [49:0] dout,
+  input  logic [52:0] dout,
   input  logic [79:0] target,       // sample k at [10k +: 10]
   input  logic        rnd,          // 1: random comparator
   input  logic        live,         // 0: unit finished, channel idle
@@ -143,7 +148,7 @@ module tb_model #(
   input logic        acquire,
   input logic        cmp_q,
   input logic        live,
-  input logic [49:0] dout
+  input logic [52:0] dout
 );
   localparam int GF = G + 32, GL = G + 95;
   localparam int PD_ = 0, WAKE_ = 1, RUN_ = 2;
@@ -156,7 +161,7 @@ module tb_model #(
   integer n = 0;                                   // current clock period
   integer last_tx = -1, tx_count = 0, pd_fall = -1, lock_rise = -1, lock_fall = -1;
   bit     tx_after_wake = 0, have_prev = 0;
-  logic [49:0] prev;
+  logic [52:0] prev;
 
   // model state of the current period
   integer mode, wk, c, tl, blank_left, bitpos;
@@ -164,6 +169,15 @@ module tb_model #(
   logic [9:0] code [8];
   bit     dec [8];
   bit     r1, r2, p1, p2, a1, a2, a3;            // reset, pd_req, acquire synchronisers
+  // threshold of the running gate's cycle and of the running tail's: 0 none, 1 search (-0.5 LSB),
+  // 2 tracking +t, 3 tracking -t; the last expected threshold line levels
+  integer thr_g, thr_tail;
+  bit     prev_s, prev_t;
+  // observation of the threshold lines around az and comp_clk
+  logic [1:0] thr_now, thr_az;
+  logic [1:0] thr_h [3];
+  bit     az_next = 0;
+  integer n_hist = 0;
 
   always @(posedge clk) n = n + 1;
 
@@ -172,12 +186,28 @@ module tb_model #(
     mode = PD_; wk = 0; c = 0; tl = -1; blank_left = 0; cyc_blank = 0; tail_ok = 0;
     searching = 1; bitpos = 9; locked = 0; req = 1;
     for (int i = 0; i < 8; i++) begin code[i] = 10'd512; dec[i] = 0; end
+    thr_g = 0; thr_tail = 0; prev_s = 0; prev_t = 0;
   endtask
+
+  // Threshold lines of the contract: rest level A at j = 1..3, decision level D at j = 4..7 and at
+  // j = 0 of the next sample; search A = 1, D = 0 on thr_s; +t A = 0, D = 1 and -t A = 1, D = 0
+  // on thr_t; none: 0. Sample 0's j = 0 and the clocks outside gate and tail keep the last level;
+  // PD and wake: 0.
+  function automatic logic [1:0] thr_lines(input integer kind, input integer j);
+    bit rest;
+    rest = (j >= 1 && j <= 3);
+    case (kind)
+      1: return {1'b0, rest};
+      2: return {!rest, 1'b0};
+      3: return {rest, 1'b0};
+      default: return 2'b00;
+    endcase
+  endfunction
 
   // Lines of a running cycle at clock cc (tt = tail clock or -1), from the table of the contract;
   // the DAC lines, code and locked are filled in per clock by expected().
-  function logic [49:0] lines_at(input integer cc, input integer tt);
-    logic [49:0] e;
+  function logic [52:0] lines_at(input integer cc, input integer tt);
+    logic [52:0] e;
     integer k, j;
     e = '0;
     e[`F_LNA] = 1; e[`F_BUF] = 1; e[`F_INTA] = 1; e[`F_RSTA] = 1; e[`F_RSTB] = 1; e[`F_RSTSH] = 1;
@@ -205,10 +235,10 @@ module tb_model #(
 
   // Tables over the cycle, built once: lines without tail, lines over the tail, gate sample index
   // (-1 outside), and the window whose decision the edge ending clock cc samples (-1 none).
-  localparam logic [49:0] M_BOX = (50'h1ff << `F_INTA);   // int, xfer, az, rst_sh, rst, comp_clk
-  logic [49:0] run_tab [N_TR];
-  logic [49:0] tail_tab [8];
-  logic [49:0] idle_lines;                         // powered, outside gate and tail
+  localparam logic [52:0] M_BOX = (53'h1ff << `F_INTA);   // int, xfer, az, rst_sh, rst, comp_clk
+  logic [52:0] run_tab [N_TR];
+  logic [52:0] tail_tab [8];
+  logic [52:0] idle_lines;                         // powered, outside gate and tail
   integer      k_tab [N_TR], dec_tab [N_TR];
   initial begin
     idle_lines = lines_at(-1, -1);
@@ -220,9 +250,9 @@ module tb_model #(
     for (int tt = 0; tt < 8; tt++) tail_tab[tt] = lines_at(G + 96, tt) & M_BOX;
   end
 
-  logic [49:0] e;
-  integer dc, kx;
-  function logic [49:0] expected();
+  logic [52:0] e;
+  integer dc, kx, jx;
+  function logic [52:0] expected();
     if (mode == PD_) begin
       e = '0;
       e[`F_LNA] = 1; e[`F_BUF] = 1; e[`F_INTA] = 1; e[`F_RSTA] = 1; e[`F_RSTB] = 1; e[`F_RSTSH] = 1;
@@ -246,6 +276,15 @@ module tb_model #(
       end
     end
     e[`F_LOCK] = locked;
+    if (mode == RUN_) begin
+      {e[`F_THRT], e[`F_THRS]} = {prev_t, prev_s};
+      if (k_tab[c] >= 0) begin
+        jx = (c - GF) % 8;
+        if (c != GF) {e[`F_THRT], e[`F_THRS]} = thr_lines(thr_g, jx);
+      end else if (tl >= 0) begin
+        {e[`F_THRT], e[`F_THRS]} = thr_lines(thr_tail, tl);
+      end
+    end
     e[14:0] = 15'h7fff >> (15 - dc / 64);
     e[20:15] = dc % 64;
     return e;
@@ -287,7 +326,7 @@ module tb_model #(
         end
         tl = -1;
       end else if (tl >= 0) tl++;
-      if (c == GL) begin tl = 0; tail_ok = !cyc_blank; end
+      if (c == GL) begin tl = 0; tail_ok = !cyc_blank; thr_tail = thr_g; end
       c = (c == N_TR - 1) ? 0 : c + 1;
       start = (c == 0);
     end
@@ -297,18 +336,23 @@ module tb_model #(
     end
     if (start) cycle_start(rise);
     else if (rise) req = 1;
+    // the cycle's threshold, fixed as its gate starts: a search trial unless blanked
+    if (mode == RUN_ && c == GF) thr_g = (searching && !cyc_blank) ? 1 : 0;
   endtask
 
   // One check per group of lines per clock; a mismatch prints both vectors.
-  localparam logic [49:0] M_DAC = 50'h1f_ffff, M_LINES = {15'h0, 14'h3fff, 21'h0};
-  localparam logic [49:0] M_CODE = {1'b0, 14'h3fff, 35'h0}, M_LOCK = {1'b1, 49'h0};
-  logic [49:0] ex, diff;
-  task report(input logic [49:0] mask);
+  localparam logic [52:0] M_DAC = 53'h1f_ffff, M_LINES = {18'h0, 14'h3fff, 21'h0};
+  localparam logic [52:0] M_CODE = {4'b0, 14'h3fff, 35'h0}, M_LOCK = {3'b0, 1'b1, 49'h0};
+  localparam logic [52:0] M_THR = {1'b0, 2'b11, 50'h0}, M_ENS = {1'b1, 52'h0};
+  logic [52:0] ex, diff;
+  task report(input logic [52:0] mask);
     string what;
     failures++;
     if (mask == M_DAC) what = "DAC lines t,b";
     else if (mask == M_LINES) what = "timing lines";
     else if (mask == M_CODE) what = "code,code_idx,code_valid";
+    else if (mask == M_THR) what = "threshold lines thr_s,thr_t";
+    else if (mask == M_ENS) what = "ens_first";
     else what = "locked";
     if (failures <= 30)
       $display("FAIL %s n=%0d %s: expected %h seen %h (mode %0d c %0d tail %0d)", NAME, n, what,
@@ -319,11 +363,45 @@ module tb_model #(
     if (rst_n !== 1'b1) model_reset();             // asynchronous reset: outputs forced now
     ex = expected();
     diff = ex ^ dout;
-    checks += 4;
-    if ((diff & M_DAC) !== 50'h0)   report(M_DAC);
-    if ((diff & M_LINES) !== 50'h0) report(M_LINES);
-    if ((diff & M_CODE) !== 50'h0)  report(M_CODE);
-    if ((diff & M_LOCK) !== 50'h0)  report(M_LOCK);
+    prev_s = ex[`F_THRS];
+    prev_t = ex[`F_THRT];
+    checks += 6;
+    if ((diff & M_DAC) !== 53'h0)   report(M_DAC);
+    if ((diff & M_LINES) !== 53'h0) report(M_LINES);
+    if ((diff & M_CODE) !== 53'h0)  report(M_CODE);
+    if ((diff & M_LOCK) !== 53'h0)  report(M_LOCK);
+    if ((diff & M_THR) !== 53'h0)   report(M_THR);
+    if ((diff & M_ENS) !== 53'h0)   report(M_ENS);
+
+    // From the outputs alone: a threshold line is steady from the clock before az to the clock
+    // after it (j = 1..3) and over the four clocks that end with comp_clk (j = 4..7).
+    thr_now = dout[`F_THRT:`F_THRS];
+    if (az_next && dout[`F_PD] !== 1'b1) begin   // PD may cut in at any clock: lines 0
+      checks++;
+      if (thr_now !== thr_az) begin
+        failures++;
+        $display("FAIL %s n=%0d threshold lines changed on the clock after az: %b -> %b", NAME, n, thr_az, thr_now);
+      end
+    end
+    az_next = 0;
+    if (n_hist >= 3 && dout[`F_AZ] === 1'b1) begin
+      checks++;
+      if (thr_h[0] !== thr_now) begin
+        failures++;
+        $display("FAIL %s n=%0d threshold lines changed as az rose: %b -> %b", NAME, n, thr_h[0], thr_now);
+      end
+      az_next = 1; thr_az = thr_now;
+    end
+    if (n_hist >= 3 && dout[`F_CCLK] === 1'b1) begin
+      checks++;
+      if (thr_h[0] !== thr_now || thr_h[1] !== thr_now || thr_h[2] !== thr_now) begin
+        failures++;
+        $display("FAIL %s n=%0d threshold lines not steady over the 4 clocks to comp_clk: %b %b %b %b",
+                 NAME, n, thr_h[2], thr_h[1], thr_h[0], thr_now);
+      end
+    end
+    thr_h[2] = thr_h[1]; thr_h[1] = thr_h[0]; thr_h[0] = thr_now;
+    n_hist++;
 
     // observations from the outputs alone
     if (have_prev) begin
@@ -375,12 +453,12 @@ module tb_unit #(
   logic        live = 1'b1;                        // 0 once the unit's cases are done
   logic [79:0] tgt;
   wire         cmp_q;
-  wire  [49:0] dout;
+  wire  [52:0] dout;
   wire  [79:0] peek;                               // the controller's code registers
   integer checks = 0, failures = 0, unknowns = 0;
 
   if (COSIM) begin : g_dut
-    sirdop_ctrl_cosim dut (.din({cmp_q, pd_req, acquire, rst_n, clk}), .dlo(dout[24:0]), .dhi(dout[49:25]));
+    sirdop_ctrl_cosim dut (.din({cmp_q, pd_req, acquire, rst_n, clk}), .dlo(dout[24:0]), .dhi(dout[52:25]));
     assign peek = dut.u_ctrl.code_q;
   end else begin : g_dut
     wire [14:0] t;
@@ -388,14 +466,15 @@ module tb_unit #(
     wire [9:0]  code;
     wire [2:0]  code_idx;
     wire lna_rst, buf_rst, ref_smp, int_a, int_b, xfer_a, xfer_b, az, rst_sh, rst_a, rst_b;
-    wire comp_clk, pd, tx_trig, code_valid, locked;
+    wire comp_clk, pd, tx_trig, code_valid, locked, thr_s, thr_t, ens_first;
     sirdop_ctrl #(.N_TR(N_TR), .GATE_DELAY(G), .GUARD(GUARD), .N_WAIT(N_WAIT), .N_WAKE(N_WAKE)) dut (
       .clk(clk), .rst_n(rst_n), .acquire(acquire), .pd_req(pd_req), .cmp_q(cmp_q),
       .tx_trig(tx_trig), .t(t), .b(b), .lna_rst(lna_rst), .buf_rst(buf_rst), .ref_smp(ref_smp),
       .int_a(int_a), .int_b(int_b), .xfer_a(xfer_a), .xfer_b(xfer_b), .az(az), .rst_sh(rst_sh),
       .rst_a(rst_a), .rst_b(rst_b), .comp_clk(comp_clk), .pd(pd), .code(code),
-      .code_idx(code_idx), .code_valid(code_valid), .locked(locked));
-    assign dout = {locked, code_valid, code_idx, code, tx_trig, pd, comp_clk, rst_b, rst_a, rst_sh,
+      .code_idx(code_idx), .code_valid(code_valid), .locked(locked), .thr_s(thr_s), .thr_t(thr_t),
+      .ens_first(ens_first));
+    assign dout = {ens_first, thr_t, thr_s, locked, code_valid, code_idx, code, tx_trig, pd, comp_clk, rst_b, rst_a, rst_sh,
                    az, xfer_b, xfer_a, int_b, int_a, ref_smp, buf_rst, lna_rst, b, t};
     assign peek = dut.code_q;
   end

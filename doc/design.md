@@ -241,6 +241,12 @@ bias, VCM and held references are still starting; an acquisition cut by PD resta
 after the wake; acquire raised during PD is latched; a cycle cut short stores nothing, and PD taken
 on the edge that commits a trial keeps that trial (the commit is computed first). Thermometer:
 t[i] = 1 for i < code[9:6]; b = code[5:0]; the DAC's Thevenin voltage is VDD x code/1024.
+The threshold lines thr_s and thr_t step ref_hold, the comparator's held reference, between az and
+the decision (doc/interfaces.md, "Threshold lines"): a search trial decides against -0.5 LSB, so the
+search rounds instead of truncating (the residue was one-sided, mean +0.53 LSB at tt). A cycle's
+threshold is fixed as its gate starts, when any earlier tail has committed, and its tail carries it
+for window 7's decision; the lines change only at j = 1 and j = 4, so neither edge falls on az's
+falling edge, where the late-opening az switch would sample part of it on one polarity only.
 Tracking between ensembles is not built yet: after a search the codes stay frozen until the next
 acquisition.
 

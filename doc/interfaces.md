@@ -82,11 +82,31 @@ Per sample k (cell X integrates, cell Y transfers window k-1 or idles):
 | rst_sh | 1 | 1 | 0 | 0 |
 | az | 0 | 0 | 1 | 0 |
 | comp_clk | 0 | 0 | 0 | 1 at j=7 only |
+| thr_s, thr_t | D of sample k-1 | A | A | D (j=4..7) |
 The decision for window k-1 is cmp_q sampled at the clock edge that ends j = 7. An idle cell Y has
 int_Y = 0, xfer_Y = 0, rst_Y = 1. Outside the gate and tail: lna_rst = buf_rst = 1, cell A connected
 and reset (int_a = rst_a = 1), cell B idle, rst_sh = 1, az = 0, comp_clk = 0; the DAC lines carry
 sample 0's code. ref_smp is high from clock G+4 to G+27 of the reset part (low 4 clocks before the
 gate). In the tail, cell B transfers as above while cell A is connected and reset.
+
+Threshold lines. thr_s and thr_t drive small MIM steps into ref_hold, the comparator's held
+reference (cmp_q = 1 when RES > ref_hold, i.e. residue positive). ref_hold takes RES at az (j = 2)
+and then moves by +s_x x (D - A) for line x, where A is the line's rest level (held from j = 1 to
+j = 3, over az) and D its decision level (from j = 4 to j = 0 of the next sample; the decision at
+j = 7 sees it). The lines change only at j = 1 and j = 4, in the tail likewise (by its clock
+0..7), never elsewhere inside gate and tail: each level is settled a clock before az falls and
+before comp_clk. Every sample of a cycle and its tail use the cycle's threshold, fixed as its gate
+starts:
+| cycle | thr_s A, D | thr_t A, D | ref_hold shift at the decision |
+|---|---|---|---|
+| search trial (searching, not blanked) | 1, 0 | 0, 0 | -s_s (~0.5 LSB): the trial bit stays while the residue is above -0.5 LSB |
+| tracking at +t | 0, 0 | 0, 1 | +t (~0.7 LSB) |
+| tracking at -t | 0, 0 | 1, 0 | -t |
+| any other (blanked, frozen) | 0, 0 | 0, 0 | none |
+j = 0 of sample 0 keeps the level the lines had before the gate; outside gate and tail the lines
+keep their last level (no az is open there); in PD and during the wake both are 0. A cycle cut by
+PD takes its lines to 0 at once, and stores nothing. Tracking cycles are not built yet: thr_t and
+ens_first read 0.
 
 The LNA and buffer integrators are reset at j = 0 of every sample (not only in the reset part): each
 sample's excursion is then bounded by its own charge over 7 clocks, whatever the other samples hold
@@ -106,7 +126,9 @@ bit 9 first, 10 cycles in all; then the codes are frozen and `locked` = 1. An ac
 restarts from bit 9 after wake. After reset the codes are 512.
 
 Ports of sirdop_ctrl: clk rst_n acquire pd_req cmp_q -> tx_trig t[14:0] b[5:0] lna_rst buf_rst ref_smp
-int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd code[9:0] code_idx[2:0] code_valid locked.
+int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd code[9:0] code_idx[2:0] code_valid locked
+thr_s thr_t ens_first. Parameters: N_TR (96), GATE_DELAY (0), GUARD (3), N_WAIT (4), N_WAKE (160),
+N_ENS (64: T/R cycles per Doppler ensemble, even, >= 4).
 code/code_idx/code_valid: code_valid is high for one clock at j = 0 of each gate sample, with that
 sample's code and index.
 
@@ -121,8 +143,11 @@ Details the controller fixes where the table is silent (checked by rtl/tb_sirdop
 
 Co-simulation vectors (rtl/sirdop_ctrl_cosim.sv, for ngspice d_cosim through Verilator):
 din[4:0] = {cmp_q, pd_req, acquire, rst_n, clk};
-dout[49:0]: [14:0] t, [20:15] b, 21 lna_rst, 22 buf_rst, 23 ref_smp, 24 int_a, 25 int_b, 26 xfer_a,
+dout[52:0]: [14:0] t, [20:15] b, 21 lna_rst, 22 buf_rst, 23 ref_smp, 24 int_a, 25 int_b, 26 xfer_a,
 27 xfer_b, 28 az, 29 rst_sh, 30 rst_a, 31 rst_b, 32 comp_clk, 33 pd, 34 tx_trig, [44:35] code,
-[47:45] code_idx, 48 code_valid, 49 locked; the wrapper's ports are dlo = dout[24:0] and
-dhi = dout[49:25] (ngspice's Verilator shim mishandles ports wider than 32 bits). In the netlist the
-bits of each vector are listed most significant first: [dout24 .. dout0 dout49 .. dout25].
+[47:45] code_idx, 48 code_valid, 49 locked, 50 thr_s, 51 thr_t, 52 ens_first; the wrapper's ports
+are dlo = dout[24:0] (25 bits) and dhi = dout[52:25] (28 bits) (ngspice's Verilator shim mishandles
+ports wider than 32 bits). In the netlist the bits of each vector are listed most significant
+first: [dout24 .. dout0 dout52 .. dout25]. The wrapper's parameter N_ENS goes to the controller;
+`make cosim` builds build/rtl/sirdop_ctrl_cosim.so (N_ENS = 64) and
+build/rtl/sirdop_ctrl_cosim_ens4.so (N_ENS = 4, for short tracking decks).

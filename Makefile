@@ -20,7 +20,7 @@ COSIM_SO4 := $(RTL_BUILD)/sirdop_ctrl_cosim_ens4.so
 .PHONY: all build test signoff system pending clean crossed records records-seeds records-zero cosim
 all: build test
 
-build: cosim layout extract
+build: cosim lines layout extract
 
 # The co-simulation libraries: N_ENS = 64 (the product) and N_ENS = 4 (short tracking decks).
 cosim: $(COSIM_SO) $(COSIM_SO4)
@@ -77,7 +77,7 @@ records-seeds: build
 
 records-zero: build
 	@mkdir -p build/records
-	signoff sim signoff/sirdop.toml chain_zero --corner tt --samples 30 --seed 1 -j 2 \
+	signoff sim records/records.toml chain_zero --corner tt --samples 30 --seed 1 -j 2 \
 	  --out build/records/chain_zero > build/records/chain_zero.log 2>&1; grep -E "^chain_zero" build/records/chain_zero.log
 
 records-acq.%: build
@@ -105,3 +105,25 @@ layout:
 extract: layout
 	signoff extract layout/extract.toml sirdop_lna > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/sirdop_lna.spice build/extracted/sirdop_lna.merged.spice
+
+# The controller's lines for the chain bench (benches/chain.sp): the RTL with N_WAIT = 0 under
+# model/tb_rnm.sv's scripted comparator acquires the code sets of benches/chain.codes, and
+# sirdop/lines.py cuts whole cycles out of its recording into an ngspice d_source file.
+.PHONY: lines
+LINES_DEPS := model/tb_rnm.sv model/sirdop_rnm.sv $(RTL_SRC) benches/chain.codes sirdop/lines.py
+lines: build/lines/chain.lines
+build/lines/chain.lines: $(LINES_DEPS)
+	mkdir -p build/lines
+	iverilog -g2012 -P tb_rnm.N_WAIT=0 -s tb_rnm -o build/lines/tb_rnm_w0.vvp model/tb_rnm.sv \
+	    model/sirdop_rnm.sv $(RTL_SRC)
+	cd build/lines && vvp -N tb_rnm_w0.vvp +script=../../benches/chain.codes +hold=3 \
+	    +lines=chain.dump +ctrl_log=chain.ctrl +cycles=200 > tb_rnm.log
+	$(PYTHON) -m sirdop.lines chain build/lines/chain.dump build/lines/chain.ctrl $@.tmp
+	mv $@.tmp $@
+
+# a static clutter through three ensembles of four cycles at every corner (benches/tracking.sp)
+.PHONY: records-tracking
+records-tracking: build
+	@mkdir -p build/records
+	signoff sim records/records.toml tracking -j 4 --samples 0 --out build/records/tracking \
+	  > build/records/tracking.log 2>&1; grep -E "^tracking|ensemble" build/records/tracking.log

@@ -39,8 +39,9 @@ set num_threads=1
 option klu
 option bypass=1
 option trtol=14
+set xtrtol=14
 save v(res) v(xafe.xc.ref_hold) v(comp_clk) v(az) v(trig)
-tran 0.5n 23.6u 0 10n uic
+tran 0.5n 17.9u 0 10n uic
 wrdata chain.dat v(res) v(xafe.xc.ref_hold) v(comp_clk) v(az) v(trig)
 .endc
 .end

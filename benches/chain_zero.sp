@@ -6,6 +6,8 @@
 * DAC's zero (benches/dac_zero.sp prints that part alone). Post: sirdop/chain_zero.py, in the chain's
 * LSB at RES (23 mV at tt).
 .include benches/channel.inc
+* the controller with the product's parameters
+.model ctl d_cosim simulation="$ROOT/build/rtl/sirdop_ctrl_cosim.so"
 
 * rst_n: high, a 250 ns reset pulse (the asynchronous reset needs an edge), then high
 Vrst rstn 0 pwl(0 {vdd} 50n {vdd} 50.2n 0 300n 0 300.2n {vdd})

@@ -2,7 +2,8 @@
 * The AFE (top/sirdop_afe.spice) with the controller (rtl/sirdop_ctrl.sv, a Verilator library built by
 * `make build`) in d_cosim through 0.2 ns bridges, the system ADC's 2 pF on RES, and the transducer's
 * Butterworth-Van Dyke model between the EMF node emf and VIN. The deck supplies rstn, acq and pdr
-* (the controller's rst_n, acquire and pd_req, analog levels) and the EMF on node emf.
+* (the controller's rst_n, acquire and pd_req, analog levels), the EMF on node emf, and the model
+* card ctl of the controller's library (d_cosim).
 .include top/sirdop_afe.spice
 
 Vdd VDD 0 {vdd}
@@ -17,7 +18,6 @@ aosc oscc dclk clkosc
 aadc [cmp_q pdr acq rstn] [dcmp dpdr dacq drstn] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 actl [dcmp dpdr dacq drstn dclk] [d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 d52 d51 d50 d49 d48 d47 d46 d45 d44 d43 d42 d41 d40 d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25] null ctl
-.model ctl d_cosim simulation="$ROOT/build/rtl/sirdop_ctrl_cosim.so"
 * the controller's lines to the AFE, tx_trig, locked and ens_first through bridges; code, code_idx
 * and code_valid (d35..d48) stay digital: the deck reads each sample's code from the DAC lines
 adac [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d49 d50 d51 d52] [t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 b0 b1 b2 b3 b4 b5 lna_rst buf_rst ref_smp int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd trig lk thr_s thr_t ensf] d2a

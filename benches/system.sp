@@ -3,6 +3,8 @@
 * the measurement are in doc/design.md, "The system deck". Post: sirdop/system.py.
 
 .include benches/channel.inc
+* the controller with the product's parameters
+.model ctl d_cosim simulation="$ROOT/build/rtl/sirdop_ctrl_cosim.so"
 
 .param tclk = 31.25n
 * window 0 centre: 37.5 clocks after the first tx_trig, which the lines show at 5.4542 us (clock edge

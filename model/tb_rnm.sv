@@ -8,7 +8,7 @@
 //                     set in turn (acquire pulsed after HOLD locked cycles) and the model's
 //                     decisions are replaced by the target codes' bits
 //   +clutter_vpk= +clutter_deg= +clutter_hz= +restart=0/1 +drift_deg= +drift_vpk= +echo=0/1
-//   +echo_db= +echo_step_deg= +noise=0/1 +seed=N +hold=N
+//   +echo_db= +echo_step_deg= +noise=0/1 +seed=N +hold=N +env_depth=
 module tb_rnm;
   parameter int N_WAIT = 4;
   parameter int N_ENS  = 64;
@@ -64,6 +64,7 @@ module tb_rnm;
     if ($value$plusargs("echo_db=%f", v)) u_rnm.echo_db = v;
     if ($value$plusargs("echo_step_deg=%f", v)) u_rnm.echo_step_deg = v;
     if ($value$plusargs("noise=%d", iv)) u_rnm.noise_on = iv[0];
+    if ($value$plusargs("env_depth=%f", v)) u_rnm.env_depth = v;
     if ($value$plusargs("seed=%d", iv)) u_rnm.seed = iv;
   end
 
@@ -76,7 +77,7 @@ module tb_rnm;
     if ($value$plusargs("ctrl_log=%s", fn)) begin
       ctrl_fd = $fopen(fn, "w");
       if (ctrl_fd == 0) $fatal(1, "tb_rnm: cannot write %s", fn);
-      $fdisplay(ctrl_fd, "# cycle time_ns locked ens_first code0 .. code7 (at tx_trig)");
+      $fdisplay(ctrl_fd, "# cycle tx_trig_ns locked ens_first code0 .. code7 (the codes of its gate)");
     end
     if ($value$plusargs("lines=%s", fn)) begin
       lines_fd = $fopen(fn, "w");
@@ -91,12 +92,18 @@ module tb_rnm;
       #0.001 $fdisplay(lines_fd, "%.3f %b", $realtime - 0.001, u_ctrl.lines_q);
   end
 
+  // one line per cycle, at its gate's first clock: the codes its gate uses; the time is its tx_trig's
+  real t_tx = 0.0;
+  bit  ensf = 1'b0;
+  int  ncyc_gate = 0;
+  always @(posedge tx_trig) begin t_tx = $realtime; ensf = ens_first; end
+  always @(posedge code_valid) if (code_idx == 3'd0 && ctrl_fd != 0) begin
+    $fwrite(ctrl_fd, "%0d %.3f %0d %0d", ncyc - 1, t_tx, locked, ensf);
+    for (int k = 0; k < 8; k++) $fwrite(ctrl_fd, " %0d", u_ctrl.code_q[k]);
+    $fwrite(ctrl_fd, "\n");
+  end
+
   always @(posedge tx_trig) begin
-    if (ctrl_fd != 0) begin
-      $fwrite(ctrl_fd, "%0d %.3f %0d %0d", ncyc, $realtime, locked, ens_first);
-      for (int k = 0; k < 8; k++) $fwrite(ctrl_fd, " %0d", u_ctrl.code_q[k]);
-      $fwrite(ctrl_fd, "\n");
-    end
     ncyc++;
     if (locked) locked_cycles++; else locked_cycles = 0;
     if (scripted && locked_cycles >= hold && set_i + 1 < nsets) begin

@@ -90,6 +90,119 @@ def write_dsource(rows, path, names=REPLAYED):
         for t, v in rows:
             states = tuple(bit(v, n) for n in names)
             if states != last:
-                fh.write(f"{t * 1e-9:.6e} " + " ".join(f"{s}s" for s in states) + "\n")
+                fh.write(f"{t * 1e-9:.10e} " + " ".join(f"{s}s" for s in states) + "\n")
                 last = states
     return path
+
+
+def read_ctrl_log(path):
+    """[(cycle, tx_trig_ns, locked, ens_first, [8 codes])] from a tb_rnm +ctrl_log file."""
+    if not os.path.isfile(path):
+        raise LinesError(f"controller log not found: {path}")
+    out = []
+    with open(path, encoding="ascii", errors="replace") as fh:
+        for n, line in enumerate(fh, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            p = line.split()
+            if len(p) != 12:
+                raise LinesError(f"{path}:{n}: expected 12 fields")
+            out.append((int(p[0]), float(p[1]), int(p[2]), int(p[3]), [int(x) for x in p[4:]]))
+    if not out:
+        raise LinesError(f"{path}: no cycles")
+    return out
+
+
+def clock_index(rows, t_ns):
+    """Index of the clock at t_ns (a tx_trig time of the controller log)."""
+    for i, (t, _) in enumerate(rows):
+        if abs(t - t_ns) < 0.01:
+            return i
+    raise LinesError(f"no clock at {t_ns} ns in the dump")
+
+
+def cycle_piece(rows, t_ns, n_clocks=96):
+    i = clock_index(rows, t_ns)
+    return (i, i + n_clocks)
+
+
+def locked_cycles(log, codes):
+    """The locked cycles whose gate carries exactly these 8 codes, in order."""
+    return [c for c in log if c[2] == 1 and c[4] == list(codes)]
+
+
+def chain_sequence(rows, log, extra=0):
+    """The chain bench's replay (recorded with N_WAIT = 0): start-up, the last search cycle of the
+    first code set (the bit 0 trial: thr_s steps), the first two locked cycles of the second set
+    (thr_t at +t and -t: an LFSR-balanced pair), the first locked cycle of the third, and its tail."""
+    sets = []
+    for c in log:
+        if c[2] == 1 and c[4] not in sets:
+            sets.append(c[4])
+    if len(sets) != 3 + (1 if extra else 0):
+        raise LinesError(f"the controller log holds {len(sets)} acquired code sets, not {3 + (1 if extra else 0)}")
+    first = locked_cycles(log, sets[0])
+    i_first = [c[0] for c in log].index(first[0][0])
+    if i_first < 1 or log[i_first - 1][2] != 0:
+        raise LinesError("no search cycle before the first lock")
+    second = locked_cycles(log, sets[1])
+    if len(second) < 2:
+        raise LinesError("fewer than two locked cycles of the second set")
+    pieces = [(0, clock_index(rows, log[0][1])), cycle_piece(rows, log[i_first - 1][1]),
+              cycle_piece(rows, second[0][1]), cycle_piece(rows, second[1][1]),
+              cycle_piece(rows, locked_cycles(log, sets[2])[0][1])]
+    if extra:                                          # the first `extra` locked cycles of a fourth set
+        cyc = locked_cycles(log, sets[3])
+        if len(cyc) < extra:
+            raise LinesError(f"fewer than {extra} locked cycles of the fourth set")
+        pieces += [cycle_piece(rows, c[1]) for c in cyc[:extra]]
+    a, b = pieces[-1]
+    pieces[-1] = (a, b + 16)                           # the last cycle's tail (window 7's decision)
+    return splice(rows, pieces)
+
+
+def first_search(log):
+    """Index in the log of the first cycle after blanking: blanked cycles keep code 512 and are
+    followed by the bit 9 trial, also at 512; the first cycle whose codes change is the second
+    search cycle."""
+    for i in range(1, len(log)):
+        if log[i][4] != log[0][4]:
+            return i - 1
+    raise LinesError("the codes never change: no search in the log")
+
+
+def sets_sequence(rows, log, per_set=2):
+    """Start-up through the blanked cycles, then the first per_set locked cycles of each acquired
+    code set in turn (the agreement bench's replays), and the last one's tail."""
+    sets = []
+    for c in log:
+        if c[2] == 1 and c[4] not in sets:
+            sets.append(c[4])
+    if not sets:
+        raise LinesError("the controller log holds no acquired code set")
+    pieces = [(0, clock_index(rows, log[first_search(log)][1]))]
+    for codes in sets:
+        cyc = locked_cycles(log, codes)
+        if len(cyc) < per_set:
+            raise LinesError(f"fewer than {per_set} locked cycles of the set {codes}")
+        pieces += [cycle_piece(rows, c[1]) for c in cyc[:per_set]]
+    a, b = pieces[-1]
+    pieces[-1] = (a, b + 16)
+    return splice(rows, pieces), sets
+
+
+def main(argv=None):
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 4 or argv[0] != "chain":
+        print("usage: python3 -m sirdop.lines chain DUMP CTRL_LOG OUT", file=sys.stderr)
+        return 2
+    rows = read_dump(argv[1])
+    seq = chain_sequence(rows, read_ctrl_log(argv[2]))
+    write_dsource(seq, argv[3])
+    print(f"lines: {len(seq)} clocks, {len(seq) * CLOCK_NS / 1e3:.3f} us -> {argv[3]}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

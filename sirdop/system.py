@@ -133,9 +133,31 @@ def cycle_windows(starts, clk_edges):
 
 
 def residues(data, when):
-    """RES - ref_hold just before each decision instant (0.5 ns before the clock edge)."""
+    """RES just before each decision instant (0.5 ns before the clock edge) less ref_hold as az left
+    it (3.5 clocks before the edge: after az falls at j = 3, before the threshold lines move at
+    j = 4): the residue without the threshold step the controller applies to that decision."""
     t = data["time"]
-    return at(t, data["res"], when - 0.5e-9) - at(t, data["ref_hold"], when - 0.5e-9)
+    return at(t, data["res"], when - 0.5e-9) - at(t, data["ref_hold"], when - 3.5 * TCLK)
+
+
+def lsb_fit(r_rows, code_rows, span=15):
+    """The chain's LSB at RES from residues at nearby codes: R[n][k] = a[k] - L code[n][k], one L for
+    all windows, fitted over the rows whose code lies within span of each window's last code."""
+    r_rows, code_rows = np.asarray(r_rows, float), np.asarray(code_rows, float)
+    x, y, g = [], [], []
+    for k in range(r_rows.shape[1]):
+        sel = np.abs(code_rows[:, k] - code_rows[-1, k]) <= span
+        if np.unique(code_rows[sel, k]).size < 2:
+            continue
+        x.append(code_rows[sel, k] - np.mean(code_rows[sel, k]))
+        y.append(r_rows[sel, k] - np.mean(r_rows[sel, k]))
+    if not x:
+        raise SystemDataError("no window tried two codes near its final one: no LSB at RES")
+    x, y = np.concatenate(x), np.concatenate(y)
+    lsb = -float(np.dot(x, y) / np.dot(x, x))
+    if lsb <= 0:
+        raise SystemDataError(f"the residue does not fall as the code rises (LSB {lsb * 1e3:.2f} mV)")
+    return lsb
 
 
 def dac_code(data, when, half):
@@ -283,6 +305,11 @@ def figures(data):
     # final codes: the DAC lines at the middle of each window of the first measured cycle
     codes = {k: dac_code(data, pre_full[CYC_MEAS[0] - 1] + (GATE + 8 * k + 5.5) * TCLK, half)
              for k in range(8)}
+    # the chain's LSB at RES from the last search trials and the measured cycles; the residue's mean
+    fit_cycles = [c for c in range(max(CYC_ACQ) - 3, max(CYC_MEAS) + 1)]
+    code_rows = [[dac_code(data, pre_full[c - 1] + (GATE + 8 * k + 5.5) * TCLK, half) for k in range(8)]
+                 for c in fit_cycles]
+    lsb_res = lsb_fit([r_pre[c - 1] for c in fit_cycles], code_rows)
 
     return {
         "suppression_db": supp,
@@ -295,6 +322,8 @@ def figures(data):
         "vin_pk_mv": vin_pk * 1e3,
         "ref_rms_mv": rms(ref) * 1e3,
         "resid_rms_mv": rms(resid) * 1e3,
+        "lsb_res_mv": lsb_res * 1e3,
+        "residue_mean_lsb": float(np.mean(resid)) / lsb_res,
         "codes": codes,
         "wake_rows": wake_rows,
         "pd_hold_mv": pd_hold * 1e3,
@@ -328,7 +357,8 @@ def main(argv=None):
     else:
         print(f"wake_us = {f['wake_us']:.3f}")
     for name in ("power_mw", "pd_current_ua", "pd_hold_mv", "pilot_gain", "lna_peak_v",
-                 "buf_peak_v", "vin_pk_mv", "ref_rms_mv", "resid_rms_mv"):
+                 "buf_peak_v", "vin_pk_mv", "ref_rms_mv", "resid_rms_mv", "lsb_res_mv",
+                 "residue_mean_lsb"):
         print(f"{name} = {f[name]:.6g}")
     return 0
 

@@ -32,8 +32,11 @@ def pulse(t, starts, width):
     return v
 
 
+FINAL = [500 + 37 * k for k in range(8)]
+
+
 def build(ref, resid, zero, pilot_gain=1.0, wake_resid=None, i_act=1e-3, i_pd=1e-6,
-          swap_sign=False, pd_level=0.0, t_end=T_END):
+          swap_sign=False, pd_level=0.0, t_end=T_END, lsb=0.023):
     """Synthetic deck output. ref: C[k] (clutter charge at RES, 8 values); resid: measured residue
     r[k] (RES - ref_hold after acquisition); zero: the mid-code, no-clutter reading R_zero[k] (the
     DAC's mid-code current), which only the linear run carries; wake_resid: list of per-cycle
@@ -90,16 +93,35 @@ def build(ref, resid, zero, pilot_gain=1.0, wake_resid=None, i_act=1e-3, i_pd=1e
             sg = -sg
         return (s.EPS * sg * pilot_gain * ref) if on else 0.0 * ref
 
+    def put_codes(start, codes):
+        for k in range(8):
+            a0 = start + (s.GATE + 8 * k) * T
+            sel = (t >= a0) & (t < a0 + 8 * T)
+            n_t, b = codes[k] // 64, codes[k] % 64
+            for i in range(15):
+                d[f"t{i}"][sel] = VDD if i < n_t else 0.0
+            for i in range(6):
+                d[f"b{i}"][sel] = VDD if (b >> i) & 1 else 0.0
+
+    last = max(s.CYC_ACQ)
     for n, a in enumerate(pre[:16]):
         cyc = n + 1
+        codes = [512] * 8
         if cyc == s.CYC_LINEAR:
             vals = zero + ref / 100.0
         elif cyc == s.CYC_ZERO:
             vals = zero
         elif cyc in s.CYC_MEAS:
             vals = resid + pil(a)
+            codes = list(FINAL)
+        elif last - 3 <= cyc <= last:
+            # the last four trials (bits 3..0) sit 8, 4, 2, 1 codes above the final ones
+            up = 2 ** (last - cyc)
+            vals = resid - lsb * up
+            codes = [c + up for c in FINAL]
         else:
-            vals = zero + ref * 0.3            # search cycles: anything
+            vals = zero + ref * 0.3            # earlier search cycles: anything
+        put_codes(a, codes)
         put_cycle(a, vals)
     wake_resid = wake_resid if wake_resid is not None else [resid] * N_POST
     for n, a in enumerate(post):
@@ -138,9 +160,25 @@ def test_known_suppression_and_power():
     assert f["suppression_db"] == pytest.approx(40.0, abs=0.05)
     assert f["pilot_gain"] == pytest.approx(1.0, abs=0.01)
     assert f["power_mw"] == pytest.approx(1.8, rel=0.01)
+    assert f["lsb_res_mv"] == pytest.approx(23.0, rel=0.01)
+    assert f["residue_mean_lsb"] == pytest.approx(0.0, abs=1e-6)
     assert f["pd_current_ua"] == pytest.approx(1.0, rel=0.01)
     assert f["lna_peak_v"] == pytest.approx(0.3, abs=1e-6)
     assert f["buf_peak_v"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_lsb_and_residue_mean():
+    # a residue of +0.25 LSB of 11.5 mV in every window; a factor 2 in the LSB moves both figures
+    f = s.figures(data_of(build(REF, np.full(8, 0.25 * 0.0115), ZERO, lsb=0.0115)))
+    assert f["lsb_res_mv"] == pytest.approx(11.5, rel=0.01)
+    assert f["residue_mean_lsb"] == pytest.approx(0.25, abs=0.005)
+    f = s.figures(data_of(build(REF, np.full(8, -0.5 * 0.023), ZERO, lsb=0.023)))
+    assert f["residue_mean_lsb"] == pytest.approx(-0.5, abs=0.005)
+
+
+def test_lsb_fit_rejects_a_rising_residue():
+    with pytest.raises(s.SystemDataError):
+        s.lsb_fit([[0.023] * 8, [0.0] * 8], [[513] * 8, [512] * 8])
 
 
 def test_zero_level_is_not_subtracted_from_the_residue():

@@ -1,0 +1,249 @@
+"""The agreement bench: the model's clutter suppression against the transistors' at one corner.
+
+Command bench (signoff/sirdop.toml, [[bench]] agreement); review DR-5: a suppression set by
+fractions of an LSB cannot be compared on one gate, so 32 window charges are pooled, the model's
+noise is off (ngspice transients are noiseless), and the transistors run at the codes the model
+acquired. In $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (this corner):
+
+ 1. block runs as the model bench's (sirdop/model.py): the DAC table, the chain (gain, offsets,
+    threshold steps), the comparator's offset;
+ 2. calibration of the clutter path: the model acquires at the system deck's phase (0 deg); the
+    controller (RTL, N_WAIT = 1) is recorded acquiring those codes under a scripted comparator
+    and the AFE replays two locked cycles with that clutter (benches/chain.sp, EMF on). The clutter
+    charge scale kc and the window's time offset tau are fitted to those 16 residues
+    (the odd windows, centred on VIN's extremes, set tau; the even ones, on zero crossings, kc);
+ 3. comparison: the calibrated model acquires at PHASES with a slow envelope (ENV_DEPTH, period one
+    T/R cycle, so that all 8 windows differ); the recorded lines of two locked cycles per phase are
+    replayed on transistors and, from the same file, into the model (model/tb_replay.sv) with the
+    same EMF (one segment per phase, 40 ns ramps in the reset part between them);
+ 4. both sides' residues r (RES - ref_hold before the threshold step) over the 4 x 2 x 8 = 64
+    decisions (32 window charges, each twice) give the suppression 20 log10(rms qc / rms r/G):
+    error_db = |S_transistors - S_model|.
+Also printed: the two suppressions, kc, tau_ns, the rms of the residues' difference in LSB, and the
+model's pooled suppression with kc moved by +-0.3 % (review DR-5's sensitivity).
+"""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from sirdop import chain as chain_mod
+from sirdop import lines as lines_mod
+from sirdop import model as m
+from sirdop.lines import CLOCK_NS
+from sirdop.system import read_wrdata
+
+PHASES = (20.0, 65.0, 110.0, 155.0)     # clutter phases of the comparison, deg
+ENV_DEPTH = 0.6                         # envelope 0.4 .. 1.0 over each T/R cycle
+CLUTTER_VPK = 0.2
+RAMP_NS = 40.0
+W_HZ = 2 * math.pi * 1e6
+BVD_PHASE_DEG = 33.43                   # VIN lags the EMF at 1 MHz (Cvin 210 pF)
+BVD_GAIN = 0.8347
+
+
+def run_tb(vvp, cwd, args, tag):
+    p = subprocess.run(["vvp", "-N", vvp, *args], cwd=cwd, capture_output=True, text=True)
+    if p.returncode != 0 or "tb_" not in p.stdout:
+        raise m.ModelError(f"Icarus run {tag} failed: {p.stdout[-400:]} {p.stderr[-400:]}")
+
+
+def acquire(vvp, cwd, params, tag, deg, env_depth=0.0):
+    """Closed-loop model acquisition (the product's N_WAIT): the 8 codes it locks on."""
+    extra = [f"+clutter_deg={deg}"]
+    if env_depth:
+        extra.append(f"+env_depth={env_depth}")
+    # tb_rnm sets clutter_deg from its plusarg; the envelope through the model's own variable
+    wins, ctrl = m.run_model(vvp, cwd, tag, params, m.N_WAIT + m.SEARCH_CYCLES + 3, extra)
+    n0 = m.first_locked(ctrl)
+    return [c for c in ctrl if c[0] == n0][0][4]
+
+
+def record(cwd, vvp0, code_sets, tag, build):
+    """The controller (N_WAIT = 0) acquiring each set in turn under the scripted comparator; build
+    cuts the replay out of its recording (sirdop/lines.py); the d_source file and its cycle starts."""
+    script = os.path.join(cwd, f"{tag}.codes")
+    with open(script, "w") as fh:
+        for s in code_sets:
+            fh.write("codes " + " ".join(str(c) for c in s) + "\n")
+    run_tb(vvp0, cwd, [f"+script={script}", "+hold=3", f"+lines={tag}.dump",
+                       f"+ctrl_log={tag}.ctrl", "+cycles=400"], tag)
+    rows = lines_mod.read_dump(os.path.join(cwd, f"{tag}.dump"))
+    log = lines_mod.read_ctrl_log(os.path.join(cwd, f"{tag}.ctrl"))
+    acquired = []
+    for c in log:
+        if c[2] == 1 and c[4] not in acquired:
+            acquired.append(c[4])
+    if [list(s) for s in code_sets] != acquired:
+        raise m.ModelError(f"{tag}: the controller acquired {acquired}, not {code_sets}")
+    seq = build(rows, log)
+    path = os.path.join(cwd, f"{tag}.lines")
+    lines_mod.write_dsource(seq, path)
+    starts = [t for t, v in seq if lines_mod.bit(v, "tx_trig")]
+    return path, seq, starts
+
+
+def tran_end(seq):
+    return (seq[-1][0] + CLOCK_NS) * 1e-9
+
+
+def ngspice_replay(cwd, tag, lines_path, seq, emf_lines):
+    body = m.deck_body(os.path.join(m.root(), "benches/chain.sp"),
+                       {f"{m.root()}/build/lines/chain.lines": lines_path,
+                        "Vemf emf 0 0": emf_lines,
+                        "tran 0.5n 17.9u 0 10n uic": f"tran 0.5n {tran_end(seq) * 1e6:.4f}u 0 10n uic",
+                        "wrdata chain.dat": f"wrdata {tag}.dat"})
+    m.run_deck(tag, body, cwd)
+    data = read_wrdata(os.path.join(cwd, f"{tag}.dat"), chain_mod.COLUMNS, m.ModelError, tag)
+    return chain_mod.measure(data, chain_mod.read_dsource(lines_path))
+
+
+def vin(t, tref, deg, tau=0.0):
+    return CLUTTER_VPK * np.sin(W_HZ * (t + tau - tref) + math.radians(deg))
+
+
+def fit_clutter(readings, gains, offs, D, tref):
+    """kc and tau (s) that make off + G (kc qc(tau) - (D[c] - D[512])) meet the residues."""
+    best = None
+    for tau in np.arange(-1.5e-9, 3.0e-9, 0.01e-9):
+        x, y = [], []
+        for r in readings:
+            k = r["k"]
+            x.append(vin(r["t_end"], tref, 0.0, tau) - vin(r["t_start"], tref, 0.0, tau))
+            y.append((r["r"] - offs[k]) / gains[k] + D[r["code"]] - D[512])
+        x, y = np.array(x), np.array(y)
+        kc = float(np.dot(x, y) / np.dot(x, x))
+        err = float(np.sum((y - kc * x) ** 2))
+        if best is None or err < best[0]:
+            best = (err, kc, tau)
+    return best[1], best[2], math.sqrt(best[0] / len(readings))
+
+
+def emf_deck(tref, segments, env_depth):
+    """B-source EMF of the comparison: one PWL envelope per segment (t_on, t_off, deg)."""
+    out = []
+    terms = []
+    for i, (on, off, deg) in enumerate(segments):
+        pts = [(0.0, 0.0)] if on > 0 else []
+        if on > 0:
+            pts += [(on, 0.0), (on + RAMP_NS * 1e-9, 1.0)]
+        else:
+            pts += [(0.0, 1.0)]
+        pts += [(off - RAMP_NS * 1e-9, 1.0), (off, 0.0)]
+        out.append(f"Vseg{i} seg{i} 0 pwl(" + " ".join(f"{a:.6e} {b}" for a, b in pts) + ")")
+        terms.append(f"v(seg{i})*sin(2*pi*1e6*(time - {tref:.9e}) + {math.radians(BVD_PHASE_DEG + deg):.9f})")
+    env = f"(1 - {env_depth}*(1 + cos(2*pi*(time - {tref:.9e})/3e-6))/2)"
+    out.append(f"Bemf emf 0 V = {CLUTTER_VPK / BVD_GAIN:.9e}*{env}*(" + " + ".join(terms) + ")")
+    return "\n".join(out)
+
+
+def main(argv=None):
+    cwd = os.environ.get("SIGNOFF_DIR") or (argv[0] if argv else None)
+    if not cwd:
+        print("agreement: error: no run folder ($SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    os.makedirs(cwd, exist_ok=True)
+    try:
+        D, cin_cfo = m.dac_levels(cwd)
+        cmp_off = m.comp_offset(cwd)
+        vvp = m.build_tb(cwd)
+        vvp0 = m.build_tb(cwd, n_wait=0)
+        params = os.path.join(cwd, "rnm_params.txt")
+        # 1. run 1: the chain's sequence (as benches/chain.sp) and three cycles of the system deck's
+        # clutter at the codes a first model (this DAC table, the plan's gain, no offsets) acquires
+        nominal = os.path.join(cwd, "nominal_params.txt")
+        m.write_params(nominal, D, [43.0] * 8, [0.0] * 8, 0.0111, 0.0163, cmp_off, 0.0, cin_cfo)
+        codes0 = acquire(vvp, cwd, nominal, "cal_acq", 0.0)
+        sets = [[512] * 8, [512 + chain_mod.DELTA] * 8, [512 - chain_mod.DELTA] * 8, codes0]
+        run1, seq1, starts1 = record(cwd, vvp0, sets, "run1",
+                                     lambda rows, log: lines_mod.chain_sequence(rows, log, extra=3))
+        tref = (starts1[0] + 37.5 * CLOCK_NS) * 1e-9
+        t_on = (starts1[4] + 8 * CLOCK_NS) * 1e-9            # reset part of the first clutter cycle
+        emf1 = emf_deck(tref, [(t_on, tran_end(seq1) + 1e-6, 0.0)], 0.0)
+        tr1 = ngspice_replay(cwd, "run1_tr", run1, seq1, emf1)
+        ch = chain_mod.figures([r for r in tr1 if r["cycle"] <= 3])
+        dD = D[512 + chain_mod.DELTA] - D[512 - chain_mod.DELTA]
+        gains = ch["lsb_k"] * 2 * chain_mod.DELTA / dD
+        offs = ch["off_k"]
+        m.write_params(params, D, gains, offs, 1e-3 * ch["step_search_mv"],
+                       1e-3 * ch["step_track_mv"], cmp_off, 0.0, cin_cfo)
+        cal = [r for r in tr1 if r["cycle"] in (5, 6)]        # after a settling cycle
+        if len(cal) != 16:
+            raise m.ModelError(f"calibration: {len(cal)} decisions, 16 expected")
+        kc, tau, fit_rms = fit_clutter(cal, gains, offs, D, tref)
+        with open(params, "a") as fh:
+            fh.write(f"kc {kc:.9e}\ntau_ns {tau * 1e9:.6f}\n")
+        # 2. run 2: the calibrated model's codes at four phases, each held two cycles (the first
+        # settles the transducer after the phase switch; the second is compared)
+        sets = [acquire(vvp, cwd, params, f"acq{i}", deg, ENV_DEPTH) for i, deg in enumerate(PHASES)]
+        run2, seq2, starts = record(cwd, vvp0, sets, "run2",
+                                    lambda rows, log: lines_mod.sets_sequence(rows, log, per_set=2)[0])
+        tref = (starts[0] + 37.5 * CLOCK_NS) * 1e-9
+        segs = []
+        for i, deg in enumerate(PHASES):
+            on = 0.0 if i == 0 else (starts[2 * i] + 8 * CLOCK_NS) * 1e-9
+            off = (starts[2 * i + 2] + 8 * CLOCK_NS) * 1e-9 + RAMP_NS * 1e-9 \
+                if 2 * i + 2 < len(starts) else tran_end(seq2) + 1e-6
+            segs.append((on, off, deg))
+        compared = {2 * i + 1 for i in range(len(PHASES))}
+        tr = [r for r in ngspice_replay(cwd, "run2_tr", run2, seq2, emf_deck(tref, segs, ENV_DEPTH))
+              if r["cycle"] in compared]
+        sched = os.path.join(cwd, "cmp.sched")
+        with open(sched, "w") as fh:
+            for on, off, deg in segs:
+                fh.write(f"seg {on * 1e9:.4f} {off * 1e9:.4f} {RAMP_NS} {deg}\n")
+        r_model = {}
+        for tag, scale in (("cmp_model", 1.0), ("cmp_hi", 1.003), ("cmp_lo", 0.997)):
+            p2 = os.path.join(cwd, f"{tag}.params")
+            with open(params) as src, open(p2, "w") as dst:
+                dst.write(src.read() + f"kc {kc * scale:.9e}\n")
+            vvr = os.path.join(cwd, "tb_replay.vvp")
+            if not os.path.isfile(vvr):
+                p = subprocess.run(["iverilog", "-g2012", "-s", "tb_replay", "-o", vvr,
+                                    f"{m.root()}/model/tb_replay.sv", f"{m.root()}/model/sirdop_rnm.sv"],
+                                   capture_output=True, text=True)
+                if p.returncode != 0:
+                    raise m.ModelError(f"iverilog tb_replay: {p.stderr[-600:]}")
+            run_tb(vvr, cwd, [f"+replay={run2}", f"+rnm_params={p2}", f"+rnm_log={tag}.win",
+                              f"+tref_ns={tref * 1e9:.4f}", f"+env_depth={ENV_DEPTH}",
+                              f"+clutter_vpk={CLUTTER_VPK}", f"+sched={sched}"], tag)
+            r_model[tag] = m.read_windows(os.path.join(cwd, f"{tag}.win"))
+        rows = []
+        for r in tr:
+            key = (r["cycle"], r["k"])
+            if key not in r_model["cmp_model"]:
+                raise m.ModelError(f"the model has no window {key}")
+            wm = r_model["cmp_model"][key]
+            if wm[0] != r["code"]:
+                raise m.ModelError(f"window {key}: code {wm[0]} in the model, {r['code']} replayed")
+            g = gains[r["k"]]
+            rows.append((wm[1], r["r"] / g, wm[3] / g, r_model["cmp_hi"][key][3] / g,
+                         r_model["cmp_lo"][key][3] / g))
+        rows = np.array(rows)
+        if len(rows) < 32:
+            raise m.ModelError(f"only {len(rows)} decisions pooled")
+        rms = lambda v: float(np.sqrt(np.mean(v ** 2)))
+        s_tr = 20 * math.log10(rms(rows[:, 0]) / rms(rows[:, 1]))
+        s_m = 20 * math.log10(rms(rows[:, 0]) / rms(rows[:, 2]))
+        s_hi = 20 * math.log10(rms(rows[:, 0]) / rms(rows[:, 3]))
+        s_lo = 20 * math.log10(rms(rows[:, 0]) / rms(rows[:, 4]))
+        lsb = (D[1023] - D[0]) / 1023
+    except (m.ModelError, chain_mod.ChainDataError, lines_mod.LinesError, OSError, ValueError) as exc:
+        print(f"agreement: error: {exc}", file=sys.stderr)
+        return 1
+    print(f"agreement: calibration kc {kc:.5f}, tau {tau * 1e9:.2f} ns, fit rms {fit_rms / lsb:.3f} LSB")
+    print(f"agreement: codes per phase {sets}")
+    print(f"agreement: {len(rows)} decisions pooled; model with kc +0.3 %: {s_hi:.2f} dB, -0.3 %: {s_lo:.2f} dB")
+    print(f"suppression_tr_db = {s_tr:.3f}")
+    print(f"suppression_model_db = {s_m:.3f}")
+    print(f"rms_diff_lsb = {rms(rows[:, 1] - rows[:, 2]) / lsb:.4f}")
+    print(f"scale_sensitivity_db = {max(abs(s_hi - s_m), abs(s_lo - s_m)):.3f}")
+    print(f"error_db = {abs(s_tr - s_m):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main(sys.argv[1:]))

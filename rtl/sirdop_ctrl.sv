@@ -53,6 +53,10 @@ module sirdop_ctrl #(
   localparam int CW = (N_TR   > 2) ? $clog2(N_TR)     : 1;   // c: 0..N_TR-1
   localparam int WW = (N_WAKE > 2) ? $clog2(N_WAKE)   : 1;   // wake count: N_WAKE-1..0
   localparam int BW = (N_WAIT > 0) ? $clog2(N_WAIT+1) : 1;   // blanked cycles left: N_WAIT..0
+  localparam int EW = $clog2(N_ENS);                         // cycle of an ensemble: 0..N_ENS-1
+  localparam int VW = $clog2(N_ENS / 2 + 1);                 // votes: 0..N_ENS/2
+  localparam int MAJ = N_ENS / 4 + 1;                        // majority of N_ENS/2 votes: 17 of 32
+  localparam logic [15:0] LFSR_SEED = 16'hace1;              // any non-zero state
 
   // Parameter ranges the contract allows; a bad set stops elaboration.
   if (N_TR < GATE_DELAY + 96) begin : g_bad_ntr
@@ -106,12 +110,32 @@ module sirdop_ctrl #(
   logic [7:0][9:0] code_q,    code_n;            // per-sample code (the trial code while searching)
   logic [1:0]      thr_g,     thr_g_n;           // threshold of the cycle whose gate runs (set at its start)
   logic [1:0]      thr_tl,    thr_tl_n;          // threshold of the cycle whose tail runs
+  // tracking (after lock): ensembles of N_ENS cycles, +-t votes, one-LSB steps between ensembles
+  logic [EW-1:0]   ens_cnt,   ens_cnt_n;         // ensemble index of the next tracking cycle
+  logic            cyc_trk,   cyc_trk_n;         // the running cycle is a tracking cycle
+  logic            cyc_up,    cyc_up_n;          // ... whose threshold is +t (else -t)
+  logic            cyc_last,  cyc_last_n;        // ... and the last of its ensemble
+  logic            tl_last,   tl_last_n;         // the tail running is an ensemble's last cycle's
+  logic [15:0]     lfsr,      lfsr_n;            // x^16 + x^14 + x^13 + x^11 + 1: order in each pair
+  logic [7:0][VW-1:0] up_v,   up_n;              // per sample: +t cycles that decided 1 (above +t)
+  logic [7:0][VW-1:0] dn_v,   dn_n;              // per sample: -t cycles that decided 0 (below -t)
+  logic [7:0]      dir_has,   dir_has_n;         // per sample: a step has been taken since acquire
+  logic [7:0]      dir_up,    dir_up_n;          // ... and the last one was up
+  logic [7:0]      rev_pend,  rev_pend_n;        // the last ensemble called for a reversal, held
+  logic            pd_pend,   pd_pend_n;         // pd_req deferred to the commit of the tail running
+
+  // LFSR step, outside the next-state process (which reads whole vectors only)
+  logic [15:0] lfsr_step;
+  logic        lfsr_bit;
+  assign lfsr_step = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+  assign lfsr_bit  = lfsr[0];
 
   // ---- next state ----
   logic       in_gate, cyc_start, d;
   logic [5:0] gpos;
   logic [2:0] k_cur, j_cur;
   logic [9:0] keep, next;
+  logic       pd_defer, ens_first_n, up_call, dn_call;
   always_comb begin
     // position of the running clock inside the gate
     in_gate = (mode == M_RUN) && (int'(c) >= GATE_FIRST) && (int'(c) <= GATE_LAST);
@@ -138,6 +162,21 @@ module sirdop_ctrl #(
     code_n      = code_q;
     thr_g_n     = thr_g;
     thr_tl_n    = thr_tl;
+    ens_cnt_n   = ens_cnt;
+    cyc_trk_n   = cyc_trk;
+    cyc_up_n    = cyc_up;
+    cyc_last_n  = cyc_last;
+    tl_last_n   = tl_last;
+    lfsr_n      = lfsr;
+    up_n        = up_v;
+    dn_n        = dn_v;
+    dir_has_n   = dir_has;
+    dir_up_n    = dir_up;
+    rev_pend_n  = rev_pend;
+    pd_pend_n   = pd_pend;
+    ens_first_n = 1'b0;
+    up_call     = 1'b0;
+    dn_call     = 1'b0;
     cyc_start   = 1'b0;
 
     case (mode)
@@ -175,6 +214,42 @@ module sirdop_ctrl #(
               end else begin
                 bitpos_n = bitpos - 4'd1;
               end
+            end else if (tail_ok && (thr_tl == TH_UP || thr_tl == TH_DN)) begin
+              // A tracking cycle's votes: above +t in a +t cycle, below -t in a -t cycle.
+              for (int i = 0; i < 8; i++) begin
+                d = (i == 7) ? cmp_q : dec[i];
+                if (thr_tl == TH_UP) up_n[i] = up_v[i] + VW'(d);
+                else                 dn_n[i] = dn_v[i] + VW'(!d);
+              end
+              // The ensemble's last cycle: each code steps one LSB where a majority of its votes
+              // (N_ENS/4 + 1 of N_ENS/2) calls for it, else holds; a step against the sample's last
+              // one needs two ensembles in a row that call for it (the first one holds); codes
+              // saturate at 0 and 1023. Then the votes clear for the next ensemble.
+              if (tl_last) begin
+                for (int i = 0; i < 8; i++) begin
+                  up_call = (int'(up_n[i]) >= MAJ);
+                  dn_call = (int'(dn_n[i]) >= MAJ);
+                  if (up_call == dn_call) begin
+                    rev_pend_n[i] = 1'b0;                          // no call, or both: hold
+                  end else if (dir_has[i] && (dir_up[i] != up_call) && !rev_pend[i]) begin
+                    rev_pend_n[i] = 1'b1;                          // first call for a reversal: hold
+                  end else begin
+                    rev_pend_n[i] = 1'b0;
+                    if (up_call && code_q[i] != 10'd1023) begin
+                      code_n[i]    = code_q[i] + 10'd1;
+                      dir_has_n[i] = 1'b1;
+                      dir_up_n[i]  = 1'b1;
+                    end
+                    if (dn_call && code_q[i] != 10'd0) begin
+                      code_n[i]    = code_q[i] - 10'd1;
+                      dir_has_n[i] = 1'b1;
+                      dir_up_n[i]  = 1'b0;
+                    end
+                  end
+                end
+                up_n = '0;
+                dn_n = '0;
+              end
             end
           end
         end
@@ -184,6 +259,7 @@ module sirdop_ctrl #(
           tail_j_n  = 3'd0;
           tail_ok_n = ~cyc_blank;
           thr_tl_n  = thr_g;                     // window 7 is decided against its own cycle's threshold
+          tl_last_n = cyc_trk && cyc_last;
         end
         if (int'(c) == N_TR - 1) begin
           c_n       = '0;
@@ -194,14 +270,27 @@ module sirdop_ctrl #(
       end
     endcase
 
-    if (pd_s) begin
+    // A pd_req met in the tail of an ensemble's last cycle waits for that tail's commit (at most 8
+    // clocks), so that a host powering down after each one-ensemble scan still gets its steps.
+    pd_defer = (mode == M_RUN) && in_tail && tail_ok && tl_last && (tail_j != 3'd7)
+             && (thr_tl == TH_UP || thr_tl == TH_DN);
+    if ((pd_s || pd_pend) && pd_defer) begin
+      pd_pend_n = 1'b1;
+    end else if (pd_s || pd_pend) begin
       // PD: the running cycle is dropped with its decisions (a tail whose j = 7 ran in full has
       // just committed above); codes and lock are kept. An acquisition still in progress restarts
-      // from bit 9 after wake: its partial codes were found on a chain that is now cold.
-      mode_n    = M_PD;
-      in_tail_n = 1'b0;
-      tail_ok_n = 1'b0;
-      cyc_start = 1'b0;
+      // from bit 9 after wake: its partial codes were found on a chain that is now cold. The
+      // ensemble is abandoned: its count and votes clear, and a new one starts after blanking.
+      mode_n     = M_PD;
+      in_tail_n  = 1'b0;
+      tail_ok_n  = 1'b0;
+      cyc_start  = 1'b0;
+      pd_pend_n  = 1'b0;
+      cyc_trk_n  = 1'b0;
+      ens_cnt_n  = '0;
+      up_n       = '0;
+      dn_n       = '0;
+      rev_pend_n = '0;
       if (searching_n) acq_req_n = 1'b1;
     end
 
@@ -217,6 +306,27 @@ module sirdop_ctrl #(
         lock_n      = 1'b0;
         acq_req_n   = 1'b0;
         tail_ok_n   = 1'b0;
+        ens_cnt_n   = '0;                        // a new search: no ensemble, votes or last step
+        up_n        = '0;
+        dn_n        = '0;
+        dir_has_n   = '0;
+        rev_pend_n  = '0;
+      end
+      // Tracking cycles: locked, not blanked. An ensemble's first cycle is the first such cycle
+      // after blanking or after the search's last commit (while that tail runs, the cycle started
+      // before it is not one). The threshold order inside each pair of cycles comes from the LFSR:
+      // N_ENS/2 cycles at +t and N_ENS/2 at -t, with no fixed alternation at PRF/2.
+      cyc_trk_n = lock_n && !searching_n && !cyc_blank_n;
+      if (cyc_trk_n) begin
+        ens_first_n = (ens_cnt_n == '0);
+        cyc_last_n  = (int'(ens_cnt_n) == N_ENS - 1);
+        if (!ens_cnt_n[0]) begin
+          cyc_up_n = lfsr_bit;
+          lfsr_n   = lfsr_step;
+        end else begin
+          cyc_up_n = ~cyc_up;
+        end
+        ens_cnt_n = cyc_last_n ? '0 : ens_cnt_n + 1'b1;
       end
     end
 
@@ -224,7 +334,8 @@ module sirdop_ctrl #(
     // tail ends G + 104 clocks after tx_trig, the next gate starts at N_TR + G + 32 at the earliest).
     // Blanked cycles store nothing and get no shift.
     if (mode_n == M_RUN && int'(c_n) == GATE_FIRST)
-      thr_g_n = (searching_n && !cyc_blank_n) ? TH_SEARCH : TH_NONE;
+      thr_g_n = (searching_n && !cyc_blank_n) ? TH_SEARCH
+              : cyc_trk_n ? (cyc_up_n ? TH_UP : TH_DN) : TH_NONE;
   end
 
   // ---- output decode of the next state ----
@@ -278,6 +389,7 @@ module sirdop_ctrl #(
       end
       default: begin                             // M_RUN
         lines_n[L_TX_TRIG] = (c_n == '0);
+        lines_n[L_ENS_FIRST] = ens_first_n;      // set only at a cycle start (c_n = 0)
         lines_n[L_REF_SMP] = (int'(c_n) >= SMP_ON) && (int'(c_n) <= SMP_OFF);
         if (in_gate_n) begin                     // DAC steps at j = 0: the guard absorbs it
           lines_n[L_LNA_RST]  = (j_n == 3'd0);   // integrators reset every sample: bounded swing
@@ -352,6 +464,18 @@ module sirdop_ctrl #(
       code_q    <= {8{MID_CODE}};
       thr_g     <= TH_NONE;
       thr_tl    <= TH_NONE;
+      ens_cnt   <= '0;
+      cyc_trk   <= 1'b0;
+      cyc_up    <= 1'b0;
+      cyc_last  <= 1'b0;
+      tl_last   <= 1'b0;
+      lfsr      <= LFSR_SEED;
+      up_v      <= '0;
+      dn_v      <= '0;
+      dir_has   <= '0;
+      dir_up    <= '0;
+      rev_pend  <= '0;
+      pd_pend   <= 1'b0;
       lines_q   <= LINES_PD;
     end else begin
       mode      <= mode_n;
@@ -370,6 +494,18 @@ module sirdop_ctrl #(
       code_q    <= code_n;
       thr_g     <= thr_g_n;
       thr_tl    <= thr_tl_n;
+      ens_cnt   <= ens_cnt_n;
+      cyc_trk   <= cyc_trk_n;
+      cyc_up    <= cyc_up_n;
+      cyc_last  <= cyc_last_n;
+      tl_last   <= tl_last_n;
+      lfsr      <= lfsr_n;
+      up_v      <= up_n;
+      dn_v      <= dn_n;
+      dir_has   <= dir_has_n;
+      dir_up    <= dir_up_n;
+      rev_pend  <= rev_pend_n;
+      pd_pend   <= pd_pend_n;
       lines_q   <= lines_n;
     end
 

@@ -47,8 +47,12 @@
 // is fixed by its time, not by what the controller thinks it is). A window whose code changes, or
 // that lies outside a sample's window clocks, is spoilt. The transfer (xfer with the cell's reset)
 // moves the cell's content to the output amplifier; rst_sh clears it. At comp_clk the comparator
-// answers 1 when the transferred code is below the clutter of that window's sample, which sits half
-// an LSB above its target code (so an ideal search ends exactly on the target, 0 and 1023 included).
+// answers 1 when the residue (clutter of that window's sample - transferred code, in LSB) is above
+// the threshold shift the lines thr_s and thr_t made between the last az and comp_clk:
+// 0.5 x (D - A) on thr_s and 0.7 x (D - A) on thr_t. The clutter sits xoff[k] above the target code
+// (default 0.5: an ideal search then ends exactly on the target, 0 and 1023 included, with or without
+// the -0.5 LSB shift; an offset of 0.7 rounds up only with it). The clutter is taken as the window
+// starts, so a target changed at tx_trig leaves the window 7 still being transferred alone.
 // With nothing valid to compare q is noise (fixed-seed random); between firings it is the complement
 // of the last answer. So a late or early sample of cmp_q, a swapped index or a late code spoils the
 // search.
@@ -68,16 +72,22 @@ module tb_chan #(
   integer pos = 1 << 24;            // clocks since the last tx_trig
   bit     has_a, ok_a, win_a, has_b, ok_b, win_b;
   integer code_a, k_a, code_b, k_b;
+  real    x_a, x_b, r_x;                // clutter of the window, LSB, as the window starts
   bit     r_valid, r_ok;
   integer r_code, r_k;
   integer n_fired = 0, n_valid = 0; // comparator firings, of which on a valid transfer
   integer cnow, kk;
   logic [14:0] t;
+  real    xoff [8];                 // clutter above the target code, LSB
+  integer force_up [8], force_dn [8];   // answers still to force: above +t, below -t (per sample)
+  real    shift;
+  logic [1:0] thr_az = 2'b00;       // {thr_t, thr_s} while az was last high
   bit     fired = 0;
 
   initial begin
     cmp_q = 1'b0;
     has_a = 0; ok_a = 0; win_a = 0; has_b = 0; ok_b = 0; win_b = 0; r_valid = 0;
+    for (int k = 0; k < 8; k++) begin xoff[k] = 0.5; force_up[k] = 0; force_dn[k] = 0; end
   end
 
   // Acts 2 ns after each rising edge, once the controller's outputs have settled.
@@ -97,26 +107,33 @@ module tb_chan #(
       if (dout[`F_INTA] && !dout[`F_RSTA] && !dout[`F_XFERA]) begin
         if (!win_a) begin
           has_a = 1; win_a = 1; code_a = cnow; k_a = kk; ok_a = (cnow >= 0) && (kk >= 0);
+          x_a = (kk >= 0) ? real'(target[10 * kk +: 10]) + xoff[kk] : 0.0;
         end else if (cnow != code_a || kk != k_a) ok_a = 0;
       end else win_a = 0;
       if (dout[`F_XFERA] && dout[`F_RSTA] && !dout[`F_INTA] && has_a) begin   // CDS step onto Csh
-        r_valid = 1; r_ok = ok_a; r_code = code_a; r_k = k_a; has_a = 0;
+        r_valid = 1; r_ok = ok_a; r_code = code_a; r_k = k_a; r_x = x_a; has_a = 0;
       end else if (dout[`F_RSTA] && !dout[`F_XFERA]) has_a = 0;               // dumped
       // cell B
       if (dout[`F_INTB] && !dout[`F_RSTB] && !dout[`F_XFERB]) begin
         if (!win_b) begin
           has_b = 1; win_b = 1; code_b = cnow; k_b = kk; ok_b = (cnow >= 0) && (kk >= 0);
+          x_b = (kk >= 0) ? real'(target[10 * kk +: 10]) + xoff[kk] : 0.0;
         end else if (cnow != code_b || kk != k_b) ok_b = 0;
       end else win_b = 0;
       if (dout[`F_XFERB] && dout[`F_RSTB] && !dout[`F_INTB] && has_b) begin
-        r_valid = 1; r_ok = ok_b; r_code = code_b; r_k = k_b; has_b = 0;
+        r_valid = 1; r_ok = ok_b; r_code = code_b; r_k = k_b; r_x = x_b; has_b = 0;
       end else if (dout[`F_RSTB] && !dout[`F_XFERB]) has_b = 0;
+      if (dout[`F_AZ]) thr_az = {dout[`F_THRT], dout[`F_THRS]};
       // comparator: q is the answer while comp_clk is high and its complement otherwise
       if (dout[`F_CCLK]) begin
         n_fired++;
         if (!rnd && r_valid && r_ok) begin
           n_valid++;
-          cmp_q = (r_code <= target[10 * r_k +: 10]);   // residue (target + 1/2 - code) LSB > 0
+          shift = 0.5 * (real'(dout[`F_THRS]) - real'(thr_az[0]))
+                + 0.7 * (real'(dout[`F_THRT]) - real'(thr_az[1]));
+          cmp_q = (r_x - real'(r_code) > shift);
+          if (shift > 0.6 && force_up[r_k] > 0) begin cmp_q = 1; force_up[r_k]--; end
+          if (shift < -0.6 && force_dn[r_k] > 0) begin cmp_q = 0; force_dn[r_k]--; end
         end else begin
           cmp_q = $random(seed);
         end
@@ -140,6 +157,7 @@ module tb_model #(
   parameter int GUARD = 3,
   parameter int N_WAIT = 4,
   parameter int N_WAKE = 160,
+  parameter int N_ENS = 64,
   parameter NAME = "u"
 ) (
   input logic        clk,
@@ -178,6 +196,13 @@ module tb_model #(
   logic [1:0] thr_h [3];
   bit     az_next = 0;
   integer n_hist = 0;
+  // tracking: ensemble index of the next tracking cycle, the running cycle's kind, votes, last step
+  localparam int MAJ = N_ENS / 4 + 1;
+  integer ens_cnt, up [8], dn [8];
+  bit     cyc_trk, cyc_up, cyc_last, tl_last, pd_pend, ens_first_now, learn;
+  bit     dir_has [8], dir_up [8], rev [8];
+  // observed: pairs by threshold order, steps taken, ensembles completed, PD deferrals
+  integer pairs = 0, pairs_up_first = 0, n_steps = 0, n_ens_done = 0, n_defer = 0;
 
   always @(posedge clk) n = n + 1;
 
@@ -187,6 +212,34 @@ module tb_model #(
     searching = 1; bitpos = 9; locked = 0; req = 1;
     for (int i = 0; i < 8; i++) begin code[i] = 10'd512; dec[i] = 0; end
     thr_g = 0; thr_tail = 0; prev_s = 0; prev_t = 0;
+    ens_cnt = 0; cyc_trk = 0; cyc_up = 0; cyc_last = 0; tl_last = 0; pd_pend = 0;
+    ens_first_now = 0; learn = 0;
+    for (int i = 0; i < 8; i++) begin up[i] = 0; dn[i] = 0; dir_has[i] = 0; dir_up[i] = 0; rev[i] = 0; end
+  endtask
+
+  task clear_ensemble();
+    ens_cnt = 0;
+    for (int i = 0; i < 8; i++) begin up[i] = 0; dn[i] = 0; rev[i] = 0; end
+  endtask
+
+  // The steps at the commit of an ensemble's last cycle, per sample: a majority of the +t votes
+  // calls up, of the -t votes down; both or neither hold; a call against the last step holds the
+  // first time and steps the second ensemble in a row; 0 and 1023 hold.
+  task ensemble_steps();
+    bit cu, cd;
+    n_ens_done++;
+    for (int i = 0; i < 8; i++) begin
+      cu = (up[i] >= MAJ);
+      cd = (dn[i] >= MAJ);
+      if (cu == cd) rev[i] = 0;
+      else if (dir_has[i] && dir_up[i] != cu && !rev[i]) rev[i] = 1;
+      else begin
+        rev[i] = 0;
+        if (cu && code[i] != 1023) begin code[i]++; dir_has[i] = 1; dir_up[i] = 1; n_steps++; end
+        if (cd && code[i] != 0)    begin code[i]--; dir_has[i] = 1; dir_up[i] = 0; n_steps++; end
+      end
+      up[i] = 0; dn[i] = 0;
+    end
   endtask
 
   // Threshold lines of the contract: rest level A at j = 1..3, decision level D at j = 4..7 and at
@@ -276,6 +329,7 @@ module tb_model #(
       end
     end
     e[`F_LOCK] = locked;
+    e[`F_ENS] = (mode == RUN_) && ens_first_now;
     if (mode == RUN_) begin
       {e[`F_THRT], e[`F_THRS]} = {prev_t, prev_s};
       if (k_tab[c] >= 0) begin
@@ -294,15 +348,30 @@ module tb_model #(
     cyc_blank = (blank_left > 0);
     if (blank_left > 0) blank_left--;
     if (req || rise) begin
-      for (int i = 0; i < 8; i++) code[i] = 10'd512;
+      for (int i = 0; i < 8; i++) begin code[i] = 10'd512; dir_has[i] = 0; end
       bitpos = 9; searching = 1; locked = 0; req = 0; tail_ok = 0;
+      clear_ensemble();
+    end
+    // a tracking cycle: locked, not blanked; the order of +t and -t inside each pair is the
+    // controller's (learnt from thr_t at the first clock it shows it), the second of a pair is the
+    // opposite of the first
+    cyc_trk = locked && !searching && !cyc_blank;
+    if (cyc_trk) begin
+      ens_first_now = (ens_cnt == 0);
+      cyc_last = (ens_cnt == N_ENS - 1);
+      learn = (ens_cnt % 2 == 0);
+      if (!learn) cyc_up = !cyc_up;
+      ens_cnt = cyc_last ? 0 : ens_cnt + 1;
     end
   endtask
 
   // State after the next rising edge, from the inputs that edge samples.
-  bit pd_s, rise, start;
+  bit pd_s, rise, start, defer;
   task advance(input bit i_pd, input bit i_acq, input bit i_q);
     if (!r2) begin r2 = r1; r1 = 1; return; end   // internal reset still held at this edge
+    ens_first_now = 0;
+    // a PD met in the tail of an ensemble's last cycle waits for that tail's commit
+    defer = (mode == RUN_) && tl >= 0 && tl < 7 && tail_ok && tl_last && thr_tail >= 2;
     pd_s = p2;
     rise = a2 && !a3;
     p2 = p1; p1 = i_pd; a3 = a2; a2 = a1; a1 = i_acq;
@@ -323,21 +392,49 @@ module tb_model #(
           end
           if (bitpos == 0) begin searching = 0; locked = 1; end
           else bitpos--;
+        end else if (tail_ok && thr_tail >= 2) begin
+          dec[7] = i_q;
+          for (int i = 0; i < 8; i++)
+            if (thr_tail == 2) up[i] += dec[i];
+            else dn[i] += !dec[i];
+          if (tl_last) ensemble_steps();
         end
         tl = -1;
       end else if (tl >= 0) tl++;
-      if (c == GL) begin tl = 0; tail_ok = !cyc_blank; thr_tail = thr_g; end
+      if (c == GL) begin tl = 0; tail_ok = !cyc_blank; thr_tail = thr_g; tl_last = cyc_trk && cyc_last; end
       c = (c == N_TR - 1) ? 0 : c + 1;
       start = (c == 0);
     end
-    if (pd_s) begin                                // PD drops the cycle; a search restarts later
+    if ((pd_s || pd_pend) && defer) begin
+      if (!pd_pend) n_defer++;
+      pd_pend = 1;
+    end else if (pd_s || pd_pend) begin            // PD drops the cycle; a search restarts later
       if (searching) req = 1;
-      mode = PD_; tl = -1; tail_ok = 0; start = 0;
+      mode = PD_; tl = -1; tail_ok = 0; start = 0; pd_pend = 0; cyc_trk = 0;
+      clear_ensemble();
     end
     if (start) cycle_start(rise);
     else if (rise) req = 1;
     // the cycle's threshold, fixed as its gate starts: a search trial unless blanked
-    if (mode == RUN_ && c == GF) thr_g = (searching && !cyc_blank) ? 1 : 0;
+    if (mode == RUN_ && c == GF) thr_g = (searching && !cyc_blank) ? 1 : cyc_trk ? (cyc_up ? 2 : 3) : 0;
+  endtask
+
+  // The first tracking cycle of a pair shows its threshold at gate clock 1 (rest level: 0 at +t,
+  // 1 at -t); the model takes it from there on.
+  task learn_sign();
+    if (mode == RUN_ && c == GF + 1 && cyc_trk && learn) begin
+      checks++;
+      if (dout[`F_THRT] !== 1'b0 && dout[`F_THRT] !== 1'b1) begin
+        failures++;
+        $display("FAIL %s n=%0d thr_t unknown at the first rest level of a tracking cycle", NAME, n);
+      end else begin
+        cyc_up = !dout[`F_THRT];
+        thr_g = cyc_up ? 2 : 3;
+        pairs++;
+        if (cyc_up) pairs_up_first++;
+      end
+      learn = 0;
+    end
   endtask
 
   // One check per group of lines per clock; a mismatch prints both vectors.
@@ -361,6 +458,7 @@ module tb_model #(
 
   always @(negedge clk) if (live) begin
     if (rst_n !== 1'b1) model_reset();             // asynchronous reset: outputs forced now
+    learn_sign();
     ex = expected();
     diff = ex ^ dout;
     prev_s = ex[`F_THRS];
@@ -443,6 +541,7 @@ module tb_unit #(
   parameter int GUARD = 3,
   parameter int N_WAIT = 4,
   parameter int N_WAKE = 160,
+  parameter int N_ENS = 64,
   parameter bit COSIM = 0,
   parameter int SEED = 1,
   parameter NAME = "u"
@@ -458,7 +557,7 @@ module tb_unit #(
   integer checks = 0, failures = 0, unknowns = 0;
 
   if (COSIM) begin : g_dut
-    sirdop_ctrl_cosim dut (.din({cmp_q, pd_req, acquire, rst_n, clk}), .dlo(dout[24:0]), .dhi(dout[52:25]));
+    sirdop_ctrl_cosim #(.N_ENS(N_ENS)) dut (.din({cmp_q, pd_req, acquire, rst_n, clk}), .dlo(dout[24:0]), .dhi(dout[52:25]));
     assign peek = dut.u_ctrl.code_q;
   end else begin : g_dut
     wire [14:0] t;
@@ -467,7 +566,8 @@ module tb_unit #(
     wire [2:0]  code_idx;
     wire lna_rst, buf_rst, ref_smp, int_a, int_b, xfer_a, xfer_b, az, rst_sh, rst_a, rst_b;
     wire comp_clk, pd, tx_trig, code_valid, locked, thr_s, thr_t, ens_first;
-    sirdop_ctrl #(.N_TR(N_TR), .GATE_DELAY(G), .GUARD(GUARD), .N_WAIT(N_WAIT), .N_WAKE(N_WAKE)) dut (
+    sirdop_ctrl #(.N_TR(N_TR), .GATE_DELAY(G), .GUARD(GUARD), .N_WAIT(N_WAIT), .N_WAKE(N_WAKE),
+                  .N_ENS(N_ENS)) dut (
       .clk(clk), .rst_n(rst_n), .acquire(acquire), .pd_req(pd_req), .cmp_q(cmp_q),
       .tx_trig(tx_trig), .t(t), .b(b), .lna_rst(lna_rst), .buf_rst(buf_rst), .ref_smp(ref_smp),
       .int_a(int_a), .int_b(int_b), .xfer_a(xfer_a), .xfer_b(xfer_b), .az(az), .rst_sh(rst_sh),
@@ -481,7 +581,8 @@ module tb_unit #(
 
   tb_chan #(.G(G), .GUARD(GUARD), .SEED(SEED)) ch (
     .clk(clk), .dout(dout), .target(tgt), .rnd(rnd), .live(live), .cmp_q(cmp_q));
-  tb_model #(.N_TR(N_TR), .G(G), .GUARD(GUARD), .N_WAIT(N_WAIT), .N_WAKE(N_WAKE), .NAME(NAME)) m (
+  tb_model #(.N_TR(N_TR), .G(G), .GUARD(GUARD), .N_WAIT(N_WAIT), .N_WAKE(N_WAKE), .N_ENS(N_ENS),
+             .NAME(NAME)) m (
     .clk(clk), .rst_n(rst_n), .pd_req(pd_req), .acquire(acquire), .cmp_q(cmp_q), .live(live), .dout(dout));
 
   // Reset test: any X or Z on any output, on any clock, reset included.
@@ -594,6 +695,182 @@ module tb_unit #(
     fall = m.n;
   endtask
 
+  // ---- tracking (doc/interfaces.md, "Tracking") ----
+  // Codes a gate shows, as offsets from base.
+  function automatic logic [79:0] plus(input logic [79:0] base, input integer o0, o1, o2, o3, o4, o5,
+                                       o6, o7);
+    integer o [8];
+    logic [79:0] r;
+    o = '{o0, o1, o2, o3, o4, o5, o6, o7};
+    for (int k = 0; k < 8; k++) r[10 * k +: 10] = 10'(int'(base[10 * k +: 10]) + o[k]);
+    return r;
+  endfunction
+
+  // Lock on base with the clutter exactly on each target (xoff 0: the search ends on it, and a
+  // code one LSB off gives a residue of +-1 LSB, beyond +-t = 0.7), from an acquire now.
+  task automatic lock_on(input logic [79:0] base, input string what);
+    integer t0, l, f;
+    logic [79:0] got;
+    tgt = base;
+    for (int k = 0; k < 8; k++) ch.xoff[k] = 0.0;
+    wait_out(`F_TX, 1, N_TR, t0);
+    ticks(G + 40);
+    acquire = 1; ticks(4); acquire = 0;
+    wait_out(`F_LOCK, 0, 2 * N_TR, l);              // the search starts at the next cycle start
+    wait_out(`F_LOCK, 1, 12 * N_TR, l);
+    check(l == t0 + 10 * N_TR + G + 104, $sformatf("%s: locked 10 cycles after the search starts", what));
+    // the first ensemble: the first cycle that starts after the last commit
+    wait_out(`F_ENS, 1, N_TR, f);
+    check(f >= l && f < l + N_TR && (f - t0) % N_TR == 0,
+          $sformatf("%s: first ensemble at the first cycle start after the last commit (%0d after lock)",
+                    what, f - l));
+    read_gate(got);
+    expect_codes(got, base, $sformatf("%s: codes after lock", what));
+  endtask
+
+  // Reads every gate of the ensemble that starts at period f (its first gate is still to come) and
+  // checks them all against want; returns the next ensemble's start, checked N_ENS cycles on.
+  task automatic through_ensemble(input integer f, input logic [79:0] want, input string what,
+                                  output integer f_next);
+    logic [79:0] got;
+    for (int cyc = 0; cyc < N_ENS; cyc++) begin
+      read_gate(got);
+      expect_codes(got, want, $sformatf("%s: cycle %0d of the ensemble, codes frozen", what, cyc));
+    end
+    wait_out(`F_ENS, 1, N_TR, f_next);
+    check(f_next == f + N_ENS * N_TR, $sformatf("%s: next ensemble %0d clocks later (seen %0d)", what,
+                                                N_ENS * N_TR, f_next - f));
+  endtask
+
+  // The tracking rules on a locked unit. base: targets with sample 4 at 1023 and sample 5 at 0,
+  // sample 0 <= 1008, sample 7 >= 2. Per ensemble E0..E5 the targets move (offsets below, set as
+  // each ensemble starts, before its first gate) and the codes each next ensemble shows are:
+  //   s0 drift +1 per ensemble: follows one LSB per ensemble;  s1 static: holds;
+  //   s2 +1 then back: steps up, the reversal holds once, then steps down;  s3 -1: one step down;
+  //   s4 at 1023 with the clutter 1 LSB above: holds (no wrap);  s5 at 0, 1 LSB below: holds;
+  //   s6 +1, 0, +1, 0..: one step up, then every call for the reversal holds (no limit cycle);
+  //   s7 -2, -2, 0..: two steps down, the reversal holds once, then two steps up.
+  task automatic run_track(input logic [79:0] base, input string what);
+    integer f, f1, pf, ft, fe, pr, cut, cur;
+    logic [79:0] got, want, snap;
+    integer offs [6][8], expc [6][8];
+    offs = '{'{1, 0, 1, -1, 0, 0, 1, -2}, '{2, 0, 0, -1, 0, 0, 0, -2}, '{3, 0, 0, -1, 0, 0, 1, 0},
+             '{4, 0, 0, -1, 0, 0, 0, 0},   '{5, 0, 0, -1, 0, 0, 1, 0},  '{6, 0, 0, -1, 0, 0, 0, 0}};
+    expc = '{'{1, 0, 1, -1, 0, 0, 1, -1}, '{2, 0, 1, -1, 0, 0, 1, -2}, '{3, 0, 0, -1, 0, 0, 1, -2},
+             '{4, 0, 0, -1, 0, 0, 1, -1}, '{5, 0, 0, -1, 0, 0, 1, 0},  '{6, 0, 0, -1, 0, 0, 1, 0}};
+    $display("case t (%s, N_ENS %0d): drift, hold, reversal, saturation", NAME, N_ENS);
+    lock_on(base, $sformatf("(t) %s", what));
+    wait_out(`F_ENS, 1, N_ENS * N_TR, f);
+    want = base;
+    for (int e = 0; e < 6; e++) begin
+      tgt = plus(base, offs[e][0], offs[e][1], offs[e][2], offs[e][3], offs[e][4], offs[e][5],
+                 offs[e][6], offs[e][7]);
+      ch.xoff[4] = 1.0;                            // residue +1 LSB at 1023, -1 LSB at 0
+      ch.xoff[5] = -1.0;
+      through_ensemble(f, want, $sformatf("(t) E%0d", e), f1);
+      f = f1;
+      want = plus(base, expc[e][0], expc[e][1], expc[e][2], expc[e][3], expc[e][4], expc[e][5],
+                  expc[e][6], expc[e][7]);
+    end
+    read_gate(got);
+    expect_codes(got, want, "(t) after six ensembles");
+    tgt = want;                                    // static from here (s4, s5 still pushing at the ends)
+
+    // (p) PD in mid-ensemble: the count and votes clear, a new ensemble starts at the first cycle
+    // after blanking, and the step waits for its end. Sample 0 is one LSB below its target.
+    $display("case p (%s): PD in mid-ensemble", NAME);
+    tgt[0 +: 10] = want[0 +: 10] + 10'd1;
+    pd_pulse(f + (N_ENS / 2) * N_TR + G + 50, 40, snap, pf);
+    expect_codes(snap, want, "(p) no step at PD");
+    wait_out(`F_TX, 1, N_WAKE + 2, ft);
+    wait_out(`F_ENS, 1, (N_WAIT + 1) * N_TR, fe);
+    check(fe == ft + N_WAIT * N_TR, $sformatf("(p) ensemble starts at the first cycle after %0d blanked", N_WAIT));
+    through_ensemble(fe, want, "(p) first ensemble after wake", f);
+    want[0 +: 10] = want[0 +: 10] + 10'd1;
+    read_gate(got);
+    expect_codes(got, want, "(p) step at the end of the first whole ensemble after wake");
+
+    // (q) PD in the gate of an ensemble's last cycle drops its votes: with the target back on the
+    // code after wake, no step follows (stale votes would step it)
+    $display("case q (%s): PD in the last cycle's gate, then a static target", NAME);
+    wait_out(`F_ENS, 1, N_ENS * N_TR, f);
+    tgt[0 +: 10] = want[0 +: 10] + 10'd1;
+    pd_pulse(f + (N_ENS - 1) * N_TR + G + 70, 30, snap, pf);
+    expect_codes(snap, want, "(q) no step: the last cycle was cut");
+    tgt[0 +: 10] = want[0 +: 10];
+    wait_out(`F_ENS, 1, N_WAKE + (N_WAIT + 1) * N_TR, fe);
+    through_ensemble(fe, want, "(q) first ensemble after wake", f);
+    read_gate(got);
+    expect_codes(got, want, "(q) votes of the cut ensemble were dropped");
+
+    // (d) pd_req in each clock of the tail after the ensemble's last cycle: deferred to the
+    // commit, so the step lands; one clock earlier (the gate's last clock) PD cuts the tail and the
+    // step is lost
+    for (int k = -1; k < 8; k++) begin
+      $display("case d (%s): pd_req seen at tail clock %0d of the last cycle", NAME, k);
+      wait_out(`F_ENS, 1, N_WAKE + (N_WAIT + N_ENS + 1) * N_TR, f);
+      cur = want[0 +: 10];
+      tgt[0 +: 10] = cur + 1;
+      cut = f + (N_ENS - 1) * N_TR + G + 97 + k; // pd would show here if taken at once
+      wait_n(cut - 3);
+      pd_req = 1;
+      wait_out(`F_PD, 1, 12, pr);
+      check(pr == ((k >= 0) ? f + (N_ENS - 1) * N_TR + G + 104 : cut),
+            $sformatf("(d) tail clock %0d: pd at %0d clocks after the last cycle start, expected %0d",
+                      k, pr - f - (N_ENS - 1) * N_TR, (k >= 0) ? G + 104 : G + 96));
+      ticks(25);
+      if (k >= 0) want[0 +: 10] = cur + 1;
+      expect_codes(peek, want, $sformatf("(d) tail clock %0d: step %s", k, (k >= 0) ? "landed" : "lost"));
+      pd_req = 0;
+      tgt[0 +: 10] = want[0 +: 10];
+    end
+    wait_out(`F_ENS, 1, N_WAKE + (N_WAIT + 1) * N_TR, f);
+    read_gate(got);
+    expect_codes(got, want, "(d) codes after the tail cases");
+
+    // (v) the majority: N_ENS/4 votes above +t (sample 1) and below -t (sample 2) hold, N_ENS/4 + 1
+    // step; the other decisions of those samples see the clutter on the code
+    $display("case v (%s): %0d votes hold, %0d step", NAME, N_ENS / 4, N_ENS / 4 + 1);
+    wait_out(`F_ENS, 1, N_ENS * N_TR, f);
+    ticks(10);                                     // after the last ensemble's window 7 decision
+    ch.force_up[1] = N_ENS / 4;
+    ch.force_dn[2] = N_ENS / 4;
+    through_ensemble(f, want, "(v) N_ENS/4 votes", f1);
+    read_gate(got);
+    expect_codes(got, want, "(v) N_ENS/4 votes: hold");
+    check(ch.force_up[1] == 0 && ch.force_dn[2] == 0, "(v) every forced vote was used");
+    wait_out(`F_ENS, 1, N_ENS * N_TR, f);
+    ticks(10);
+    ch.force_up[1] = N_ENS / 4 + 1;
+    ch.force_dn[2] = N_ENS / 4 + 1;
+    through_ensemble(f, want, "(v) N_ENS/4 + 1 votes", f1);
+    if (want[10 +: 10] != 10'd1023) want[10 +: 10] = want[10 +: 10] + 10'd1;   // 1023 holds
+    if (want[20 +: 10] != 10'd0)    want[20 +: 10] = want[20 +: 10] - 10'd1;
+    read_gate(got);
+    expect_codes(got, want, "(v) N_ENS/4 + 1 votes: one step each");
+    tgt = want;
+  endtask
+
+  // Reset, then the search after reset to lock (targets tg, clutter on them).
+  task automatic start_up(input logic [79:0] tg);
+    integer l;
+    rst_n = 0; pd_req = 0; acquire = 0; rnd = 0; tgt = tg;
+    for (int k = 0; k < 8; k++) ch.xoff[k] = 0.0;
+    ticks(4);
+    rst_n = 1;
+    wait_out(`F_LOCK, 1, N_WAKE + (N_WAIT + 12) * N_TR, l);
+  endtask
+
+  // The order of +t and -t inside the pairs of cycles seen by the model: both orders, neither
+  // more than 3/4 of the pairs (a fixed alternation would put every pair in one order).
+  task automatic check_pairs(input integer min_pairs);
+    check(m.pairs >= min_pairs && 4 * m.pairs_up_first >= m.pairs && 4 * m.pairs_up_first <= 3 * m.pairs,
+          $sformatf("threshold order: %0d of %0d pairs start at +t (want 1/4..3/4 of >= %0d)",
+                    m.pairs_up_first, m.pairs, min_pairs));
+    $display("%s: %0d pairs, %0d start at +t; %0d ensembles, %0d steps, %0d PD deferrals", NAME,
+             m.pairs, m.pairs_up_first, m.n_ens_done, m.n_steps, m.n_defer);
+  endtask
+
   // A generic run for the parameter variants: reset, lock, PD mid-gate of trial 3, relock.
   task automatic run_basic(input logic [79:0] tg1, input logic [79:0] tg2);
     integer rel, pf, f, l, t0, s0;
@@ -644,6 +921,10 @@ module tb_sirdop_ctrl;
   tb_unit #(.N_TR(6400), .G(100), .SEED(23), .NAME("u1")) u1 (.clk(clk));
   tb_unit #(.N_TR(112), .G(8), .GUARD(2), .N_WAIT(1), .N_WAKE(20), .SEED(37), .NAME("u2")) u2 (.clk(clk));
   tb_unit #(.N_TR(300), .G(40), .GUARD(4), .N_WAIT(2), .N_WAKE(7), .SEED(41), .NAME("u3")) u3 (.clk(clk));
+  // tracking with short ensembles: N_ENS = 4 (the short library's); N_ENS = 6 with N_WAIT = 0 and a
+  // tail that crosses the cycle start in its middle (N_TR = G + 100)
+  tb_unit #(.N_ENS(4), .N_WAIT(1), .N_WAKE(20), .SEED(53), .NAME("u4")) u4 (.clk(clk));
+  tb_unit #(.N_TR(104), .G(4), .GUARD(2), .N_WAIT(0), .N_WAKE(9), .N_ENS(6), .SEED(59), .NAME("u5")) u5 (.clk(clk));
 
   // Target sets: unequal, with the ends and the middle pair.
   function automatic logic [79:0] pack8(input integer a0, a1, a2, a3, a4, a5, a6, a7);
@@ -655,8 +936,12 @@ module tb_sirdop_ctrl;
     return r;
   endfunction
 
-  logic [79:0] TA, TB, TC, TD, TE;
+  logic [79:0] TA, TB, TC, TD, TE, TK1, TK2, TK3;
   initial begin
+    // tracking bases: sample 4 at 1023, sample 5 at 0 (saturation), sample 0 <= 1008, sample 7 >= 2
+    TK1 = pack8(300, 512, 700, 100, 1023, 0, 40, 900);
+    TK2 = pack8(1000, 3, 511, 512, 1023, 0, 999, 2);
+    TK3 = pack8(0, 1023, 64, 960, 1023, 0, 1, 1021);
     TA = pack8(0, 1023, 511, 512, 1, 1022, 700, 300);
     TB = pack8(256, 257, 767, 64, 960, 3, 1020, 448);
     TC = pack8(100, 900, 512, 511, 2, 1021, 640, 383);
@@ -897,23 +1182,31 @@ module tb_sirdop_ctrl;
   integer checks, failures, unknowns;
   initial begin
     u0.rst_n = 0; u1.rst_n = 0; u2.rst_n = 0; u3.rst_n = 0;   // X -> 0 at time 0: reset now
-    u0.pd_req = 0; u1.pd_req = 0; u2.pd_req = 0; u3.pd_req = 0;
-    u0.acquire = 0; u1.acquire = 0; u2.acquire = 0; u3.acquire = 0;
-    u0.rnd = 0; u1.rnd = 0; u2.rnd = 0; u3.rnd = 0;
-    u0.tgt = '0; u1.tgt = '0; u2.tgt = '0; u3.tgt = '0;
+    u4.rst_n = 0; u5.rst_n = 0;
+    u0.pd_req = 0; u1.pd_req = 0; u2.pd_req = 0; u3.pd_req = 0; u4.pd_req = 0; u5.pd_req = 0;
+    u0.acquire = 0; u1.acquire = 0; u2.acquire = 0; u3.acquire = 0; u4.acquire = 0; u5.acquire = 0;
+    u0.rnd = 0; u1.rnd = 0; u2.rnd = 0; u3.rnd = 0; u4.rnd = 0; u5.rnd = 0;
+    u0.tgt = '0; u1.tgt = '0; u2.tgt = '0; u3.tgt = '0; u4.tgt = '0; u5.tgt = '0;
     u0.tick();
     fork
-      cases_u0();
+      begin
+        cases_u0();
+        u0.run_track(TK1, "u0, N_ENS 64");
+        u0.check_pairs(200);
+      end
+      begin u4.start_up(TK2); u4.run_track(TK2, "u4"); u4.check_pairs(40); u4.rst_n = 0; u4.tick(); u4.live = 0; end
+      begin u5.start_up(TK3); u5.run_track(TK3, "u5"); u5.check_pairs(40); u5.rst_n = 0; u5.tick(); u5.live = 0; end
       cases_u1();
       begin u2.run_basic(TC, rot(TE, 3)); u2.rst_n = 0; u2.tick(); u2.live = 0; end
       begin u3.run_basic(TE, rot(TB, 5)); u3.rst_n = 0; u3.tick(); u3.live = 0; end
     join
     u0.ticks(4);
     checks   = u0.checks + u0.m.checks + u1.checks + u1.m.checks + u2.checks + u2.m.checks
-             + u3.checks + u3.m.checks;
+             + u3.checks + u3.m.checks + u4.checks + u4.m.checks + u5.checks + u5.m.checks;
     failures = u0.failures + u0.m.failures + u1.failures + u1.m.failures + u2.failures
-             + u2.m.failures + u3.failures + u3.m.failures;
-    unknowns = u0.unknowns + u1.unknowns + u2.unknowns + u3.unknowns;
+             + u2.m.failures + u3.failures + u3.m.failures + u4.failures + u4.m.failures
+             + u5.failures + u5.m.failures;
+    unknowns = u0.unknowns + u1.unknowns + u2.unknowns + u3.unknowns + u4.unknowns + u5.unknowns;
     $display("comparator firings on a valid transfer: u0 %0d of %0d", u0.ch.n_valid, u0.ch.n_fired);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

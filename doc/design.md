@@ -247,8 +247,29 @@ search rounds instead of truncating (the residue was one-sided, mean +0.53 LSB a
 threshold is fixed as its gate starts, when any earlier tail has committed, and its tail carries it
 for window 7's decision; the lines change only at j = 1 and j = 4, so neither edge falls on az's
 falling edge, where the late-opening az switch would sample part of it on one polarity only.
-Tracking between ensembles is not built yet: after a search the codes stay frozen until the next
-acquisition.
+Tracking (doc/interfaces.md, "Tracking") follows slow clutter at one LSB per ensemble of N_ENS
+cycles and never inside one, so a user's Doppler record of N_ENS cycles from ens_first sees fixed
+codes. Each code steps only when its votes agree: a majority (17 of 32) of the decisions at +t say
+the residue is above +t, or of those at -t below -t. ngspice transients are noiseless, so holding
+must come from the threshold gap, not from a vote dead band: a static residue inside +-t gives 0 of
+32 on both sides and holds (the rounding search leaves the residue within +-0.5 LSB, inside +-t,
+which the threshold steps keep at >= 0.55 LSB at every corner). The +t and -t cycles
+are balanced exactly (one of each per pair of cycles) in an LFSR-drawn order: a fixed alternation
+would fold slow-time content at PRF/2 (the echo, 0.5-0.7 LSB) into the votes. A step against the
+sample's last step needs two ensembles in a row that call for it, so a residue sitting on a
+threshold cannot make a code toggle every ensemble (a limit cycle), while a drift in one direction
+is followed at the full rate. The count and votes clear at PD and at an acquisition (a step never
+lands from votes of a chain that was cold or of other codes); the last step's direction is kept
+through PD, since the codes are. A pd_req in the tail of an ensemble's last cycle is deferred to
+that tail's commit (at most 8 clocks): a host that powers down right after each one-ensemble scan
+would otherwise drop every step. Cost: 16 vote counters of 6 bits, 24 bits of step memory, a 16-bit
+LFSR; Yosys's generic `synth` (read_slang, no cell library) maps the controller to 330 flip-flops
+and 2952 cells.
+The Icarus bench (rtl/tb_sirdop_ctrl.sv) checks the rules at N_ENS = 64 (through the co-simulation
+wrapper), 4 and 6 (N_WAIT = 0, a tail that crosses the cycle start): drift, static hold, a reversal,
+an alternating call that must not toggle, saturation at 0 and 1023, the exact majority (N_ENS/4
+votes hold, N_ENS/4 + 1 step), PD in mid-ensemble and in the last cycle's gate, pd_req at each
+clock of the last tail, and the threshold order over all pairs.
 
 ## The system deck (benches/system.sp, sirdop/system.py)
 

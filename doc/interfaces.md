@@ -105,8 +105,7 @@ starts:
 | any other (blanked, frozen) | 0, 0 | 0, 0 | none |
 j = 0 of sample 0 keeps the level the lines had before the gate; outside gate and tail the lines
 keep their last level (no az is open there); in PD and during the wake both are 0. A cycle cut by
-PD takes its lines to 0 at once, and stores nothing. Tracking cycles are not built yet: thr_t and
-ens_first read 0.
+PD takes its lines to 0 at once, and stores nothing.
 
 The LNA and buffer integrators are reset at j = 0 of every sample (not only in the reset part): each
 sample's excursion is then bounded by its own charge over 7 clocks, whatever the other samples hold
@@ -125,6 +124,27 @@ trial of bit 9 for all 8 samples (code 512), and each committed cycle decides on
 bit 9 first, 10 cycles in all; then the codes are frozen and `locked` = 1. An acquisition cut by PD
 restarts from bit 9 after wake. After reset the codes are 512.
 
+Tracking: after lock the codes stay frozen through each ensemble of N_ENS T/R cycles (parameter,
+default 64, even, >= 4). Tracking cycles are the cycles that start while locked and not blanked. An
+ensemble's first cycle is the first tracking cycle after blanking ends (the first cycle after wake
+when N_WAIT = 0), or the first cycle that starts after the search's last commit (with N_TR = G + 96
+that commit lands in the reset part of the cycle after trial 9, so the ensemble starts one cycle
+later), or the cycle after an ensemble's last; `ens_first` is high with that cycle's tx_trig only
+(a user records N_ENS cycles from a tx_trig with ens_first high). Each pair of cycles of an ensemble
+(0-1, 2-3, ...) has one cycle at +t and one at -t, in an order drawn from a 16-bit LFSR
+(x^16 + x^14 + x^13 + x^11 + 1), so each ensemble has exactly N_ENS/2 of each and no fixed
+alternation at PRF/2. Votes per sample i: up_i counts the +t cycles whose decision for window i was
+1 (residue above +t), dn_i the -t cycles whose decision was 0 (residue below -t); only committed
+cycles count (tails commit as in the search). At the commit of the ensemble's last cycle (end of its
+tail, before the next gate) code_i steps +1 if up_i >= N_ENS/4 + 1 (17 of 32 at N_ENS = 64), -1 if
+dn_i >= N_ENS/4 + 1, and holds if neither or both; a step against sample i's last step (since the
+acquisition) holds the first time and is taken when the next ensemble calls for it again; codes
+saturate at 0 and 1023. Then the votes clear. The ensemble count and votes (and a held reversal)
+clear at PD and when an acquisition starts; the last step's direction is kept through PD and clears
+at an acquisition. A pd_req met in the tail of an ensemble's last cycle waits for that tail's commit
+(pd then rises G + 104 clocks after that cycle's tx_trig, at most 8 clocks late); elsewhere PD acts
+as before. Codes never change inside an ensemble.
+
 Ports of sirdop_ctrl: clk rst_n acquire pd_req cmp_q -> tx_trig t[14:0] b[5:0] lna_rst buf_rst ref_smp
 int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd code[9:0] code_idx[2:0] code_valid locked
 thr_s thr_t ens_first. Parameters: N_TR (96), GATE_DELAY (0), GUARD (3), N_WAIT (4), N_WAKE (160),
@@ -136,10 +156,11 @@ Details the controller fixes where the table is silent (checked by rtl/tb_sirdop
 - In the tail, lna_rst = buf_rst = 1, the DAC carries sample 0's code and code_valid = 0.
 - In sample 0, rst_sh, az and comp_clk follow the table although nothing is transferred; that
   comparator decision is ignored.
-- pd follows pd_req two clocks after the edge that samples it (pd_req and acquire pass two flops);
-  pd falls at the earliest four clocks after rst_n is released; the first tx_trig comes exactly
-  N_WAKE clocks after pd falls. acquire acts on its rising edge. locked reads 0 in PD and shows
-  the kept state again from wake; code and code_idx are 0 except while code_valid is high.
+- pd follows pd_req two clocks after the edge that samples it (pd_req and acquire pass two flops),
+  except in the tail of an ensemble's last cycle (Tracking: deferred to the commit); pd falls at the
+  earliest four clocks after rst_n is released; the first tx_trig comes exactly N_WAKE clocks after
+  pd falls. acquire acts on its rising edge. locked reads 0 in PD and shows the kept state again
+  from wake; code and code_idx are 0 except while code_valid is high.
 
 Co-simulation vectors (rtl/sirdop_ctrl_cosim.sv, for ngspice d_cosim through Verilator):
 din[4:0] = {cmp_q, pd_req, acquire, rst_n, clk};

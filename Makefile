@@ -127,3 +127,10 @@ records-tracking: build
 	@mkdir -p build/records
 	signoff sim records/records.toml tracking -j 4 --samples 0 --out build/records/tracking \
 	  > build/records/tracking.log 2>&1; grep -E "^tracking|ensemble" build/records/tracking.log
+
+# the model at every corner: clutter phase 0-350 deg, 20-200 mVpk, an unlocked tone (sirdop/sweep.py)
+.PHONY: records-sweep
+records-sweep: build
+	@mkdir -p build/records
+	signoff sim records/records.toml sweep -j 4 --samples 0 --out build/records/sweep \
+	  > build/records/sweep.log 2>&1; grep -E "^sweep" build/records/sweep.log

@@ -103,9 +103,9 @@ XChold ref_hold VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 * thr_s: search threshold -s. 2.4 um square (~12.9 fF with its edge): ~11.2 mV = 0.47 LSB of 23.7 mV
 * at tt, a little under 0.5 so that the corners' spread of the step sits about the half LSB
 XCts thr_s ref_hold sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
-* thr_t: tracking threshold +-t. 2.95 um square (~18.8 fF): ~16.3 mV = 0.69 LSB at tt, so that
-* t >= 0.55 LSB at ff_hot (-17 %)
-XCtt thr_t ref_hold sky130_fd_pr__cap_mim_m3_1 W=2.95 L=2.95
+* thr_t: tracking threshold +-t. 3.07 um square (~20.2 fF): ~17.8 mV = 0.76 LSB at tt, so that
+* t >= 0.55 LSB at ff_hot (0.59; the step in LSB there is 23 % under tt, chain bench)
+XCtt thr_t ref_hold sky130_fd_pr__cap_mim_m3_1 W=3.07 L=3.07
 * ---- power-down ----------------------------------------------------------------------------------
 XMpdr res pd VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * m to VDD like the cell outputs, so the off xfer switches see no voltage (a PMOS at Vgs = 0 leaks

@@ -3,8 +3,8 @@ Design review of the Sirdop plan
 
 Two reviews of the plan, both by reading and hand calculation before the circuits existed: the first
 (DR-1 to DR-9) on the architecture plan, the second (R2-1 to R2-5) on the plan and the
-specification; and a third (R3-1 to R3-13) of the first channel as landed, by reading it and rerunning
-its benches. Each row gives the failing case, its severity, what the design does about it, and the
+specification; a third (R3-1 to R3-13) of the first channel as landed, by reading it and rerunning
+its benches; and a fourth (R4-1 to R4-5) of the plan's amendments (centred residue, tracking). Each row gives the failing case, its severity, what the design does about it, and the
 test or run of this project that covers it now; "not built yet" names the part that will cover it
 and stands in ``signoff/pending`` until then.
 
@@ -212,8 +212,48 @@ and stands in ``signoff/pending`` until then.
      - ``make rtl-test``; a level-sensitive acquire and a PD that drops the commit each fail it
        (scratch copies of the controller).
    * - R3-13
-     - The acquired residue is one-sided (mean +0.53 LSB at tt).
+     - The acquired residue is one-sided: the search kept the largest code whose residue was still
+       positive (tt mean +0.53 LSB, rms 0.6 LSB, all eight windows positive); ~6 dB of suppression
+       lost, and a sign-only tracking rule would limit-cycle.
      - margin; tracking
-     - Not built yet: the threshold shift and tracking (plan, section 10) come with tracking.
-     - Not built yet (pending row ``tracking``).
-
+     - Threshold shift: two control lines step ref_hold through MIM capacitors (cells/sirdop_boxcar.spice,
+       XCts and XCtt); the search decides against -s (thr_s, ~0.48 LSB at tt), so the code rounds.
+     - ``system.residue_mean_lsb`` at every corner (row ``residue_centre``, within +-0.25 LSB);
+       ``chain.step_search_lsb``; ``model.residue_mean_lsb`` under the 10 mismatch samples.
+   * - R4-1
+     - The threshold in LSB is R_th x Cin / chain gain x step: 0.40 LSB at ff_hot for a nominal 0.5; a
+       static +0.5 LSB residue then limit-cycles every ensemble in a noiseless transient.
+     - tracking limit-cycles
+     - Tracking threshold t from its own line and capacitor (thr_t, ~0.69 LSB at tt, sized for
+       t >= 0.55 LSB at ff_hot); two majorities of N_ENS/4 + 1; a reversal needs two ensembles.
+     - ``chain.step_track_lsb`` at every corner (row ``threshold_track``, min 0.55 LSB); the
+       tracking record (benches/tracking.sp, doc/records.md): a static clutter keeps every code
+       through three ensembles; the logic bench's static-clutter case.
+   * - R4-2
+     - A fixed alternation of -t and +t folds slow-time content at PRF/2 (the echo, 0.5-0.7 LSB)
+       into the votes.
+     - tracking toggles or lags
+     - The controller's LFSR orders +t and -t inside each pair of cycles: balanced N_ENS/2 each.
+     - ``make rtl-test`` (balance and order checked every ensemble); the logic bench.
+   * - R4-3
+     - Comparator offset (2.55 mV sigma) plus the boxcar's own put the centre up to 0.65 LSB off.
+     - centring lost under mismatch
+     - The comparator's offset is 0.1 LSB sigma at tt (30 samples, -0.23 to +0.19 LSB); the boxcar's
+       correlated double sampling offset is inside the residue the comparator reads, so the loop
+       centres it.
+     - ``comp_offset.offset_lsb`` (30 samples); ``model.residue_mean_lsb`` (10 samples, model fed
+       by each sample's block runs).
+   * - R4-4
+     - A threshold line switching on az's falling edge is partly sampled; 1 fF of wiring to
+       ref_hold moves t by 7.6 %.
+     - unequal steps
+     - The lines change at j = 4 and return at j = 1 (rtl/sirdop_ctrl.sv); their wires are
+       estimated apart from ref_hold (10 fF to ground, none to ref_hold).
+     - ``chain.step_search_mv``, ``chain.step_track_mv`` (up and down printed apart) at every
+       corner; ``make rtl-test`` (line edges only at j = 1 and j = 4).
+   * - R4-5
+     - A host that powers down with pd_req in the 8-clock tail after an ensemble's last cycle drops
+       every step.
+     - tracking never acts
+     - pd_req in that tail is deferred until the commit (at most 8 clocks).
+     - ``make rtl-test`` (pd_req at each tail clock) and the logic bench.

@@ -6,8 +6,10 @@ number of bins' worth each cycle, so it falls on one bin). With P[m] = |X[m]|^2,
 
   tone   P[m0] + P[N - m0]                     (both sides of the tone at bin m0)
   noise  the mean of the other bins (DC, m = 0, and the tone's neighbours m0 +- 1 on both sides
-         excluded), times N - 1: the noise over the whole band but DC
+         excluded): the noise in one bin of the ensemble's spectrum
   snr_db = 10 log10(tone / noise)
+For a tone of amplitude A in white noise of sigma per cycle this is (A^2 / 2 sigma^2) x N: the
+per-cycle SNR with the ensemble's coherent gain N (18 dB for 64 cycles).
 
 The clutter residue is frozen through the ensemble: it lands in DC, which is excluded.
 """
@@ -25,7 +27,7 @@ def snr_db(x, m0):
     tone = p[m0] + p[n - m0]
     excl = {0, m0, n - m0, m0 - 1, m0 + 1, n - m0 - 1, n - m0 + 1}
     noise_bins = [p[m] for m in range(n) if m not in excl]
-    noise = float(np.mean(noise_bins)) * (n - 1)
+    noise = float(np.mean(noise_bins))
     if noise <= 1e-12 * tone:
         raise ValueError("no noise in the sequence (the model's noise off?): the SNR is not defined")
     return 10 * np.log10(tone / noise), p

@@ -133,8 +133,9 @@ def locked_cycles(log, codes):
 
 def chain_sequence(rows, log, extra=0):
     """The chain bench's replay (recorded with N_WAIT = 0): start-up, the last search cycle of the
-    first code set (the bit 0 trial: thr_s steps), the first two locked cycles of the second set
-    (thr_t at +t and -t: an LFSR-balanced pair), the first locked cycle of the third, and its tail."""
+    first code set (the bit 0 trial: thr_s steps), the first two cycles of the second set's first
+    ensemble (thr_t at +t and -t: an LFSR-balanced pair), the first locked cycle of the third, and
+    its tail."""
     sets = []
     for c in log:
         if c[2] == 1 and c[4] not in sets:
@@ -146,10 +147,12 @@ def chain_sequence(rows, log, extra=0):
     if i_first < 1 or log[i_first - 1][2] != 0:
         raise LinesError("no search cycle before the first lock")
     second = locked_cycles(log, sets[1])
-    if len(second) < 2:
-        raise LinesError("fewer than two locked cycles of the second set")
+    ens = [i for i, c in enumerate(second) if c[3] == 1]
+    if not ens or ens[0] + 1 >= len(second):
+        raise LinesError("no whole first pair of an ensemble among the second set's locked cycles")
+    e = ens[0]
     pieces = [(0, clock_index(rows, log[0][1])), cycle_piece(rows, log[i_first - 1][1]),
-              cycle_piece(rows, second[0][1]), cycle_piece(rows, second[1][1]),
+              cycle_piece(rows, second[e][1]), cycle_piece(rows, second[e + 1][1]),
               cycle_piece(rows, locked_cycles(log, sets[2])[0][1])]
     if extra:                                          # the first `extra` locked cycles of a fourth set
         cyc = locked_cycles(log, sets[3])

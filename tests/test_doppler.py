@@ -13,9 +13,12 @@ def tone(n, m0, amp, sigma, seed=1):
 
 
 def test_known_answer():
-    # A cos + white noise of sigma: SNR = (A^2 / 2) / sigma^2 = 36.99 dB
+    # A cos + white noise of sigma over N cycles: SNR = (A^2 / 2) / sigma^2 x N = 36.99 + 36.12 dB
     snr, _ = doppler.snr_db(tone(4096, 100, 1.0, 0.01), 100)
-    assert snr == pytest.approx(10 * math.log10(0.5 / 1e-4), abs=0.15)
+    assert snr == pytest.approx(10 * math.log10(0.5 / 1e-4 * 4096), abs=0.15)
+    # 64 cycles, as the model bench: the per-cycle SNR plus 18.06 dB (within the estimate's spread)
+    snr64, _ = doppler.snr_db(tone(64, 13, 1.0, 0.1), 13)
+    assert snr64 == pytest.approx(10 * math.log10(0.5 / 0.01 * 64), abs=1.5)
 
 
 def test_twice_the_amplitude_is_6_db():

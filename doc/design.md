@@ -316,6 +316,76 @@ eight), where the logic edges of the line buffers and the cells' switch drivers 
 20-40 ps for ~2 ns; doc/notes.md (the run-time notes S1 and S2) has the breakdown, the settings'
 gains (694 against 1338 s of CPU for the same 82.8 us side by side, tt) and the step check.
 
+## Centred residue (cells/sirdop_boxcar.spice, XCts and XCtt; rtl/sirdop_ctrl.sv)
+The binary search kept the largest code whose residue was still positive, so the residue lay in
+[0, 1) LSB: at tt its mean was +0.53 LSB and suppression was about 6 dB short of a centred residue
+(review R3-13). The comparator's threshold now moves per decision. Two control lines, thr_s and
+thr_t, each drive a small MIM capacitor into ref_hold (about 2.07 pF with the hold capacitor, the
+comparator's gate and the switches). az samples RES onto ref_hold at j = 2 with each line at its rest
+level; at j = 4 a line moves to its decision level and ref_hold follows by dV x Cx / C(ref_hold); the
+comparator decides at j = 7; the line returns at j = 1 of the next sample, a clock before the next
+az. Lines never move between an az and its decision (review R4-4).
+
+- thr_s (search): high at rest, low at the decision: the threshold is -s, so a trial bit stays while
+  the residue is above -s and the code rounds. XCts is 2.4 um square, ~12.9 fF: s = 11.3 mV at tt,
+  0.48 LSB of 23.2 mV (chain bench, tt).
+- thr_t (tracking): +t (low at rest, high at the decision) or -t (the reverse) on the cycles the
+  controller's LFSR picks. XCtt is 2.95 um square, ~18.8 fF.
+
+The step in LSB at RES is R_th x Cin / chain gain x Cx / C(ref_hold): VDD cancels, the MIM ratio
+holds, and what remains moves with the resistor and the chain gain, about -17 % (ff_hot) to +31 %
+(ss_cold) around tt. s is sized a little under 0.5 LSB so that this spread sits about the half LSB;
+t is sized so that it stays at or above 0.55 LSB at ff_hot (review R4-1). The chain bench prints both
+steps in LSB at every corner (rows threshold_track and, through the system deck's residue,
+residue_centre).
+
+## The chain bench (benches/chain.sp, sirdop/chain.py, sirdop/lines.py)
+The model needs the chain's gain per window, its offsets and the two threshold steps from
+transistors, with the AFE driven by what the controller really emits. `make build` runs the
+controller RTL (N_WAIT = 0) in Icarus under a scripted comparator (model/tb_rnm.sv) that makes it
+acquire three code sets in turn (benches/chain.codes: 512, 520, 504) and records its output register
+every clock; sirdop/lines.py cuts whole cycles out of that recording (start-up, the last search cycle
+of the first set, the first two cycles of an ensemble at 520, one cycle at 504) and writes an ngspice
+d_source file. The deck replays it through 0.2 ns bridges into the AFE's line buffers, with the
+transducer connected and its EMF at rest. Every line level the post reads comes from that file.
+For each decision the residue is RES less ref_hold as az left it (before the lines move), and the
+step is ref_hold's move from then to the decision. The LSB at RES is the residue's difference
+between codes 504 and 520 over 16; the offset at mid-code is their mean. 17.9 us of channel.
+
+## Real-number model (model/sirdop_rnm.sv, model/tb_rnm.sv, sirdop/model.py)
+The model is the channel from the transducer's EMF to the comparator's decision, driven by the
+controller's own lines; the RTL closes the loop (model/tb_rnm.sv), so the model is not a second
+controller. Per window of a boxcar cell (rst_X falling with int_X high, to int_X falling):
+
+- clutter charge qc = kc x (VIN(t_end + tau) - VIN(t_start + tau)), VIN from the Butterworth-Van
+  Dyke transducer driven by the EMF and loaded by C0 + Cin (RK4 in 5 ns steps);
+- DAC charge qd = D[code], the level table of the dac block run in volts at VIN
+  (D = (Cfo/Cfi) x I(code) x W / Cin: its error profile, not a line), with the buffer's ramp from
+  buf_rst limited to +-buf_clip;
+- residue r = off[k] + G[k] x (qc - (qd - D[512])) + noise, limited to the chain's swing;
+- decision q = (r - dref - cmp_off) > 0, dref the threshold lines' step at that decision.
+
+The model bench (command, sirdop/model.py) runs, at its corner and mismatch sample, the dac deck
+(1024 levels, Cfi, Cfo, Cin), the chain deck (G[k] = 16 LSB of RES over D[520] - D[504], off[k], the
+steps), the comp_offset deck and the noise deck (its sampled per-window noise, DR-3), writes the
+parameter file and runs the model twice: noiseless, the system deck's clutter and phase, for
+suppression_db (the system deck's definition, referred through G); and with noise and a 1 MHz echo
+57 dB under the clutter whose phase steps 360 x 13/64 deg per cycle, for the Doppler SNR of window 0
+over the first whole ensemble after lock (sirdop/doppler.py: tone bins against the others, DC and
+the tone's neighbours excluded). kc = 1 and tau = 0.3 ns in the model bench (they move the clutter's
+scale and phase, not the loop's quantisation); the agreement bench fits them.
+
+## Agreement (sirdop/agreement.py)
+Suppression set by fractions of an LSB cannot be compared on one gate (review DR-5), so the bench
+pools 32 window charges at four clutter phases with a slow envelope (0.4 to 1.0 over each T/R cycle,
+so all eight windows differ), noise off. Run 1 on transistors replays the chain sequence and three
+cycles of the system deck's clutter at codes a first model acquired; G, off and the steps come from
+its chain part, and kc and tau are fitted to the 16 residues of its last two clutter cycles. The
+calibrated model then acquires at the four phases; the controller is recorded acquiring those codes
+and run 2 replays two cycles of each (the first settles the transducer after the phase switch) on
+transistors and, from the same file, into the model (model/tb_replay.sv) with the same EMF.
+error_db = |S_transistors - S_model|, S = 20 log10(rms qc / rms r/G) over the compared cycles.
+
 ## Benches
 
 Each bench's header names it; here is what each one holds and why. The loop benches share one

@@ -5,7 +5,7 @@
 //
 // Per window of cell X (from rst_X falling while int_X is high, to int_X falling):
 //   clutter charge   qc = kc x (VIN(t_end + tau) - VIN(t_start + tau))            [V at VIN, "V_eq"]
-//                    VIN from the Butterworth-Van Dyke transducer driven by the EMF (RK4, 1 ns):
+//                    VIN from the Butterworth-Van Dyke transducer driven by the EMF (RK4, 5 ns):
 //                    L di/dt = emf - Rm i - vCm - vin,  Cm dvCm/dt = i,  Cvin dvin/dt = i
 //   DAC charge       qd = D[code] x f_clip, D = the DAC level table (1024 codes, from the dac run);
 //                    the buffer ramps from buf_rst's fall, e(t) = D x (Cin/Cfo) x (t - t_brst) / W,
@@ -40,6 +40,12 @@ module sirdop_rnm #(
   real echo_step_deg       = 0.0;    // echo phase step per T/R cycle (the Doppler shift)
   bit  noise_on            = 1'b0;
   int  seed                = 1;
+  real tref_ns             = -1.0;   // >= 0: the EMF's time reference (window 0's centre), EMF from 0
+  real env_depth           = 0.0;    // slow envelope 1 - depth x (1 + cos(2 pi (t - tref) / 3 us)) / 2
+  // clutter segments (a bench's schedule): each a trapezoid in time (t_on, t_off, ramp) with its own
+  // phase; when any is set, the EMF is their sum in place of the single tone
+  int  nseg = 0;
+  real seg_on [0:15], seg_off [0:15], seg_ramp [0:15], seg_deg [0:15];
 
   // ---- channel parameters (nominal values of the plan; a parameter file replaces them) ----
   real D [0:1023];                   // DAC level per code, V_eq (charge per window / Cin)
@@ -79,13 +85,19 @@ module sirdop_rnm #(
       end
       n = $sscanf(line, "%s %f", key, v);
       if (n != 2) $fatal(1, "sirdop_rnm: unreadable line in %s: %s", fn, line);
-      case (key)
-        "step_s":   step_s   = v;   "step_t":  step_t  = v;   "cmp_off": cmp_off = v;
-        "noise_eq": noise_eq = v;   "r_lo":    r_lo    = v;   "r_hi":    r_hi    = v;
-        "buf_clip": buf_clip = v;   "cin_cfo": cin_cfo = v;   "w_ns":    w_ns    = v;
-        "kc":       kc       = v;   "tau_ns":  tau_ns  = v;   "cvin":    cvin    = v;
-        default: $fatal(1, "sirdop_rnm: unknown key %s in %s", key, fn);
-      endcase
+      if      (key == "step_s")   step_s   = v;
+      else if (key == "step_t")   step_t   = v;
+      else if (key == "cmp_off")  cmp_off  = v;
+      else if (key == "noise_eq") noise_eq = v;
+      else if (key == "r_lo")     r_lo     = v;
+      else if (key == "r_hi")     r_hi     = v;
+      else if (key == "buf_clip") buf_clip = v;
+      else if (key == "cin_cfo")  cin_cfo  = v;
+      else if (key == "w_ns")     w_ns     = v;
+      else if (key == "kc")       kc       = v;
+      else if (key == "tau_ns")   tau_ns   = v;
+      else if (key == "cvin")     cvin     = v;
+      else $fatal(1, "sirdop_rnm: unknown key %s in %s", key, fn);
     end
     $fclose(fd);
   endtask
@@ -105,7 +117,8 @@ module sirdop_rnm #(
     end
   end
 
-  // ---- transducer: EMF and the BVD state, RK4 in 1 ns steps; vin_at() steps a copy to any time ----
+  // ---- transducer: EMF and the BVD state, RK4 in 5 ns steps (the fastest mode is ~1e7 rad/s: 0.05
+  // rad a step, local error ~3e-9); vin_at() steps a copy of the state to any later time ----
   real t_ref = -1.0;                 // window 0 centre of the first cycle (or of this cycle), ns
   real t_first_tx = -1.0, t_last_tx = -1.0;
   real ph_drift = 0.0, amp_drift = 0.0, echo_ph = 0.0;
@@ -124,14 +137,30 @@ module sirdop_rnm #(
     ph  = -PI / 2.0 - $atan2(den_im, den_re);
   endtask
 
+  function automatic real trapezoid(input real tn, input real on, input real off, input real ramp);
+    if (tn <= on || tn >= off) return 0.0;
+    if (tn < on + ramp) return (tn - on) / ramp;
+    if (tn > off - ramp) return (off - tn) / ramp;
+    return 1.0;
+  endfunction
+
   function automatic real emf_at(input real tn);
-    real tr, a, p, e;
+    real tr, a, p, e, env;
+    if (tref_ns >= 0.0) t_ref = tref_ns;
     if (t_ref < 0.0) return 0.0;
     tr = (restart_at_tx ? (t_last_tx + 37.5 * 31.25) : t_ref);
     if (restart_at_tx && tn < t_last_tx) return 0.0;
     a = (clutter_vpk + amp_drift) / emf_amp;
+    env = 1.0 - env_depth * (1.0 + $cos(2.0 * PI * (tn - t_ref) / 3000.0)) / 2.0;
     p = 2.0 * PI * clutter_hz * (tn - tr) * 1e-9 - emf_ph + (clutter_deg + ph_drift) * PI / 180.0;
-    e = a * $sin(p);
+    if (nseg > 0) begin
+      e = 0.0;
+      for (int i = 0; i < nseg; i++)
+        e += trapezoid(tn, seg_on[i], seg_off[i], seg_ramp[i]) * a * env
+             * $sin(2.0 * PI * clutter_hz * (tn - tr) * 1e-9 - emf_ph + seg_deg[i] * PI / 180.0);
+      return e;
+    end
+    e = a * env * $sin(p);
     if (echo_on)
       e += a * (10.0 ** (echo_db / 20.0)) * $sin(p + echo_ph * PI / 180.0);
     return e;
@@ -162,7 +191,7 @@ module sirdop_rnm #(
     real i, vc, v, tt, h;
     i = s_i; vc = s_vc; v = s_v; tt = s_t;
     while (tn - tt > 1e-9) begin
-      h = (tn - tt > 1.0) ? 1.0 : (tn - tt);
+      h = (tn - tt > 5.0) ? 5.0 : (tn - tt);
       rk4(i, vc, v, tt, h);
       tt += h;
     end
@@ -172,9 +201,9 @@ module sirdop_rnm #(
   initial begin
     bvd_gain(1.0e6, emf_amp, emf_ph);
     forever begin
-      #1;
-      rk4(s_i, s_vc, s_v, s_t, 1.0);
-      s_t += 1.0;
+      #5;
+      rk4(s_i, s_vc, s_v, s_t, 5.0);
+      s_t += 5.0;
     end
   end
 
@@ -248,10 +277,11 @@ module sirdop_rnm #(
   logic thr_s_az = 1'b0, thr_t_az = 1'b0;
   always @(negedge az) begin thr_s_az = thr_s; thr_t_az = thr_t; end
 
+  real dref = 0.0;                   // the threshold lines' step of ref_hold at this decision, V
   always @(posedge comp_clk) begin
-    real dref;
-    dref = step_s * (real'(thr_s) - real'(thr_s_az)) + step_t * (real'(thr_t) - real'(thr_t_az));
-    #2 cmp_q = have_r && ((last_r - dref - cmp_off) > 0.0);
+    dref = step_s * ((thr_s ? 1.0 : 0.0) - (thr_s_az ? 1.0 : 0.0))
+         + step_t * ((thr_t ? 1.0 : 0.0) - (thr_t_az ? 1.0 : 0.0));
+    #2 cmp_q = have_r && (last_r - dref - cmp_off > 0.0);
   end
 
   always @(posedge pd) begin

@@ -377,3 +377,25 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   configurations simulate that netlist (`extracted`; signoff checks it against the schematic and
   Magic's capacitance). Runs: the LNA loop at tt 80.1 against 80.0 deg unmerged, noise 77.05 dB
   both (the 400/1 pair then); the whole deck at tt 646 s of CPU.
+
+## Threshold shift, model and agreement (cells/sirdop_boxcar.spice, model/, sirdop/)
+
+- **T1. The tracking step was 0.547 LSB at ff_hot.** Symptom: chain bench at ff_hot (signoff sim,
+  XCtt 2.95 um square) printed step_track_lsb 0.5467, under the 0.55 of review R4-1; tt 0.708,
+  ss_cold 0.873. Cause: the step in LSB at ff_hot is 23 % under tt, not the plan's 17 % (the chain's
+  LSB at RES grows more there than R_th x Cin alone says). Fix: XCtt 3.07 um square. Run: chain at
+  ff_hot 0.591 LSB.
+- **T2. The model acquired code 1023 everywhere.** Symptom: first model run (nominal parameters)
+  locked every window at 1023 with residues of -0.45 V. Cause: Icarus read `last_r - dref - cmp_off
+  > 0` through a real declared inside an unnamed always block, and a string `case` in the parameter
+  reader failed silently ("%cmp/u operand width mismatch"), so no scalar parameter was read. Fix: the
+  decision's variables at module level, an if-chain on the keys. Run: the same nominal model locks at
+  852, 511, 172, 513 with residues within +-0.36 LSB (57.7 dB).
+- **T3. The model bench's block runs found no line buffer.** Symptom: the chain block run of the
+  model bench stopped on "unknown subckt sky130_fd_sc_hd__buf_1". Cause: a command bench's netlist
+  holds only the cells its `cell` key lists, and the AFE top's line buffers are kit cells. Fix:
+  the kit's buffer is listed in the model and agreement benches' `cell`.
+- **T4. The Doppler SNR read 3.8 dB where about 23 dB was expected.** Symptom: model bench at tt.
+  Cause: sirdop/doppler.py set the tone against the noise of the whole band (all 63 bins), which is
+  the per-cycle SNR, not the ensemble's. Fix: tone against one bin's noise, so the ensemble's
+  coherent gain (x 64) counts, as the plan's estimate does (tests/test_doppler.py holds both).

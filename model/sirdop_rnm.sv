@@ -59,8 +59,11 @@ module sirdop_rnm #(
   real buf_clip = 0.45;              // buffer output excursion limit, V
   real cin_cfo  = 10.0 / 12.0;       // Cin / Cfo
   real w_ns     = 156.25;            // window length the DAC levels refer to, ns
-  real kc       = 1.0;               // clutter charge scale (Cin's share of the window charge)
-  real tau_ns   = 0.3;               // window edges: line edge to the switches' instant, ns
+  // kc, tau: the clutter's window charge against the DAC's, and the chain's delay of it (the LNA's
+  // closed-loop lag and the boxcar's input, ~14 ns: a ramp such as the DAC's does not see it).
+  // Defaults from the agreement bench's fit at tt (doc/notes.md, T5); that bench fits them anew.
+  real kc       = 1.044;
+  real tau_ns   = -13.65;
   real rm = 500.0, lm = 79.6e-6, cm = 318e-12, cvin = 210e-12;   // transducer and VIN's load
 
   // ---- parameter file ----

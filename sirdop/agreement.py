@@ -105,21 +105,25 @@ def vin(t, tref, deg, tau=0.0):
     return CLUTTER_VPK * np.sin(W_HZ * (t + tau - tref) + math.radians(deg))
 
 
-def fit_clutter(readings, gains, offs, D, tref):
-    """kc and tau (s) that make off + G (kc qc(tau) - (D[c] - D[512])) meet the residues."""
-    best = None
-    for tau in np.arange(-1.5e-9, 3.0e-9, 0.01e-9):
-        x, y = [], []
-        for r in readings:
-            k = r["k"]
-            x.append(vin(r["t_end"], tref, 0.0, tau) - vin(r["t_start"], tref, 0.0, tau))
-            y.append((r["r"] - offs[k]) / gains[k] + D[r["code"]] - D[512])
-        x, y = np.array(x), np.array(y)
-        kc = float(np.dot(x, y) / np.dot(x, x))
-        err = float(np.sum((y - kc * x) ** 2))
-        if best is None or err < best[0]:
-            best = (err, kc, tau)
-    return best[1], best[2], math.sqrt(best[0] / len(readings))
+def fit_clutter(readings, gains, offs, D, tref, r_max=0.35):
+    """kc and tau (s) that make off + G (kc qc(tau) - (D[c] - D[512])) meet the residues; windows
+    whose residue reaches r_max (the chain's linear swing) are left out. tau is searched over
+    -30..+5 ns in 0.01 ns steps, kc by least squares at each."""
+    use = [r for r in readings if abs(r["r"]) < r_max]
+    if len(use) < 8:
+        raise ValueError(f"only {len(use)} of {len(readings)} calibration windows inside the chain's swing")
+    k = np.array([r["k"] for r in use])
+    y = np.array([(r["r"] - offs[r["k"]]) / gains[r["k"]] + D[r["code"]] - D[512] for r in use])
+    ts = np.array([r["t_start"] for r in use])
+    te = np.array([r["t_end"] for r in use])
+    taus = np.arange(-30e-9, 5e-9, 0.01e-9)
+    x = vin(te[None, :], tref, 0.0, taus[:, None]) - vin(ts[None, :], tref, 0.0, taus[:, None])
+    kc = np.sum(x * y, axis=1) / np.sum(x * x, axis=1)
+    err = np.sum((y[None, :] - kc[:, None] * x) ** 2, axis=1)
+    i = int(np.argmin(err))
+    if i in (0, len(taus) - 1):
+        raise ValueError(f"the clutter's delay fit ends on its search limit ({taus[i] * 1e9:.2f} ns)")
+    return float(kc[i]), float(taus[i]), float(np.sqrt(err[i] / len(use)))
 
 
 def emf_deck(tref, segments, env_depth):
@@ -153,9 +157,10 @@ def main(argv=None):
         vvp0 = m.build_tb(cwd, n_wait=0)
         params = os.path.join(cwd, "rnm_params.txt")
         # 1. run 1: the chain's sequence (as benches/chain.sp) and three cycles of the system deck's
-        # clutter at the codes a first model (this DAC table, the plan's gain, no offsets) acquires
+        # clutter at the codes a first model acquires (this DAC table; the plan's gain, no offsets,
+        # the model's default kc and tau)
         nominal = os.path.join(cwd, "nominal_params.txt")
-        m.write_params(nominal, D, [43.0] * 8, [0.0] * 8, 0.0111, 0.0163, cmp_off, 0.0, cin_cfo)
+        m.write_params(nominal, D, [42.0] * 8, [0.0] * 8, 0.0113, 0.0178, cmp_off, 0.0, cin_cfo)
         codes0 = acquire(vvp, cwd, nominal, "cal_acq", 0.0)
         sets = [[512] * 8, [512 + chain_mod.DELTA] * 8, [512 - chain_mod.DELTA] * 8, codes0]
         run1, seq1, starts1 = record(cwd, vvp0, sets, "run1",

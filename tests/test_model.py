@@ -43,7 +43,7 @@ def test_window_log_garbled_fails(tmp_path):
 
 
 def test_clutter_fit_recovers_scale_and_delay():
-    # 16 windows of the system deck's phase: edges at the gate's windows, kc 0.99, tau 0.4 ns
+    # 16 windows of the system deck's phase: edges at the gate's windows, kc 0.99, tau -13.4 ns
     tref = 1.0e-6 + 37.5 * 31.25e-9
     D = np.array([(c - 512) * 0.555e-3 for c in range(1024)])
     gains, offs = np.full(8, 43.0), np.linspace(-0.002, 0.002, 8)
@@ -52,11 +52,20 @@ def test_clutter_fit_recovers_scale_and_delay():
         for k in range(8):
             ts = 1.0e-6 + 3e-6 * n + (32 + 8 * k + 3) * 31.25e-9
             te = ts + 5 * 31.25e-9
-            q = agreement.vin(te, tref, 0.0, 0.4e-9) - agreement.vin(ts, tref, 0.0, 0.4e-9)
+            q = agreement.vin(te, tref, 0.0, -13.4e-9) - agreement.vin(ts, tref, 0.0, -13.4e-9)
             code = 512 + int(round(0.99 * q / 0.555e-3))
             r = offs[k] + gains[k] * (0.99 * q - (D[code] - D[512]))
             rows.append({"k": k, "code": code, "r": r, "t_start": ts, "t_end": te})
     kc, tau, rms = agreement.fit_clutter(rows, gains, offs, D, tref)
     assert kc == pytest.approx(0.99, abs=2e-4)
-    assert tau == pytest.approx(0.4e-9, abs=0.02e-9)
+    assert tau == pytest.approx(-13.4e-9, abs=0.02e-9)
     assert rms < 1e-6
+
+
+def test_clutter_fit_leaves_clipped_windows_out_and_fails_on_too_few():
+    tref = 1.0e-6 + 37.5 * 31.25e-9
+    D = np.array([(c - 512) * 0.555e-3 for c in range(1024)])
+    rows = [{"k": k, "code": 512, "r": 0.5, "t_start": 1e-6 + k * 250e-9, "t_end": 1.156e-6 + k * 250e-9}
+            for k in range(8)]
+    with pytest.raises(ValueError):
+        agreement.fit_clutter(rows, np.full(8, 43.0), np.zeros(8), D, tref)

@@ -10,9 +10,9 @@ RTL_SRC   := rtl/sirdop_ctrl.sv
 RTL_COSIM := rtl/sirdop_ctrl_cosim.sv
 RTL_TB    := rtl/tb_sirdop_ctrl.sv
 
-.PHONY: rtl-test
+.PHONY: rtl-test logic
 
-# Bench: prints checks, failures, reset_unknowns; exits non-zero on any failure or unknown.
+# Bench (about 50 s): prints checks, failures, reset_unknowns; exits non-zero on any failure or unknown.
 rtl-test: $(RTL_BUILD)/tb_sirdop_ctrl.vvp
 	$(VVP) -N $<
 
@@ -21,3 +21,8 @@ $(RTL_BUILD)/tb_sirdop_ctrl.vvp: $(RTL_TB) $(RTL_COSIM) $(RTL_SRC) | $(RTL_BUILD
 
 $(RTL_BUILD):
 	mkdir -p $@
+
+# The logic bench: the controller around the channel's real-number model (three units, about 90 s);
+# signoff runs it as bench "logic". Prints failures, checks and reset_unknowns.
+logic:
+	bash benches/logic.sh

@@ -271,6 +271,24 @@ an alternating call that must not toggle, saturation at 0 and 1023, the exact ma
 votes hold, N_ENS/4 + 1 step), PD in mid-ensemble and in the last cycle's gate, pd_req at each
 clock of the last tail, and the threshold order over all pairs.
 
+The logic bench (rtl/tb_sirdop_logic.sv, run by benches/logic.sh; rows logic_bench, logic_checks,
+logic_reset) closes the loop around the channel's real-number model (model/sirdop_rnm.sv, nominal
+parameters, noise off, the clutter restarting at each tx_trig as the transmit makes it). Three units,
+one simulation each: the product (N_ENS = 64, default parameters) runs the reset test, acquire
+raised after reset and held high, static clutter through a whole ensemble and clutter drifting
+0.95 LSB per ensemble at the largest windows over three ensembles; two rule units (N_ENS = 4, since
+only the rule is checked there) run PD in mid-ensemble, pd_req at each clock of the last tail and one
+clock before it, a reversal, and N_WAIT = 0 with GATE_DELAY = 8 and a tail across the cycle start.
+Every clock is watched for unknown outputs, the tx_trig period, ens_first, frozen codes inside an
+ensemble, one-LSB steps between ensembles, the threshold lines at each az and decision, and one +t and
+one -t cycle per pair. `bash benches/logic.sh` (about 85 s on one core): checks = 15317,
+failures = 0, reset_unknowns = 0; |residue| after the search 0.24-0.37 LSB on all eight windows (the
+search rounds); in the third drift ensemble 1.58-1.59 LSB at the drifting windows (t + 1 LSB is the
+bound), two steps each over the three ensembles and none against the drift. The planted fault
+tests/faults/tracking_reversal_dropped.patch (the reversal rule dropped) gives failures = 4 (the
+reversal case steps one ensemble early). Not caught by this bench: a majority off by one (the
+model's noiseless residue gives all-or-none votes); the Icarus bench's exact-majority case catches it.
+
 ## The system deck (benches/system.sp, sirdop/system.py)
 
 A BVD transducer whose EMF puts 200 mVpk of

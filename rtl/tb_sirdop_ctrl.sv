@@ -1,13 +1,21 @@
 `timescale 1ns/1ps
 // Self-checking bench of the Sirdop loop controller (Icarus, iverilog -g2012).
 //
-// Four controllers run on one 32 MHz clock, each with a behavioural channel and a reference model:
-//   u0  default parameters, through the d_cosim wrapper (so the vector bit order is checked too):
-//       the directed cases (a) to (j) and the restart by acquire;
+// Six controllers run on one 32 MHz clock, each with a behavioural channel and a reference model:
+//   u0  default parameters (N_ENS = 64), through the d_cosim wrapper (so the vector bit order is
+//       checked too): the directed cases (a) to (j), the restart by acquire, then the tracking cases;
 //   u1  N_TR = 6400, GATE_DELAY = 100: case (g), wake to first tx_trig, gate position, PD mid-gate;
 //   u2  N_TR = GATE_DELAY + 104 (tail ends on the cycle start), GUARD = 2, N_WAIT = 1, N_WAKE = 20;
 //   u3  N_TR = 300, GATE_DELAY = 40, GUARD = 4, N_WAIT = 2, N_WAKE = 7 (tail inside the cycle);
-//   u2 and u3: reset, lock time and codes, PD mid-gate of trial 3, restart, relock.
+//   u2 and u3: reset, lock time and codes, PD mid-gate of trial 3, restart, relock;
+//   u4  N_ENS = 4, N_WAIT = 1, N_WAKE = 20: the tracking cases;
+//   u5  N_ENS = 6, N_WAIT = 0, N_TR = GATE_DELAY + 100 (tail across the cycle start), GUARD = 2: the
+//       tracking cases.
+// Tracking cases (u0, u4, u5): the first ensemble after lock; over six ensembles a drift of one LSB
+// per ensemble, a static target, a step and its reversal, an alternating call that must not toggle,
+// a two-LSB move and back, saturation at 1023 and 0 (t); PD in mid-ensemble (p) and in the gate of
+// an ensemble's last cycle (q); pd_req seen at each clock of the last tail and one clock before (d);
+// the majority: N_ENS/4 votes hold, N_ENS/4 + 1 step (v); the +t/-t order over all pairs.
 // The reference model predicts every output on every clock from the contract (doc/interfaces.md),
 // the channel answers from the DAC lines seen during each window, and the directed cases check end
 // results (codes, lock time, wake time) from the outputs alone. Every output of every controller is

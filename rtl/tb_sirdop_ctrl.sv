@@ -832,6 +832,19 @@ module tb_unit #(
       pd_req = 0;
       tgt[0 +: 10] = want[0 +: 10];
     end
+    // (d) a pd_req pulse of two clocks seen at tail clock 2 is not lost: pd still rises at the commit
+    $display("case d (%s): a two-clock pd_req pulse in the last tail", NAME);
+    wait_out(`F_ENS, 1, N_WAKE + (N_WAIT + N_ENS + 1) * N_TR, f);
+    cur = want[0 +: 10];
+    tgt[0 +: 10] = cur + 1;
+    wait_n(f + (N_ENS - 1) * N_TR + G + 98 - 3);
+    pd_req = 1; ticks(2); pd_req = 0;
+    wait_out(`F_PD, 1, 12, pr);
+    check(pr == f + (N_ENS - 1) * N_TR + G + 104, "(d) pulse: pd rises at the commit");
+    want[0 +: 10] = cur + 1;
+    ticks(3);
+    expect_codes(peek, want, "(d) pulse: step landed");
+    tgt[0 +: 10] = want[0 +: 10];
     wait_out(`F_ENS, 1, N_WAKE + (N_WAIT + 1) * N_TR, f);
     read_gate(got);
     expect_codes(got, want, "(d) codes after the tail cases");

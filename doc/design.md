@@ -264,7 +264,10 @@ through PD, since the codes are. A pd_req in the tail of an ensemble's last cycl
 that tail's commit (at most 8 clocks): a host that powers down right after each one-ensemble scan
 would otherwise drop every step. Cost: 16 vote counters of 6 bits, 24 bits of step memory, a 16-bit
 LFSR; Yosys's generic `synth` (read_slang, no cell library) maps the controller to 330 flip-flops
-and 2952 cells.
+and 2952 cells. Both co-simulation libraries were run in ngspice d_cosim (a throwaway deck: clock,
+reset, a square-wave comparator, 120 us): lock at 47.5 us, ens_first every 12 us from 50.2 us with
+the N_ENS = 4 library and once (50.2 us) with the N_ENS = 64 library; thr_s rose 90 times (10 search
+cycles x 9 decisions).
 The Icarus bench (rtl/tb_sirdop_ctrl.sv) checks the rules at N_ENS = 64 (through the co-simulation
 wrapper), 4 and 6 (N_WAIT = 0, a tail that crosses the cycle start): drift, static hold, a reversal,
 an alternating call that must not toggle, saturation at 0 and 1023, the exact majority (N_ENS/4
@@ -286,7 +289,8 @@ failures = 0, reset_unknowns = 0; |residue| after the search 0.24-0.37 LSB on al
 search rounds); in the third drift ensemble 1.58-1.59 LSB at the drifting windows (t + 1 LSB is the
 bound), two steps each over the three ensembles and none against the drift. The planted fault
 tests/faults/tracking_reversal_dropped.patch (the reversal rule dropped) gives failures = 4 (the
-reversal case steps one ensemble early). Not caught by this bench: a majority off by one (the
+reversal case steps one ensemble early; signoff's fault run of the patched copy printed
+"fail logic_bench: 4 (at most 0) at tt"). Not caught by this bench: a majority off by one (the
 model's noiseless residue gives all-or-none votes); the Icarus bench's exact-majority case catches it.
 
 ## The system deck (benches/system.sp, sirdop/system.py)

@@ -142,8 +142,8 @@ acquisition) holds the first time and is taken when the next ensemble calls for 
 saturate at 0 and 1023. Then the votes clear. The ensemble count and votes (and a held reversal)
 clear at PD and when an acquisition starts; the last step's direction is kept through PD and clears
 at an acquisition. A pd_req met in the tail of an ensemble's last cycle waits for that tail's commit
-(pd then rises G + 104 clocks after that cycle's tx_trig, at most 8 clocks late); elsewhere PD acts
-as before. Codes never change inside an ensemble.
+(pd then rises G + 104 clocks after that cycle's tx_trig, at most 8 clocks late; a pd_req released
+meanwhile is not lost: pd rises at the commit for at least one clock); elsewhere PD acts as before. Codes never change inside an ensemble.
 
 Ports of sirdop_ctrl: clk rst_n acquire pd_req cmp_q -> tx_trig t[14:0] b[5:0] lna_rst buf_rst ref_smp
 int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b comp_clk pd code[9:0] code_idx[2:0] code_valid locked

@@ -298,10 +298,11 @@ echo that flips sign every cycle, but it does not remove the echo from the votes
 residue r sits within the echo e of a threshold (|r| + e > t) gets a vote count that is binomial
 (32, 1/2) on that side, so it steps with a probability of about 0.43 per ensemble. Seen in the model
 (model/tb_rnm.sv with this controller, nominal parameters, +echo=1 +echo_step_deg=180 +restart=1
-+cycles=290, N_ENS = 64; e = 0.48 LSB at the largest windows, t = 0.68 LSB): codes 852 172 852 172 at
-lock (samples 0, 2, 4, 6); samples 0 and 4 stepped to 851 at cycle 143 and samples 2 and 6 to 173
-at cycle 207. With a fixed alternation (a scratch copy of the controller), samples 0 and 4 stepped
-to 851 at cycle 143 and back to 852 at cycle 271. Single-LSB moves only, never inside an ensemble;
++cycles=290, N_ENS = 64, its +ctrl_log codes per gate; e = 0.48 LSB at the largest windows, t = 0.68
+LSB): codes 852 172 852 172 at lock (samples 0, 2, 4, 6); samples 0 and 4 stepped to 851 at the end
+of the first ensemble (gate of cycle 79) and samples 2 and 6 to 173 at the end of the second (cycle
+143). With a fixed alternation (a scratch copy of the controller), samples 0 and 4 stepped to 851 at
+cycle 79 and back to 852 at cycle 207. Single-LSB moves only, never inside an ensemble;
 a wider t (t > 0.5 + e, about 1 LSB) or a higher majority would hold them, at the cost of a wider
 residue or a slower step. Not changed here: t is the cells' step and the majority the plan's.
 

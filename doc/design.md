@@ -264,12 +264,47 @@ through PD, since the codes are. A pd_req in the tail of an ensemble's last cycl
 that tail's commit (at most 8 clocks): a host that powers down right after each one-ensemble scan
 would otherwise drop every step. Cost: 16 vote counters of 6 bits, 24 bits of step memory, a 16-bit
 LFSR; Yosys's generic `synth` (read_slang, no cell library) maps the controller to 330 flip-flops
-and 2952 cells.
+and 2952 cells. Both co-simulation libraries were run in ngspice d_cosim (a throwaway deck: clock,
+reset, a square-wave comparator, 120 us): lock at 47.5 us, ens_first every 12 us from 50.2 us with
+the N_ENS = 4 library and once (50.2 us) with the N_ENS = 64 library; thr_s rose 90 times (10 search
+cycles x 9 decisions).
 The Icarus bench (rtl/tb_sirdop_ctrl.sv) checks the rules at N_ENS = 64 (through the co-simulation
 wrapper), 4 and 6 (N_WAIT = 0, a tail that crosses the cycle start): drift, static hold, a reversal,
 an alternating call that must not toggle, saturation at 0 and 1023, the exact majority (N_ENS/4
 votes hold, N_ENS/4 + 1 step), PD in mid-ensemble and in the last cycle's gate, pd_req at each
 clock of the last tail, and the threshold order over all pairs.
+
+The logic bench (rtl/tb_sirdop_logic.sv, run by benches/logic.sh; rows logic_bench, logic_checks,
+logic_reset) closes the loop around the channel's real-number model (model/sirdop_rnm.sv, nominal
+parameters, noise off, the clutter restarting at each tx_trig as the transmit makes it). Three units,
+one simulation each: the product (N_ENS = 64, default parameters) runs the reset test, acquire
+raised after reset and held high, static clutter through a whole ensemble and clutter drifting
+0.95 LSB per ensemble at the largest windows over three ensembles; two rule units (N_ENS = 4, since
+only the rule is checked there) run PD in mid-ensemble, pd_req at each clock of the last tail and one
+clock before it, a reversal, and N_WAIT = 0 with GATE_DELAY = 8 and a tail across the cycle start.
+Every clock is watched for unknown outputs, the tx_trig period, ens_first, frozen codes inside an
+ensemble, one-LSB steps between ensembles, the threshold lines at each az and decision, and one +t and
+one -t cycle per pair. `bash benches/logic.sh` (about 85 s on one core): checks = 15317,
+failures = 0, reset_unknowns = 0; |residue| after the search 0.24-0.37 LSB on all eight windows (the
+search rounds); in the third drift ensemble 1.58-1.59 LSB at the drifting windows (t + 1 LSB is the
+bound), two steps each over the three ensembles and none against the drift. The planted fault
+tests/faults/tracking_reversal_dropped.patch (the reversal rule dropped) gives failures = 4 (the
+reversal case steps one ensemble early; signoff's fault run of the patched copy printed
+"fail logic_bench: 4 (at most 0) at tt"). Not caught by this bench: a majority off by one (the
+model's noiseless residue gives all-or-none votes); the Icarus bench's exact-majority case catches it.
+
+Open (tracking against an echo at PRF/2): the LFSR order makes the +t/-t choice uncorrelated with an
+echo that flips sign every cycle, but it does not remove the echo from the votes. A window whose
+residue r sits within the echo e of a threshold (|r| + e > t) gets a vote count that is binomial
+(32, 1/2) on that side, so it steps with a probability of about 0.43 per ensemble. Seen in the model
+(model/tb_rnm.sv with this controller, nominal parameters, +echo=1 +echo_step_deg=180 +restart=1
++cycles=290, N_ENS = 64, its +ctrl_log codes per gate; e = 0.48 LSB at the largest windows, t = 0.68
+LSB): codes 852 172 852 172 at lock (samples 0, 2, 4, 6); samples 0 and 4 stepped to 851 at the end
+of the first ensemble (gate of cycle 79) and samples 2 and 6 to 173 at the end of the second (cycle
+143). With a fixed alternation (a scratch copy of the controller), samples 0 and 4 stepped to 851 at
+cycle 79 and back to 852 at cycle 207. Single-LSB moves only, never inside an ensemble;
+a wider t (t > 0.5 + e, about 1 LSB) or a higher majority would hold them, at the cost of a wider
+residue or a slower step. Not changed here: t is the cells' step and the majority the plan's.
 
 ## The system deck (benches/system.sp, sirdop/system.py)
 

@@ -98,11 +98,11 @@ XChold ref_hold VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5
 * ---- threshold shift (doc/design.md, "Centred residue") ---------------------------------------
 * A line that moves by dV between az's sample and the decision moves ref_hold by dV x Cx / C(ref_hold),
 * C(ref_hold) ~ 2.07 pF (Chold, the comparator's gate, the az switches, wires). The step in LSB at RES
-* is R_th x Cin / chain gain x Cx / C(ref_hold): VDD cancels, the rest moves -17 % (ff_hot) to +31 %
-* (ss_cold) about tt.
-* thr_s: search threshold -s. 2.4 um square (~12.9 fF with its edge): ~11.2 mV = 0.47 LSB of 23.7 mV
-* at tt, a little under 0.5 so that the corners' spread of the step sits about the half LSB
-XCts thr_s ref_hold sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4
+* is R_th x Cin / chain gain x Cx / C(ref_hold): VDD cancels, the rest moves with the corner.
+* thr_s: search threshold -s. 2.44 um square (~13.3 fF with its edge): ~11.7 mV = 0.50 LSB of 23.4 mV
+* at tt: the step in LSB is 23 % smaller at ff_hot and 23 % larger at ss_cold (chain bench), so 0.5 at
+* tt leaves the two ends equally far from the half LSB
+XCts thr_s ref_hold sky130_fd_pr__cap_mim_m3_1 W=2.44 L=2.44
 * thr_t: tracking threshold +-t. 3.07 um square (~20.2 fF): ~17.8 mV = 0.76 LSB at tt, so that
 * t >= 0.55 LSB at ff_hot (0.59; the step in LSB there is 23 % under tt, chain bench)
 XCtt thr_t ref_hold sky130_fd_pr__cap_mim_m3_1 W=3.07 L=3.07

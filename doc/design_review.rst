@@ -127,10 +127,13 @@ and stands in ``signoff/pending`` until then.
      - After power-down a code can step in the middle of the user's Doppler ensemble, since the
        ensemble count and votes survive PD and no output marks an ensemble's start.
      - breaks Doppler records
-     - Tracking is not built yet; its rule is written into the pending row: clear the ensemble count
-       and votes at PD, start a new ensemble when blanking ends, mark each ensemble's first cycle on
-       an output, and test PD in mid-ensemble.
-     - Not built yet (tracking in the controller and its bench).
+     - rtl/sirdop_ctrl.sv: the ensemble count and votes clear at PD and at acquire; a new ensemble
+       starts on the first cycle after blanking (also with N_WAIT = 0) and after an acquisition's last
+       commit; ens_first marks its first cycle; a step lands only at the commit after the ensemble's
+       last cycle, and a pd_req in that tail waits for it.
+     - ``make rtl-test`` (PD in mid-ensemble, at each tail clock, N_WAIT = 0, N_ENS 64, 4 and 6) and
+       the logic bench (``logic.failures``, rtl/tb_sirdop_logic.sv around the model); the planted
+       fault ``tracking_reversal_dropped`` fails ``logic_bench``.
    * - R3-1
      - Clean clone under an 8-way load: the system deck reached 66.9 of 71.8 us in 20 minutes at every
        corner; 497 co-simulation "time is behind" messages in one run.

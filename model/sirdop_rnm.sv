@@ -189,10 +189,23 @@ module sirdop_rnm #(
     v  += h / 6 * (k1v + 2 * k2v + 2 * k3v + k4v);
   endtask
 
-  // VIN at time tn >= s_t: steps a copy of the state
+  // the last 64 states (320 ns), so that VIN can be had at a time before the present (tau < 0)
+  localparam int NH = 64;
+  real h_t [0:NH-1], h_i [0:NH-1], h_vc [0:NH-1], h_v [0:NH-1];
+  int  h_n = 0;
+
+  // VIN at time tn: steps a copy of the state from the last one at or before tn
   task automatic vin_at(input real tn, output real vout);
     real i, vc, v, tt, h;
+    int j;
     i = s_i; vc = s_vc; v = s_v; tt = s_t;
+    if (tn < s_t) begin
+      j = h_n - 1;
+      while (j >= 0 && j > h_n - NH && h_t[j % NH] > tn) j--;
+      if (j < 0 || j <= h_n - NH)
+        $fatal(1, "sirdop_rnm: VIN wanted %.3f ns back, beyond the kept history", s_t - tn);
+      i = h_i[j % NH]; vc = h_vc[j % NH]; v = h_v[j % NH]; tt = h_t[j % NH];
+    end
     while (tn - tt > 1e-9) begin
       h = (tn - tt > 5.0) ? 5.0 : (tn - tt);
       rk4(i, vc, v, tt, h);
@@ -204,6 +217,8 @@ module sirdop_rnm #(
   initial begin
     bvd_gain(1.0e6, emf_amp, emf_ph);
     forever begin
+      h_t[h_n % NH] = s_t; h_i[h_n % NH] = s_i; h_vc[h_n % NH] = s_vc; h_v[h_n % NH] = s_v;
+      h_n++;
       #5;
       rk4(s_i, s_vc, s_v, s_t, 5.0);
       s_t += 5.0;

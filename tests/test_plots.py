@@ -306,3 +306,71 @@ def test_run_folder_without_its_file_writes_no_picture(tmp_path, capsys):
 
 def test_unknown_plot_name_is_refused(tmp_path):
     assert plots.main([str(tmp_path), str(tmp_path / "out"), "bode"]) == 2
+
+
+# ---- the datasheet's table (doc/datasheet_table.py) ----------------------------------------------
+
+_tspec = importlib.util.spec_from_file_location(
+    "datasheet_table", os.path.join(HERE, "..", "doc", "datasheet_table.py"))
+dtable = importlib.util.module_from_spec(_tspec)
+_tspec.loader.exec_module(dtable)
+
+
+def table_rows(*cases, run="CI run"):
+    values = [v for c in cases for v in dtable.read_values(os.path.join(CASES, c))]
+    text = dtable.table(values, dtable.load_config("signoff/sirdop.toml"), run)
+    rows = {}
+    for line in text.splitlines()[2:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        rows[cells[0]] = cells
+    return rows
+
+
+@pytest.mark.parametrize("case", ["values_four_corners.csv", "values_reversed.csv"])
+def test_table_min_typ_max_in_both_orders(case):
+    rows = table_rows(case)
+    # row, figure, limit, min, typ, max, unit, source, run
+    assert rows["dynamic_range"][2:7] == [">= 74", "75.36 (ss_hot)", "75.98", "76.15 (ss_cold)", "dB"]
+    assert rows["suppression"][3:6] == ["50.2 (tt)", "50.2", "55.8 (ss_cold)"]
+    assert rows["dnl"][2:6] == ["<= 0.5", "0.0921 (tt sample 10003)", "0.1153 (median of 3)",
+                                "0.1359 (tt sample 10002)"]
+    assert rows["dynamic_range_80"][2] == ">= 80 (stretch)"
+    assert rows["comp_offset_lsb"][2:4] == ["printed", "no figure in this run"]
+    assert rows["dnl"][8] == "CI run"
+
+
+def test_table_sources():
+    rows = table_rows("values_four_corners.csv")
+    # the noise deck instantiates the drawn LNA (through the AFE top); the dac deck does not
+    assert rows["dynamic_range"][7] == "extracted sirdop_lna, other blocks schematic"
+    assert rows["dnl"][7] == "schematic"
+    assert rows["suppression_mismatch"][7] == "model"
+
+
+@pytest.mark.parametrize("case,message", [
+    ("values_garbled.csv", r":8: value '75.3.6' is not a number"),
+    ("values_unknown_row.csv", r":12: row 'dnl_max' is not in the configuration"),
+    ("values_absent.csv", "no such file"),
+    ("doppler_spectrum.csv", "expected the header row,where,value,unit,netlist"),
+])
+def test_table_bad_inputs_fail(case, message):
+    with pytest.raises(dtable.TableError, match=message):
+        table_rows(case)
+
+
+def test_table_unknown_corner_unit_or_twice_fails(tmp_path):
+    head = "row,where,value,unit,netlist\n"
+    for body, message in (("suppression,nokit_hot,50,dB,schematic\n", "no corner"),
+                          ("suppression,tt,50,mV,schematic\n", "unit 'mV'"),
+                          ("suppression,tt,50,dB,schematic\nsuppression,tt,51,dB,schematic\n",
+                           "twice")):
+        path = tmp_path / "values.csv"
+        path.write_text(head + body)
+        with pytest.raises(dtable.TableError, match=message):
+            dtable.table(dtable.read_values(str(path)), dtable.load_config("signoff/sirdop.toml"), "r")
+
+
+def test_table_command_prints_nothing_on_error(capsys):
+    assert dtable.main([os.path.join(CASES, "values_garbled.csv")]) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "not a number" in out.err

@@ -253,11 +253,12 @@ def plot_dac(folder, out, source):
     fig, (a1, a2) = _figure(2)
     a1.plot(codes, d, color="C0", lw=0.6)
     k = int(np.argmax(np.abs(d)))
-    a1.set_title(f"DAC levels, tt, schematic, no mismatch: |DNL| max {abs(d[k]):.3f} LSB "
-                 f"(code {codes[k]}), |INL| max {np.max(np.abs(inl)):.3f} LSB")
+    a1.set_title(f"DAC levels at tt (schematic, no mismatch): |DNL| max {abs(d[k]):.3f} LSB "
+                 f"at code {codes[k]}")
     a1.set_ylabel("DNL (LSB)")
     a2.plot(codes, inl, color="C1", lw=0.8)
     a2.set_ylabel("INL (LSB, end points)")
+    a2.set_title(f"|INL| max {np.max(np.abs(inl)):.3f} LSB")
     a2.set_xlabel("code")
     a2.set_xlim(0, dnl.N_CODES - 1)
     for a in (a1, a2):

@@ -40,8 +40,10 @@ ff_hot). The LNA is drawn (`layout/`) and every bench simulates its extraction (
 each transistor's parallel fingers merged); the other blocks are schematics with estimated wire
 loads. `signoff run signoff/lna.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the LNA's row and
 the layout fault); `signoff run signoff/sirdop.toml` ended SIGNOFF OPEN, open only for the parts not
-built yet (model, agreement, logic bench, OpenROAD flow: `signoff/pending`). The datasheet's
-curves and the model's figures are not built yet.
+built yet (model, agreement, logic bench, OpenROAD flow: `signoff/pending`). The model's figures
+are not built yet. The datasheet, `doc/datasheet.md`, sets these figures out as min / typ / max with
+the pins, operating conditions, interface timing, power modes and the main curves
+(`doc/plots.py`; its table generator `doc/datasheet_table.py` reads a run's `spec/values.csv`).
 
 | row (limit) | figure | worst (corner) | margin at the worst | all four corners (tt / ss_cold / ss_hot / ff_hot) | netlist |
 |---|---|---|---|---|---|

@@ -326,7 +326,7 @@ def plot_doppler(folder, out, source):
     freq, power = read_doppler(folder)
     fig, (a,) = _figure(1)
     a.plot(freq / 1e3, power, color="C0", marker=".", ms=3)
-    a.set_title("Slow-time Doppler spectrum of one gate sample, 64-cycle ensemble (model)")
+    a.set_title(f"Slow-time Doppler spectrum of one gate sample, {len(freq)} bins (model, tt)")
     a.set_xlabel("Doppler frequency (kHz)")
     a.set_ylabel("power (dB)")
     a.grid(True, lw=0.3)

@@ -1,9 +1,11 @@
-"""Known-answer tests of the datasheet plots' readers (doc/plots.py), not of the pictures.
+"""Known-answer tests of the datasheet's generators: the plots' readers (doc/plots.py), not the
+pictures, and the characteristics table (doc/datasheet_table.py).
 
 Cases: DAC ramps with chosen step errors (known DNL and INL), tests/cases/noise_run (typed-in
 ngspice raw files with a known density at VIN), loop gains with two poles (known crossing and
-margin), a synthetic system.dat table with chosen residues, tests/cases/doppler_*.csv; and for each
-a missing or garbled input, which must raise."""
+margin), a synthetic system.dat table with chosen residues, tests/cases/doppler_*.csv, and
+tests/cases/values_*.csv (typed-in signoff value files, in both orders); and for each a missing or
+garbled input, which must raise."""
 import importlib.util
 import math
 import os

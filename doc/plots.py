@@ -242,7 +242,7 @@ def _save(fig, out, source):
     try:
         from PIL import Image
         with Image.open(out) as im:
-            im.convert("RGB").quantize(colors=64).save(out, optimize=True)
+            im.convert("RGB").quantize(colors=256).save(out, optimize=True)
     except ImportError:
         pass
     return out
@@ -308,17 +308,36 @@ def plot_residue(folder, out, source):
     fig, (a,) = _figure(1)
     x = np.array([s for s, _ in cycles]) * 1e6
     r = np.array([v for _, v in cycles]) * 1e3 / LSB_RES_MV
+    markers = "os^vD<>p"
     for k in range(8):
-        a.plot(x + 0.08 * (k - 3.5), r[:, k], "o", ms=2.2, color=f"C{k}", label=f"window {k}")
+        a.plot(x + 0.12 * (k - 3.5), r[:, k], markers[k], ms=2.5, color=f"C{k}", label=f"window {k}")
     if pd is not None:
-        a.axvspan(pd[0] * 1e6, pd[1] * 1e6, color="0.85", label="pd_req high")
+        a.axvspan(pd[0] * 1e6, pd[1] * 1e6, color="0.85")
+        a.text(0.5 * (pd[0] + pd[1]) * 1e6, 140, "PD", ha="center", fontsize=7)
+    # the system deck's schedule (sirdop.system): cycles before PD numbered from 1
+    pre = [s * 1e6 for s, _ in cycles if pd is None or s < pd[0]]
+    if len(pre) >= max(system.CYC_MEAS):
+        cyc = system.N_TR * system.TCLK * 1e6
+        for first, last, name in ((1, system.CYC_ZERO, "blanked"),
+                                  (min(system.CYC_ACQ), max(system.CYC_ACQ), "search"),
+                                  (min(system.CYC_MEAS), max(system.CYC_MEAS), "measured")):
+            a.annotate("", (pre[first - 1] - 0.2, 100), (pre[last - 1] + cyc - 0.2, 100),
+                       arrowprops={"arrowstyle": "<->", "lw": 0.6, "color": "0.3"})
+            a.text(0.5 * (pre[first - 1] + pre[last - 1] + cyc) - 0.2, 140, name, ha="center",
+                   fontsize=7)
+        post = [s * 1e6 for s, _ in cycles if pd is not None and s > pd[1]]
+        if post:
+            a.text(0.5 * (post[0] + post[-1] + cyc), 140, "after the wake", ha="center", fontsize=7)
     a.set_yscale("symlog", linthresh=1.0)
+    ticks = [-30, -10, -3, -1, 0, 1, 3, 10, 30]
+    a.set_yticks(ticks, [str(t) for t in ticks])
+    a.set_ylim(-60, 300)
     a.axhspan(-1, 1, color="C2", alpha=0.12)
     a.set_title("Residue RES - ref_hold at each decision, cycle by cycle, tt (system deck)")
     a.set_xlabel("start of the T/R cycle (us)")
-    a.set_ylabel(f"residue (LSB of {LSB_RES_MV:g} mV)")
+    a.set_ylabel(f"residue (LSB of {LSB_RES_MV:g} mV at RES)")
     a.grid(True, which="major", lw=0.3)
-    a.legend(loc="upper right", ncol=3, fontsize=6)
+    a.legend(loc="lower right", ncol=4, fontsize=6)
     return _save(fig, out, source)
 
 

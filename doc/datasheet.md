@@ -128,7 +128,7 @@ folders and typed-in files, not on a whole run's), for the next CI run's figures
 | bias start-up after PD release | 1.48 (ff_hot) | 2.29 | 3.40 (ss_cold) | us | <= 5 | schematic | CI, bias |
 | wake-up from PD to 40 dB suppression | 8.30 (tt, ss_hot, ff_hot) | 8.30 | 11.30 (ss_cold) | us | <= 20 | extracted LNA | CI, system |
 | active power (analog, transistors) | 1.77 (ss_cold) | 2.55 | 3.87 (ff_hot) | mW | <= 3.6 at tt | extracted LNA | CI, system |
-| power-down current (analog) | | | 0.022 (ff_hot) | uA | <= 2 at ff_hot | extracted LNA | CI, system |
+| power-down current (analog) | | 0.013 (curves' run) | 0.022 (ff_hot) | uA | <= 2 at ff_hot | extracted LNA | CI, system |
 | comparator offset at RES (30 fixed seeds at tt) | -0.23 | | +0.19 | LSB | printed | schematic | CI, comp_offset |
 | DAC zero at mid-code (30 fixed seeds at tt) | -2.19 | | +4.47 | LSB | printed | schematic | CI, dac_zero |
 | pilot echo gain at the acquired codes | 0.85 (ss_cold) | 0.94 | 1.00 (ff_hot) | | | extracted LNA | CI, system (printed) |
@@ -229,7 +229,11 @@ extracted LNA). Each window's RES - ref_hold just before its decision, in the ch
 at tt (23 mV), cycle by cycle: the blanked cycles (the chain's start, the linear run at 1/100
 clutter, no clutter), the ten search cycles, the two measured cycles, PD (shaded) and the cycles
 after the wake. The band of +-1 LSB is shaded; the axis is linear inside it and logarithmic
-outside.
+outside. The search's first trials clip RES (about +-30 and +48 LSB); the measured cycles and
+those after the wake carry the bench's pilot echo (0.5 % of the clutter, its sign flipped every
+cycle, about 1.3 LSB rms at RES), so consecutive cycles alternate about their mean, the residue.
+The same run printed suppression_db = 50.206, wake_us = 8.298, power_mw = 2.5507, pd_current_ua =
+0.01298 and pilot_gain = 0.9419 (tt), as the CI run.
 
 ### Doppler spectrum
 The slow-time spectrum of one gate sample over a 64-cycle ensemble comes from the model bench

@@ -229,11 +229,13 @@ extracted LNA). Each window's RES - ref_hold just before its decision, in the ch
 at tt (23 mV), cycle by cycle: the blanked cycles (the chain's start, the linear run at 1/100
 clutter, no clutter), the ten search cycles, the two measured cycles, PD (shaded) and the cycles
 after the wake. The band of +-1 LSB is shaded; the axis is linear inside it and logarithmic
-outside. The search's first trials clip RES (about +-30 and +48 LSB); the measured cycles and
+outside. The first search trials drive RES to its limits (about -30 and +48 LSB); the measured
+cycles and
 those after the wake carry the bench's pilot echo (0.5 % of the clutter, its sign flipped every
-cycle, about 1.3 LSB rms at RES), so consecutive cycles alternate about their mean, the residue.
+cycle: 1.20 LSB rms in the two measured cycles), so consecutive cycles alternate about their
+mean, the residue (0.74 LSB rms, 16.99 mV).
 The same run printed suppression_db = 50.206, wake_us = 8.298, power_mw = 2.5507, pd_current_ua =
-0.01298 and pilot_gain = 0.9419 (tt), as the CI run.
+0.01298 and pilot_gain = 0.9419: the CI run's tt figures, where it has them.
 
 ### Doppler spectrum
 The slow-time spectrum of one gate sample over a 64-cycle ensemble comes from the model bench

@@ -78,7 +78,7 @@ asserted. The controller drives all of them; the user drives none directly.
 | t[14:0], b[5:0], lna_rst, buf_rst, ref_smp, int_a, int_b, xfer_a, xfer_b, az, rst_sh, rst_a, rst_b, comp_clk, pd | out | to sirdop_afe (above) |
 | code[9:0], code_idx[2:0], code_valid | out | each gate sample's code and index, valid for one clock at j = 0 of the sample; 0 otherwise (for reconstruction) |
 | locked | out | 1 once the 10 search cycles have committed; 0 in PD, shows the kept state again from wake |
-| thr_s | out | threshold-shift line of the search: steps ref_hold so that a trial bit stays while the residue is above -0.5 LSB (centred residue, architecture section 10) |
+| thr_s | out | threshold-shift line of the search: steps ref_hold so that a trial bit stays while the residue is above -0.5 LSB (centred residue: "Sirdop: architecture and budgets", section 10) |
 | thr_t | out | threshold-shift line of tracking: +-t around the held code, chosen per cycle |
 | ens_first | out | ensemble marker: high during the tx_trig clock of each 64-cycle ensemble's first cycle |
 
@@ -140,8 +140,9 @@ folders and typed-in files, not on a whole run's), for the next CI run's figures
 | drawn LNA area | | 108000 | | um2 | | layout | layout/sirdop_lna.py |
 
 Active power at ff_hot (3.87 mW) is above 3.6 mW; the specification holds active power at the
-typical corner only. The DAC range and LSB scale with the supply and the resistors (architecture
-section 5: 199 mV at ss_hot to 393 mV at ff_hot, LSB 0.55 mV-equivalent at tt).
+typical corner only. The DAC range and LSB scale with the supply, the resistors and the capacitors
+(the plan's estimate, "Sirdop: architecture and budgets", section 5: 199 mV at ss_hot to 393 mV at
+ff_hot; the dac bench at tt gives 284.85 mV, 0.56 mV-equivalent a code).
 
 The "curves' run" figures are from `signoff sim signoff/sirdop.toml BENCH --corner tt --samples 0
 -j 1 --out build/sheet/BENCH` at this release's sources, the runs that made the curves of section 8

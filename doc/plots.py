@@ -8,7 +8,10 @@ bench's run at tt is read from the first of RUNS_DIR/BENCH/spec/BENCH/tt, RUNS_D
 RUNS_DIR/BENCH/tt that exists. NAME picks some of the plots (default: all of PLOTS).
 
   dac_dnl_inl.png  DNL and INL of the 1024 levels (dac bench: dac_levels.txt, read and checked by
-                   sirdop.dnl; end-point LSB, INL(k) = sum of DNL(1..k) = (I(k) - I(0))/LSB - k)
+                   sirdop.dnl; end-point LSB, INL(k) = sum of DNL(1..k) = (I(k) - I(0))/LSB - k);
+                   where RUNS_DIR/dac_mismatch holds a mismatch run (`signoff sim ... dac --corner
+                   tt --samples N --out RUNS_DIR/dac_mismatch`), its sample with the largest |DNL|
+                   beside the run with no mismatch (every sample's table must read)
   noise.png        noise density at VIN over frequency (noise bench: noise_wide.raw and
                    ac_wide.raw, the output noise divided by |VIN -> output|, as sirdop.noise refers
                    it), the 0.5-1.5 MHz band marked with its flat-equivalent density from
@@ -27,6 +30,7 @@ was made from."""
 import csv
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -87,6 +91,34 @@ def read_dac(folder):
     except dnl.LevelsError as err:
         raise PlotError(str(err)) from None
     return dnl_inl(levels)
+
+
+def mismatch_samples(runs_dir, bench="dac", corner="tt"):
+    """The mismatch samples' run folders of RUNS_DIR/BENCH_mismatch (a `signoff sim ... --samples N
+    --out RUNS_DIR/BENCH_mismatch` run): [(sample number, folder)], rising. No such run: []; a run
+    folder without a sample folder raises."""
+    base = os.path.join(runs_dir, f"{bench}_mismatch", "spec", bench)
+    if not os.path.isdir(os.path.join(runs_dir, f"{bench}_mismatch")):
+        return []
+    pat = re.compile(rf"{re.escape(corner)}_sample_(\d+)$")
+    found = sorted((int(m.group(1)), os.path.join(base, n))
+                   for n in (os.listdir(base) if os.path.isdir(base) else [])
+                   if (m := pat.match(n)) and os.path.isdir(os.path.join(base, n)))
+    if not found:
+        raise PlotError(f"{base}: no {corner}_sample_N run folder in the {bench} mismatch run")
+    return found
+
+
+def worst_sample(samples):
+    """(sample, codes, DNL, INL) of the sample with the largest |DNL|; every sample must read."""
+    if not samples:
+        raise PlotError("no mismatch sample to choose from")
+    worst = None
+    for n, folder in samples:
+        codes, d, inl = read_dac(folder)
+        if worst is None or np.max(np.abs(d)) > np.max(np.abs(worst[2])):
+            worst = (n, codes, d, inl)
+    return worst
 
 
 def vin_density(noise_raw, ac_raw, tag="wide"):
@@ -248,21 +280,31 @@ def _save(fig, out, source):
     return out
 
 
-def plot_dac(folder, out, source):
+def plot_dac(folder, out, source, samples=()):
     codes, d, inl = read_dac(folder)
     fig, (a1, a2) = _figure(2)
-    a1.plot(codes, d, color="C0", lw=0.6)
     k = int(np.argmax(np.abs(d)))
-    a1.set_title(f"DAC levels at tt (schematic, no mismatch): |DNL| max {abs(d[k]):.3f} LSB "
-                 f"at code {codes[k]}")
+    title = f"DAC at tt (schematic): max |DNL| {abs(d[k]):.3f} LSB without mismatch"
+    inl_title = f"max |INL| {np.max(np.abs(inl)):.3f} LSB without mismatch"
+    if samples:
+        n, wc, wd, winl = worst_sample(samples)
+        a1.plot(wc, wd, color="C3", lw=0.5, label=f"sample {n}, worst of {len(samples)}")
+        a2.plot(wc, winl, color="C3", lw=0.7, label=f"sample {n}")
+        title += f", {np.max(np.abs(wd)):.3f} in sample {n}"
+        inl_title += f", {np.max(np.abs(winl)):.3f} in sample {n}"
+        source += f" and {os.path.dirname(os.path.dirname(samples[0][1]))}"
+    a1.plot(codes, d, color="C0", lw=0.6, label="without mismatch")
+    a1.set_title(title, fontsize=8)
     a1.set_ylabel("DNL (LSB)")
-    a2.plot(codes, inl, color="C1", lw=0.8)
+    a2.plot(codes, inl, color="C1" if not samples else "C0", lw=0.8, label="without mismatch")
+    a2.set_title(inl_title, fontsize=8)
     a2.set_ylabel("INL (LSB, end points)")
-    a2.set_title(f"|INL| max {np.max(np.abs(inl)):.3f} LSB")
     a2.set_xlabel("code")
     a2.set_xlim(0, dnl.N_CODES - 1)
     for a in (a1, a2):
         a.grid(True, lw=0.3)
+        if samples:
+            a.legend(loc="lower left", fontsize=6)
     return _save(fig, out, source)
 
 
@@ -382,7 +424,13 @@ def main(argv=None):
         try:
             folder = os.path.abspath(run_folder(runs, bench))
             source = os.path.relpath(folder, ROOT) if folder.startswith(ROOT + os.sep) else folder
-            draw(folder, out, source)
+            if name == "dac":
+                samples = [(n, os.path.abspath(f)) for n, f in mismatch_samples(runs)]
+                samples = [(n, os.path.relpath(f, ROOT) if f.startswith(ROOT + os.sep) else f)
+                           for n, f in samples]
+                draw(folder, out, source, samples)
+            else:
+                draw(folder, out, source)
         except PlotError as err:
             print(f"plots: error: {name}: {err}", file=sys.stderr)
             failed += 1

@@ -83,6 +83,33 @@ def test_missing_and_falling_level_tables_fail(tmp_path):
         plots.read_dac(write_levels(tmp_path / "dac", ramp({})[::-1]))
 
 
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_mismatch_sample_in_both_orders(tmp_path, order):
+    # sample 10001 has a 0.3 LSB step error, sample 10002 a 0.2 LSB one: 10001 is the worst,
+    # whichever order the folders come in
+    base = tmp_path / "runs" / "dac_mismatch" / "spec" / "dac"
+    write_levels(base / "tt_sample_10001", ramp({300: +0.3, 700: -0.3}))
+    write_levels(base / "tt_sample_10002", ramp({300: -0.2, 700: +0.2}))
+    samples = plots.mismatch_samples(str(tmp_path / "runs"))
+    assert [n for n, _ in samples] == [10001, 10002]
+    n, codes, d, inl = plots.worst_sample([samples[i - 1] for i in order])
+    assert n == 10001
+    assert np.max(np.abs(d)) == pytest.approx(0.3, abs=1e-6)
+    assert inl[codes == 500][0] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_mismatch_run_absent_empty_or_garbled(tmp_path):
+    assert plots.mismatch_samples(str(tmp_path)) == []
+    (tmp_path / "dac_mismatch" / "spec" / "dac").mkdir(parents=True)
+    with pytest.raises(plots.PlotError, match="no tt_sample_N run folder"):
+        plots.mismatch_samples(str(tmp_path))
+    sample = tmp_path / "dac_mismatch" / "spec" / "dac" / "tt_sample_10001"
+    sample.mkdir()
+    shutil.copy(os.path.join(CASES, "dnl_short.txt"), sample / "dac_levels.txt")
+    with pytest.raises(plots.PlotError, match="codes, expected 1024"):
+        plots.worst_sample(plots.mismatch_samples(str(tmp_path)))
+
+
 # ---- noise density at VIN ------------------------------------------------------------------------
 
 def test_noise_density_known_answer():

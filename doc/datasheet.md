@@ -120,7 +120,7 @@ folders and typed-in files, not on a whole run's), for the next CI run's figures
 | dynamic range, 0.5-1.5 MHz (.noise estimate) | 75.36 (ss_hot) | 75.98 | 76.15 (ss_cold) | dB | >= 74 (80 stretch: unmet) | extracted LNA | CI, noise |
 | input-referred noise at VIN, in band, flat equivalent | 22.0 | 22.5 (curves' run) | 24.1 | nV/rtHz | | extracted LNA | CI, noise (printed) |
 | sampled dynamic range (per-window noise folded at 4 MS/s, estimate) | 64.7 | 65.9 (curves' run) | 66.7 | dB | | extracted LNA | CI, noise (printed) |
-| DAC \|DNL\|, untrimmed, mismatch (30 fixed seeds at tt) | | 0.028 (no mismatch, curves' run) | 0.180 (sample 22) | LSB | <= 0.5 | schematic | CI, dac |
+| DAC \|DNL\|, untrimmed, mismatch (30 fixed seeds at tt) | 0.0647 (sample 5) | 0.1145 (median of 30); 0.028 without mismatch | 0.180 (sample 22) | LSB | <= 0.5 | schematic | CI, dac; min and median: curves' run |
 | DAC range at the LNA input, code 512 to 1023 (each side of mid-code) | | 284.85 (curves' run) | | mV-equivalent | | schematic | dac |
 | LNA loop phase margin | 73.7 (ff_hot) | 81.4 | 84.8 (ss_cold) | deg | >= 50 | extracted LNA | CI, lna_loop |
 | DAC buffer loop phase margin | 92.6 (ff_hot) | 94.1 | 94.9 (ss_hot) | deg | >= 50 | extracted LNA | CI, dacbuf_loop |
@@ -203,9 +203,13 @@ tt, one ngspice thread), and carries its run folder in its lower right corner.
 ### DAC DNL and INL
 ![DNL and INL of the 1024 DAC levels at tt](dac_dnl_inl.png)
 
-Run: dac bench at tt (schematic, no mismatch). The levels are the DAC's currents into the DAC
-buffer's virtual ground; DNL and INL in end-point LSB (sirdop/dnl.py). The specification's row is
-under mismatch: 0.180 LSB worst over 30 fixed seeds in the CI run.
+Runs: dac bench at tt (schematic) without mismatch, and its 30 fixed-seed mismatch samples
+(`signoff sim signoff/sirdop.toml dac --corner tt --samples 30 -j 1 --out build/sheet/dac_mismatch`,
+the draw that signoff run uses), of which the worst, sample 22, is drawn. The levels are the DAC's
+currents into the DAC buffer's virtual ground; DNL and INL in end-point LSB (sirdop/dnl.py). That
+run printed dnl_max_lsb 0.0647 to 0.1795 (sample 22), as the CI run (0.180, sample 22); the larger
+steps fall at the unary legs' carries (every 64 codes). Another draw of 30 samples (`--seed 1`)
+gave 0.0804 to 0.2252 LSB (sample 10027): the row's margin depends on the draw by about 0.05 LSB.
 
 ### Noise at VIN
 ![Noise density at VIN over frequency](noise.png)

@@ -207,8 +207,9 @@ Runs: dac bench at tt (schematic) without mismatch, and its 30 fixed-seed mismat
 (`signoff sim signoff/sirdop.toml dac --corner tt --samples 30 -j 1 --out build/sheet/dac_mismatch`,
 the draw that signoff run uses), of which the worst, sample 22, is drawn. The levels are the DAC's
 currents into the DAC buffer's virtual ground; DNL and INL in end-point LSB (sirdop/dnl.py). That
-run printed dnl_max_lsb 0.0647 to 0.1795 (sample 22), as the CI run (0.180, sample 22); the larger
-steps fall at the unary legs' carries (every 64 codes). Another draw of 30 samples (`--seed 1`)
+run printed dnl_max_lsb 0.0647 to 0.1795 (sample 22), as the CI run (0.180, sample 22). In sample
+22 the largest steps are at unary carries (codes 768, 320, 64, 640: -0.18 to -0.07 LSB); without
+mismatch they are at the binary part's top carry (codes 32 + 64 k, -0.028 LSB). Another draw of 30 samples (`--seed 1`)
 gave 0.0804 to 0.2252 LSB (sample 10027): the row's margin depends on the draw by about 0.05 LSB.
 
 ### Noise at VIN

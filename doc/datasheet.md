@@ -196,9 +196,11 @@ not built yet.
 
 ## 8. Curves
 
-Each picture is made by `python3 doc/plots.py build/sheet doc` from the runs named under it
-(`signoff sim signoff/sirdop.toml BENCH --corner tt --samples 0 -j 1 --out build/sheet/BENCH`,
-tt, one ngspice thread), and carries its run folder in its lower right corner.
+Each picture is made by `python3 doc/plots.py build/sheet doc dac noise lna_loop residue` from the
+runs named under it (`signoff sim signoff/sirdop.toml BENCH --corner tt --samples 0 -j 1 --out
+build/sheet/BENCH`, tt, one ngspice thread, on this release's sources), and carries its run folder
+in its lower right corner. Without a plot name the command also asks for the model bench's run and
+fails until that bench exists.
 
 ### DAC DNL and INL
 ![DNL and INL of the 1024 DAC levels at tt](dac_dnl_inl.png)

@@ -19,8 +19,11 @@ acquired. In $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (this corne
  4. both sides' residues r (RES - ref_hold before the threshold step) over the 4 x 2 x 8 = 64
     decisions (32 window charges, each twice) give the suppression 20 log10(rms qc / rms r/G):
     error_db = |S_transistors - S_model|.
-Also printed: the two suppressions, kc, tau_ns, the rms of the residues' difference in LSB, and the
-model's pooled suppression with kc moved by +-0.3 % (review DR-5's sensitivity).
+Also printed: the two suppressions, kc, tau_ns, the rms of the residues' difference in LSB, and
+review DR-5's sensitivity: the model alone, acquiring its own codes at the four phases with kc
+moved by +-0.3 %, against the same at kc (pooled over the 32 windows); at the transistors' codes the
+same move is far larger (a 0.3 % scale is ~1 LSB on the largest windows), which is why kc and tau
+are fitted before the codes are chosen.
 """
 import math
 import os
@@ -51,15 +54,29 @@ def run_tb(vvp, cwd, args, tag):
         raise m.ModelError(f"Icarus run {tag} failed: {p.stdout[-400:]} {p.stderr[-400:]}")
 
 
-def acquire(vvp, cwd, params, tag, deg, env_depth=0.0):
-    """Closed-loop model acquisition (the product's N_WAIT): the 8 codes it locks on."""
+def acquire(vvp, cwd, params, tag, deg, env_depth=0.0, windows=False):
+    """Closed-loop model acquisition (the product's N_WAIT): the 8 codes it locks on (and, with
+    windows, its window log and the first locked cycle)."""
     extra = [f"+clutter_deg={deg}"]
     if env_depth:
         extra.append(f"+env_depth={env_depth}")
-    # tb_rnm sets clutter_deg from its plusarg; the envelope through the model's own variable
     wins, ctrl = m.run_model(vvp, cwd, tag, params, m.N_WAIT + m.SEARCH_CYCLES + 3, extra)
     n0 = m.first_locked(ctrl)
-    return [c for c in ctrl if c[0] == n0][0][4]
+    codes = [c for c in ctrl if c[0] == n0][0][4]
+    return (codes, wins, n0) if windows else codes
+
+
+def pooled_model_db(vvp, cwd, params, gains, tag):
+    """The model alone, acquiring at the four phases: suppression over the pooled 32 windows of
+    each phase's first locked cycle (review DR-5's sensitivity run)."""
+    qc, res = [], []
+    for i, deg in enumerate(PHASES):
+        _, wins, n0 = acquire(vvp, cwd, params, f"{tag}{i}", deg, ENV_DEPTH, windows=True)
+        for k in range(8):
+            _, q, _, r, _ = wins[(n0, k)]
+            qc.append(q)
+            res.append(r / gains[k])
+    return 20 * math.log10(float(np.sqrt(np.mean(np.square(qc)))) / float(np.sqrt(np.mean(np.square(res)))))
 
 
 def record(cwd, vvp0, code_sets, tag, build):
@@ -228,6 +245,13 @@ def main(argv=None):
             rows.append((wm[1], r["r"] / g, wm[3] / g, r_model["cmp_hi"][key][3] / g,
                          r_model["cmp_lo"][key][3] / g))
         rows = np.array(rows)
+        # DR-5: the model alone at kc and kc +- 0.3 %, each acquiring its own codes
+        pooled = {}
+        for tag, scale in (("dr5_mid", 1.0), ("dr5_hi", 1.003), ("dr5_lo", 0.997)):
+            p3 = os.path.join(cwd, f"{tag}.params")
+            with open(params) as src, open(p3, "w") as dst:
+                dst.write(src.read() + f"kc {kc * scale:.9e}\n")
+            pooled[tag] = pooled_model_db(vvp, cwd, p3, gains, tag)
         if len(rows) < 32:
             raise m.ModelError(f"only {len(rows)} decisions pooled")
         rms = lambda v: float(np.sqrt(np.mean(v ** 2)))
@@ -241,11 +265,14 @@ def main(argv=None):
         return 1
     print(f"agreement: calibration kc {kc:.5f}, tau {tau * 1e9:.2f} ns, fit rms {fit_rms / lsb:.3f} LSB")
     print(f"agreement: codes per phase {sets}")
-    print(f"agreement: {len(rows)} decisions pooled; model with kc +0.3 %: {s_hi:.2f} dB, -0.3 %: {s_lo:.2f} dB")
+    print(f"agreement: {len(rows)} decisions pooled; at the transistors' codes the model with kc +0.3 % "
+          f"reads {s_hi:.2f} dB, -0.3 % {s_lo:.2f} dB")
+    print(f"agreement: the model alone acquiring at the four phases: {pooled['dr5_mid']:.2f} dB; kc +0.3 % "
+          f"{pooled['dr5_hi']:.2f} dB, -0.3 % {pooled['dr5_lo']:.2f} dB")
     print(f"suppression_tr_db = {s_tr:.3f}")
     print(f"suppression_model_db = {s_m:.3f}")
     print(f"rms_diff_lsb = {rms(rows[:, 1] - rows[:, 2]) / lsb:.4f}")
-    print(f"scale_sensitivity_db = {max(abs(s_hi - s_m), abs(s_lo - s_m)):.3f}")
+    print(f"scale_sensitivity_db = {max(abs(pooled['dr5_hi'] - pooled['dr5_mid']), abs(pooled['dr5_lo'] - pooled['dr5_mid'])):.3f}")
     print(f"error_db = {abs(s_tr - s_m):.3f}")
     return 0
 

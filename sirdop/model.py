@@ -18,8 +18,9 @@ in Icarus twice:
      comparator sees, RES - ref_hold, as the system deck's R[k]; qc: the clutter charge at VIN)
   2. noise on, a 1 MHz echo ECHO_DB under the clutter whose phase steps ECHO_STEP_DEG each T/R
      cycle: the first whole ensemble after lock -> doppler_snr_db of one gate sample (sirdop/doppler.py)
-Prints suppression_db, doppler_snr_db, residue_mean_lsb (the mean of r over the measured windows, in
-the chain's LSB), and the block figures it used. Every figure says: model.
+Prints suppression_db, doppler_snr_db, residue_mean_lsb (the quantiser's centre: the mean of r/G
+over the 96 windows of acquisitions at 12 clutter phases, in the chain's LSB), residue_mean_system_lsb
+(the same at the system deck's phase alone), and the block figures it used. Every figure: model.
 """
 import os
 import re
@@ -42,6 +43,7 @@ ECHO_DB = -57.0
 ECHO_STEP_DEG = 360.0 * 13 / 64        # the echo on bin 13 of the 64-cycle slow-time spectrum
 N_WAIT, N_ENS = 4, 64                  # the product's values
 SEARCH_CYCLES = 10
+CENTRE_PHASES = [7.5 + 15.0 * i for i in range(12)]   # 7.5 .. 172.5 deg: 96 windows
 
 
 class ModelError(RuntimeError):
@@ -229,8 +231,18 @@ def main(argv=None):
         cyc = N_WAIT + SEARCH_CYCLES + MEASURE_CYCLES + 2
         wins, ctrl = run_model(vvp, cwd, "acq", params, cyc)
         n0 = first_locked(ctrl)
-        sup, mean_veq = suppression(wins, gains, range(n0, n0 + MEASURE_CYCLES))
+        sup, mean_sys = suppression(wins, gains, range(n0, n0 + MEASURE_CYCLES))
         lsb_veq = (D[1023] - D[0]) / 1023
+        # the quantiser's centre: the residue's mean over CENTRE_PHASES clutter phases (one
+        # phase gives only two independent window charges, and its mean is 0 or +-1/2 LSB as
+        # they fall)
+        res = []
+        for deg in CENTRE_PHASES:
+            w3, c3 = run_model(vvp, cwd, f"ctr{deg:g}", params, N_WAIT + SEARCH_CYCLES + 3,
+                               [f"+clutter_deg={deg}"])
+            n3 = first_locked(c3)
+            res += [w3[(n3, k)][3] / gains[k] for k in range(8)]
+        mean_veq = float(np.mean(res))
         # 2. Doppler: noise and echo on, the first whole ensemble after lock
         cyc2 = N_WAIT + SEARCH_CYCLES + N_ENS + 4
         wins2, ctrl2 = run_model(vvp, cwd, "doppler", params, cyc2,
@@ -253,6 +265,7 @@ def main(argv=None):
     print(f"suppression_db = {sup:.3f}")
     print(f"doppler_snr_db = {snr:.3f}")
     print(f"residue_mean_lsb = {mean_veq / lsb_veq:.4f}")
+    print(f"residue_mean_system_lsb = {mean_sys / lsb_veq:.4f}")
     print(f"step_search_lsb = {ch['step_search_lsb']:.4f}")
     print(f"step_track_lsb = {ch['step_track_lsb']:.4f}")
     print(f"lsb_res_mv = {ch['lsb_res_mv']:.4f}")

@@ -349,6 +349,11 @@ module tb_sirdop_logic #(
   // Reset (rst_n low from time 0) and release; f = the first tx_trig after wake.
   task automatic start_up(input bit acq, output integer f);
     chan.restart_at_tx = 1'b1;
+    // the channel without the chain's delay of the clutter (tau 0) and at unit charge scale: the
+    // windows centred on VIN's extremes then carry no charge, so the rules' cases can tell the
+    // large samples (which follow an amplitude change) from the small ones (which must not step)
+    chan.tau_ns = 0.0;
+    chan.kc = 1.0;
     ticks(4);
     rst_n = 1;
     if (acq) begin tick(); acquire = 1; end       // raised after reset and held

@@ -3,7 +3,7 @@
 * (build/rtl/sirdop_ctrl_cosim_ens4.so: the product's 64 is shortened in this deck only, as the T/R
 * cycle is): cold start, the blanked cycles, the search, then three ensembles of four cycles under
 * the system deck's clutter, static, and the first cycle after them. Post: sirdop/tracking.py. A
-* record (records/records.toml, `make records-tracking`), not a CI bench: 87 us of channel.
+* record (records/records.toml, `make records-tracking`), not a CI bench: 90 us of channel.
 .include benches/channel.inc
 .model ctl d_cosim simulation="$ROOT/build/rtl/sirdop_ctrl_cosim_ens4.so"
 
@@ -28,7 +28,7 @@ set xtrtol=14
 save v(VDD) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig) v(lk) v(ensf)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 + v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
-tran 0.5n 86.6u 0 10n uic
+tran 0.5n 90.0u 0 10n uic
 wrdata tracking.dat v(VDD) v(res) v(xafe.xc.ref_hold) v(xafe.xc.comp_clk_i) v(trig) v(lk) v(ensf) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
 .endc
 .end

@@ -362,17 +362,27 @@ comparator decides at j = 7; the line returns at j = 1 of the next sample, a clo
 az. Lines never move between an az and its decision (review R4-4).
 
 - thr_s (search): high at rest, low at the decision: the threshold is -s, so a trial bit stays while
-  the residue is above -s and the code rounds. XCts is 2.4 um square, ~12.9 fF: s = 11.3 mV at tt,
-  0.48 LSB of 23.2 mV (chain bench, tt).
+  the residue is above -s and the code rounds. XCts is 2.44 um square (~13.3 fF): s = 0.498 LSB of
+  23.4 mV at tt (model bench's chain run, tt).
 - thr_t (tracking): +t (low at rest, high at the decision) or -t (the reverse) on the cycles the
-  controller's LFSR picks. XCtt is 2.95 um square, ~18.8 fF.
+  controller's LFSR picks. XCtt is 3.07 um square (~20.2 fF): t = 0.763 LSB at tt; at 2.95 um the
+  chain bench read 0.547 LSB at ff_hot (doc/notes.md, T1).
 
 The step in LSB at RES is R_th x Cin / chain gain x Cx / C(ref_hold): VDD cancels, the MIM ratio
-holds, and what remains moves with the resistor and the chain gain, about -17 % (ff_hot) to +31 %
-(ss_cold) around tt. s is sized a little under 0.5 LSB so that this spread sits about the half LSB;
-t is sized so that it stays at or above 0.55 LSB at ff_hot (review R4-1). The chain bench prints both
-steps in LSB at every corner (rows threshold_track and, through the system deck's residue,
-residue_centre).
+holds, and what remains moves with the resistor and the chain gain: the chain bench read the step
+in LSB 23 % under tt at ff_hot and 23 % over it at ss_cold (the plan expected -17 % and +31 %). s is
+0.5 LSB at tt, so the two ends sit equally far from the half LSB (0.39 and 0.62 LSB); t stays at or
+above 0.55 LSB at ff_hot (review R4-1). The chain bench prints both steps in LSB at every corner
+(row threshold_track).
+
+What centring buys, and what one clutter phase shows: with a threshold at -s, a window's residue
+lies in [-s, 1 - s) LSB. The system deck's clutter gives two independent window charges, q and -q
+on alternate windows; for s = 1/2 their residues cancel in the mean, and for s != 1/2 a pair whose
+fractional part falls in a band of width |1 - 2 s| adds 1/2 LSB to the pair's mean. So the deck's
+residue_mean_lsb (row residue_centre, +-0.25 LSB) is coarse: 0, +-1/4 or +-1/2 LSB and a little,
+by where the phase puts its two charges; at ff_hot one pair falls in the band (+0.247 LSB). The
+quantiser's centre itself is the model bench's residue_mean_lsb, the mean over 96 windows at 12
+phases under each mismatch sample (row model_residue_centre).
 
 ## The chain bench (benches/chain.sp, sirdop/chain.py, sirdop/lines.py)
 The model needs the chain's gain per window, its offsets and the two threshold steps from

@@ -39,7 +39,7 @@ def figures(data):
     ens = [i for i, a in enumerate(starts) if s.at(t, data["ens_first"], a + 0.5 * s.TCLK) > half]
     if len(ens) < 2:
         raise TrackingDataError(f"{len(ens)} ensemble starts: a first and a next one are needed")
-    codes = [codes_of(data, a, half) for a in starts]
+    codes = [[int(c) for c in codes_of(data, a, half)] for a in starts]
     steps, spread = 0, 0
     for e0, e1 in zip(ens, ens[1:] + [len(starts)]):
         for i in range(e0 + 1, e1):

@@ -4,6 +4,8 @@
 #   make test      pytest and the controller's self-checking Icarus bench
 #   make signoff   signoff run on every configuration in signoff/ (last line decides)
 #   make system    the whole channel at tt (system deck, one thread)
+#   make flow      the controller through the kit's stock OpenROAD flow (flow/run.sh, one core,
+#                  about 12 minutes; files under build/flow)
 # Records too long for CI (outside signoff/, results written into doc/ by hand, failures too):
 #   make crossed   every block's shortest bench at the crossed corners of records/crossed.toml
 #   make -j4 records   the system deck at tt under three fixed mismatch seeds, the no-clutter and
@@ -15,7 +17,7 @@ include rtl/Makefile.inc
 
 COSIM_SO := $(RTL_BUILD)/sirdop_ctrl_cosim.so
 
-.PHONY: all build test signoff system pending clean crossed records records-seeds records-zero
+.PHONY: all build test signoff system flow pending clean crossed records records-seeds records-zero
 all: build test
 
 build: $(COSIM_SO) layout extract
@@ -73,6 +75,10 @@ records-acq.%: build
 	  --at $(subst -,=,$(word 2,$(subst ., ,$*))) -j 1 \
 	  --out build/records/acq.$* > build/records/acq.$*.log 2>&1; grep -E "^system|code of" build/records/acq.$*.log \
 	  || tail -n 3 build/records/acq.$*.log
+
+# The flow needs only the RTL; signoff runs the same script as the bench "flow"
+flow:
+	bash flow/run.sh
 
 pending:
 	@cat signoff/pending

@@ -1,18 +1,19 @@
 """Figures of the controller's flow (flow/run.sh): the stock OpenROAD flow on sky130hd.
 
-Reads the reports of one flow run and prints, one per line:
+Reads the reports of one flow run and prints, one per line as "name = number" (signoff reads
+them as the figures flow.NAME):
 
-  flow.violations      routing DRC violations left by the detailed router plus nets that break
+  violations           routing DRC violations left by the detailed router plus nets that break
                        the antenna rule at the router's last check
-  flow.slack_slow_ns   worst of setup (with recovery) and hold (with removal) slack at the slow
+  slack_slow_ns        worst of setup (with recovery) and hold (with removal) slack at the slow
                        Liberty, ss 100 C 1.60 V, with the SDC's derate
-  flow.slack_fast_ns   the same at the fast Liberty, ff -40 C 1.95 V (the kit's fastest view;
+  slack_fast_ns        the same at the fast Liberty, ff -40 C 1.95 V (the kit's fastest view;
                        the channel's 1.98 V maximum is 30 mV above it)
-  flow.derate_pct      the on-chip-variation derate the timer held while it reported those slacks
+  derate_pct           the on-chip-variation derate the timer held while it reported those slacks
                        (the smaller of early and late, over cell and net delays on clock and data)
-  flow.leakage_ua      the controller's library leakage at ff 100 C 1.95 V, in uA at that supply
-  flow.leakage_seq_ua  the part of it in registers (the flip-flops alone)
-  flow.power_mw        the controller's total library power at tt 25 C 1.80 V (vectorless)
+  leakage_ua           the controller's library leakage at ff 100 C 1.95 V, in uA at that supply
+  leakage_seq_ua       the part of it in registers (the flip-flops alone)
+  power_mw             the controller's total library power at tt 25 C 1.80 V (vectorless)
 
 Inputs (paths relative to the flow's WORK_HOME unless given):
   logs/.../5_2_route.log       the detailed router's log: its last violation count and the last
@@ -279,14 +280,14 @@ def main(argv=None):
     print(f"* routing: {f['drc']} DRC violations, {f['antenna']} antenna nets")
     for c in CORNERS:
         print(f"* {c}: setup {s[c]['max']:.3f} ns, hold {s[c]['min']:.3f} ns")
-    print(f"* leakage at {f['leak_volts']:.2f} V (ff 100 C): all cells; flow.leakage_seq_ua: flip-flops")
-    print(f"flow.violations = {f['violations']}")
-    print(f"flow.slack_slow_ns = {f['slack_slow_ns']:.3f}")
-    print(f"flow.slack_fast_ns = {f['slack_fast_ns']:.3f}")
-    print(f"flow.derate_pct = {round(f['derate_pct'], 3):g}")
-    print(f"flow.leakage_ua = {f['leakage_ua']:.3f}")
-    print(f"flow.leakage_seq_ua = {f['leakage_seq_ua']:.3f}")
-    print(f"flow.power_mw = {f['power_mw']:.4f}")
+    print(f"* leakage at {f['leak_volts']:.2f} V (ff 100 C): leakage_ua: all cells; leakage_seq_ua: flip-flops")
+    print(f"violations = {f['violations']}")
+    print(f"slack_slow_ns = {f['slack_slow_ns']:.3f}")
+    print(f"slack_fast_ns = {f['slack_fast_ns']:.3f}")
+    print(f"derate_pct = {round(f['derate_pct'], 3):g}")
+    print(f"leakage_ua = {f['leakage_ua']:.3f}")
+    print(f"leakage_seq_ua = {f['leakage_seq_ua']:.3f}")
+    print(f"power_mw = {f['power_mw']:.4f}")
     return 0
 
 

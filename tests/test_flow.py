@@ -279,13 +279,13 @@ def test_run_known_answer(tmp_path):
 def test_main_prints_figures(tmp_path, capsys):
     assert flow.main(make_run(tmp_path)) == 0
     out = capsys.readouterr().out.splitlines()
-    figs = dict(l.split(" = ") for l in out if l.startswith("flow."))
-    assert figs["flow.violations"] == "0"
-    assert figs["flow.slack_slow_ns"] == "0.450"
-    assert figs["flow.slack_fast_ns"] == "0.150"
-    assert figs["flow.derate_pct"] == "5"
-    assert figs["flow.leakage_ua"] == "1.000"
-    assert figs["flow.power_mw"] == "0.4850"
+    figs = dict(l.split(" = ") for l in out if " = " in l and not l.startswith("*"))
+    assert figs["violations"] == "0"
+    assert figs["slack_slow_ns"] == "0.450"
+    assert figs["slack_fast_ns"] == "0.150"
+    assert figs["derate_pct"] == "5"
+    assert figs["leakage_ua"] == "1.000"
+    assert figs["power_mw"] == "0.4850"
 
 
 @pytest.mark.parametrize("missing", ["logs/sky130hd/sirdop_ctrl/base/5_2_route.log",

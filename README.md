@@ -60,7 +60,9 @@ curves and the model's figures are not built yet.
 | comp_offset_lsb (printed, 30 seeds at tt) | comp_offset.offset_lsb | -0.23 to +0.19 LSB | | tt only | schematic |
 | dac_zero_lsb (printed, 30 seeds at tt) | dac_zero.zero_lsb | -2.19 to +4.47 LSB | | tt only | schematic |
 | suppression_mismatch, model_agreement, doppler_snr | model, agreement | not built | | pending | model |
-| logic_*, flow_*, register_leakage | logic, flow | not built | | pending | |
+| logic_* | logic | not built | | pending | |
+| flow_violations (<= 0), flow_slack_slow, flow_slack_fast (>= 0 ns), flow_derate (>= 5 %) | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns, flow.derate_pct | 0; 0.400 ns (slow); 0.180 ns (fast, at 1.95 V); 5 % | 0.180 ns (fast) | one flow run, no SPICE corner (the bench flow by `signoff sim`, not yet in a CI run; doc/design.md) | routed controller |
+| register_leakage (stretch, printed) | flow.leakage_ua | 5.59 uA (ff 100 C 1.95 V) | | as above | routed controller |
 
 Printed beside the rows by the same run (system deck): the pilot echo's gain at the acquired codes
 0.94 / 0.85 / 0.96 / 1.00 (the suppression is referred back through it), the held nodes 8-16 mV from
@@ -77,12 +79,14 @@ over 30 seeds, `doc/records.md`.
 ## Set-up
 
 From the repository root, on a machine with ngspice 45 (d_cosim), Verilator, Icarus Verilog, Magic,
-KLayout, Netgen, the sky130A kit under `$PDK_ROOT` and `signoff`:
+KLayout, Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (OpenROAD, Yosys with its slang front
+end), the sky130A kit under `$PDK_ROOT` and `signoff`:
 
 ```
 make build         # the controller for the co-simulation, the drawn LNA and its extraction
 make test          # the controller's self-checking Icarus bench and the pytest cases
 make system        # the whole channel at tt (system deck, one thread)
+make flow          # the controller through the stock OpenROAD flow (one core, ~11 minutes)
 make crossed       # records: every block's shortest bench at the crossed corners
 make -j4 records   # records: system deck under three seeds, no-clutter and zero-charge acquisitions
 ```
@@ -106,6 +110,8 @@ list, which is not a sign-off.
 - `layout/` the LNA's layout script (`sirdop_lna.py`), its picture generator, the finger merge of
   its extraction; `doc/lna_layout.png` is the picture.
 - `rtl/` the controller (`sirdop_ctrl.sv`), its co-simulation wrapper and its Icarus bench.
+- `flow/` the controller's OpenROAD flow on sky130hd: `config.mk`, `constraint.sdc`, `run.sh` (the
+  bench flow), the per-corner and power reports (`corners.tcl`, `power.tcl`); `sirdop/flow.py` reads them.
 - `benches/` plain ngspice decks (`channel.inc`: the channel with its controller, for the
   whole-channel decks); `sirdop/` the measurements (suppression and wake-up, noise, DNL, loop
   margins, the no-clutter residue) with their tests in `tests/`; `tests/faults/` the planted faults.

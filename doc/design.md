@@ -244,6 +244,73 @@ t[i] = 1 for i < code[9:6]; b = code[5:0]; the DAC's Thevenin voltage is VDD x c
 Tracking between ensembles is not built yet: after a search the codes stay frozen until the next
 acquisition.
 
+## Controller flow (flow/)
+
+The controller goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts at `$FLOW_HOME`,
+platform sky130hd, sky130_fd_sc_hd) by one script, `flow/run.sh`: the bench `flow` of
+`signoff/sirdop.toml`, and `make flow` by hand (files under `build/flow`). It synthesises whatever
+`rtl/sirdop_ctrl.sv` holds at run time (Yosys with its built-in slang front end), then floorplan,
+placement, clock tree, global and detailed routing, fill and the flow's final report on the
+extracted parasitics; one OpenROAD session of its own (`flow/power.tcl`) then reads the routed
+block at two more Liberty views for power. `sirdop/flow.py` reads the reports and prints the
+figures (tests in `tests/test_flow.py`); a missing report or a line it cannot read stops the bench.
+
+Set-up (`flow/config.mk`):
+- CORNERS = slow fast. Slow: ss, 100 C, 1.60 V (the channel's 1.62 V minimum, rounded down to the
+  kit's view). Fast: ff, -40 C, 1.95 V. The kit has no faster view: the channel's 1.98 V maximum is
+  30 mV above the fast Liberty, so the fast slack is timed at 1.95 V. Setup and hold are repaired at
+  both, hold with 0.1 ns to spare. Synthesis maps at the platform's typical view.
+- A fixed die of 220 x 220 um with a 200 x 200 um core, placement density 0.60 (the platform's
+  default, which the stock gcd example keeps): the controller as it stands fills a quarter of the
+  core, which leaves room for tracking. No file names a cell count.
+- Port buffers are buf_2: the stock choice was the delay cell clkdlybuf4s15_1 (0.6 ns into the
+  line's 22 fF at the slow Liberty), which the footprint-matched sizer cannot replace (notes, F1).
+- ABC's period is given in ps (the stock flow would read the SDC's 31.25 as picoseconds).
+- Per-corner timing: the flow's own final report gives the worst over both corners; `flow/corners.tcl`
+  runs inside that same session (POST_FINAL_REPORT_TCL) and writes each corner's worst slack of every
+  path group, the worst paths in full, and the constraints as the timer then holds them.
+
+Constraints (`flow/constraint.sdc`), all in the flow's SDC and carried through every stage:
+
+| constraint | value | why |
+|---|---|---|
+| clock clk | 31.25 ns (32 MHz) | the master clock |
+| derate | early 0.95, late 1.05 on every cell and net delay, clock and data | on-chip variation, 5 % |
+| output load | 22 fF on every output | an AFE line buffer's input (buf_1, 2.06-2.16 fF in the kit's ss, tt and ff views) and ~200 um of wire at 0.1 fF/um (the AFE top's estimate) |
+| output delay | max 28.25 ns (lines valid at the macro's edge 3 ns after the clock edge), min 0 | the AFE times its phases in whole clocks; the comparator budget below counts on comp_clk by then |
+| cmp_q input delay | max 9.5 ns, min 0.5 ns | comp_clk out by 3 ns + the AFE's buf_1 on comp_clk 0.55 ns + the StrongARM's 5 ns decision + the latch output back through buf_1 0.55 ns + 0.4 ns of wire RC; earliest: two buffers of 0.15 ns at ff and a 0.2 ns decision (cmp_q only moves after comp_clk rises) |
+| rst_n, acquire, pd_req | max delay 10 ns from the pin, no hold check | asynchronous levels into two-flop synchronisers: the first flop may go metastable and the second resolves it over a period (a timed reg-to-reg path); the bound keeps the pin's edge within a third of a period of the first flop, so the documented latencies hold from the pin within a clock. rst_n's assertion through the synchroniser's clear arc is not timed (the timer's default): it needs no clock |
+| drivers | buf_4 on clk and the host's levels, buf_1 on cmp_q | the chip's buffers; the AFE's line buffer |
+
+Figures (bench `flow`, `signoff sim signoff/sirdop.toml flow -j 1`, RTL of the loop controller
+without tracking; routed, extracted parasitics):
+
+| figure | value | row |
+|---|---|---|
+| flow.violations | 0 (router: 0 DRC; last antenna check: 0 nets) | flow_violations (at most 0): met |
+| flow.slack_slow_ns | 0.400 ns: hold (removal of wake_cnt after rst_sync) 0.40 ns, setup 0.56 ns (lines_q -> buf_rst, the 3 ns output budget) | flow_slack_slow (at least 0): met |
+| flow.slack_fast_ns | 0.180 ns: hold (the same removal) 0.18 ns, setup 2.16 ns; at 1.95 V, 30 mV below the channel's maximum | flow_slack_fast (at least 0): met |
+| flow.derate_pct | 5 (read from the constraints the timer held in the final report session) | flow_derate (at least 5): met |
+| flow.leakage_ua | 5.59 uA at ff 100 C 1.95 V (flip-flops 3.18 uA, flow.leakage_seq_ua) | register_leakage (stretch, printed) |
+| flow.power_mw | 0.474 mW at tt 1.80 V, vectorless | none (printed beside the analog power) |
+
+The run took 10.5 minutes on one core with the machine's load near 5 (the bench's limit is 40
+minutes). The block: 176 flip-flops and 687 other cells (86 of them repair buffers, 20 clock
+buffers), 9583 um2, 24 % of the core. The routed block, from that run's final report
+(downscaled):
+
+![routed controller](ctrl_layout.png)
+
+The leakage is the controller's whole library leakage at ff, 100 C, 1.95 V (the kit's fast-hot
+view; 100 C is 30 C above the channel's range, so the figure is high): it is reported beside the
+analog blocks' power-down current (system.pd_current_ua, 0.022 uA at ff_hot in the CI run of the
+README) because the controller stays powered in PD to keep the codes. It is some 250 times the
+analog PD current and above the 2 uA that the analog blocks are allowed; most of it is in the
+flip-flops. The power is vectorless
+(the timer's default activity on inputs, the clock at its period), at tt 1.80 V: above the
+architecture's 0.3 mW for the controller, almost all of it the clock tree and the flip-flops' clock
+pins (notes, F3).
+
 ## The system deck (benches/system.sp, sirdop/system.py)
 
 A BVD transducer whose EMF puts 200 mVpk of

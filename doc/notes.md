@@ -377,3 +377,29 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   configurations simulate that netlist (`extracted`; signoff checks it against the schematic and
   Magic's capacitance). Runs: the LNA loop at tt 80.1 against 80.0 deg unmerged, noise 77.05 dB
   both (the 400/1 pair then); the whole deck at tt 646 s of CPU.
+
+## Controller flow (flow/, sirdop/flow.py)
+
+- **F1. A delay cell as every port's buffer.** Symptom: the slow corner's worst setup slack was
+  0.28 ns, on the output path lines_q -> buf_rst, where 0.60 ns sat in one cell. Cause: the stock
+  flow's port buffering picked sky130_fd_sc_hd__clkdlybuf4s15_1 for all 54 ports, and the sizer,
+  held to the cell's footprint, cannot turn it into a buffer. Fix: BUFFER_PORTS_ARGS =
+  -buffer_cell sky130_fd_sc_hd__buf_2 (0.33 ns on the same path; slack 0.56 ns). Runs: `flow/run.sh`
+  by hand, then the bench flow (`signoff sim`).
+- **F2. A bound from a pin with no clock times nothing into a D input.** Symptom: with only
+  set_max_delay -from rst_n acquire pd_req, check_setup listed in_sync[0] and in_sync[2] (acquire's
+  and pd_req's first flops) as unconstrained endpoints; only rst_n's path to its flops' reset pins
+  was timed. Cause: the timer starts no path at a pin that has no input delay. Fix: an input delay
+  of 0 on those pins, relative to clk, so the 10 ns bound applies (-ignore_clock_latency: counted
+  from the pin) and the hold check is cut. Run: a scratch timing session on the first routed
+  database with the revised SDC.
+- **F3. The controller's power is above its budget.** Symptom: 0.47 mW at tt 1.80 V (vectorless,
+  `power_mw`) against the architecture's 0.3 mW; 5.6 uA of leakage at ff 100 C 1.95 V
+  (`leakage_ua`) beside 0.022 uA for the analog blocks in PD. Cause: about 190 flip-flops clocked
+  at 32 MHz on every edge: the clock tree and the flip-flops' clock pins take ~95 % of the power,
+  the flip-flops ~57 % of the leakage. Not fixed (the RTL is as it stands): gating the clock of the
+  eight codes, which change only at a commit, is the obvious cut. Run: the bench flow.
+- **F4. Figures printed under the bench's name were not read.** Symptom: signoff printed "no line
+  'name = number' was printed" for a run that had printed flow.violations = 0 and the rest. Cause:
+  signoff reads NAME = number and names the figure BENCH.NAME itself. Fix: the reader prints
+  violations = 0 and so on. Run: the bench flow, first run.

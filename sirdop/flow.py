@@ -19,7 +19,8 @@ Inputs (paths relative to the flow's WORK_HOME unless given):
   logs/.../5_2_route.log       the detailed router's log: its last violation count and the last
                                antenna check
   reports/.../5_route_drc.rpt  the router's violation list (must agree with the log)
-  reports/.../6_corners.rpt    per-corner worst slack from the final report session (flow/corners.tcl)
+  reports/.../6_corners.rpt    the timer's check of the constraints (must be clean) and per-corner
+                               worst slack from the final report session (flow/corners.tcl)
   reports/.../6_corners.sdc    the constraints as the timer held them in that session
   power.rpt                    report_power at the leakage and typical views (flow/power.tcl)
 
@@ -137,6 +138,19 @@ def corner_slacks(text, corners=CORNERS):
     return found
 
 
+def setup_check(text):
+    """The timer's check_setup section of flow/corners.tcl's report must be there and empty."""
+    start = text.find("Setup check:")
+    end = text.find("End of setup check")
+    if start < 0 or end < start:
+        raise FlowReportError("corner report: no check of the constraints")
+    body = text[start + len("Setup check:"):end].strip()
+    if body:
+        first = body.splitlines()[0].strip()
+        raise FlowReportError(f"corner report: the constraints leave paths out ({first}); "
+                              "the slacks would not cover them")
+
+
 def worst_slack(slacks):
     """The worse of the setup and hold slack at one corner."""
     return min(slacks["max"], slacks["min"])
@@ -244,7 +258,9 @@ def figures(work, power_rpt, leak_lib):
     reports = os.path.join(work, "reports", PLATFORM_PATH)
     drc, antenna = route_violations(_read(os.path.join(logs, "5_2_route.log"), "route log"),
                                     _read(os.path.join(reports, "5_route_drc.rpt"), "route DRC report"))
-    slacks = corner_slacks(_read(os.path.join(reports, "6_corners.rpt"), "corner report"))
+    corners_rpt = _read(os.path.join(reports, "6_corners.rpt"), "corner report")
+    setup_check(corners_rpt)
+    slacks = corner_slacks(corners_rpt)
     derate = derate_pct(_read(os.path.join(reports, "6_corners.sdc"), "SDC of the corner report"))
     power = power_tables(_read(power_rpt, "power report"))
     volts = liberty_voltage(_read(leak_lib, "leakage Liberty"))

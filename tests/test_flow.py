@@ -34,8 +34,8 @@ def corner_block(corner, check, rows):
             f"--------------------------------------------\n{body}\nEnd of check\n")
 
 
-def corners_report(slow_max, slow_min, fast_max, fast_min):
-    text = (corner_block("slow", "max", slow_max) + corner_block("slow", "min", slow_min)
+def corners_report(slow_max, slow_min, fast_max, fast_min, setup=""):
+    text = ("Setup check:\n" + setup + "End of setup check\n" + corner_block("slow", "max", slow_max) + corner_block("slow", "min", slow_min)
             + corner_block("fast", "max", fast_max) + corner_block("fast", "min", fast_min))
     # full paths follow in the real report; their "Corner:" lines are not blocks
     return text + "\nWorst paths: slow max\nStartpoint: x\nCorner: slow\n  0.28   slack (MET)\n"
@@ -115,6 +115,23 @@ def test_corner_worst_group_both_orders():
         s = flow.corner_slacks(text)
         assert s["slow"] == {"max": 0.28, "min": 0.67}
         assert s["fast"] == {"max": 2.05, "min": 0.15}
+
+
+def test_clean_setup_check():
+    flow.setup_check(corners_report([("clk", "1")], [("clk", "1")], [("clk", "1")], [("clk", "1")]))
+
+
+def test_unconstrained_endpoint_fails():
+    text = corners_report([("clk", "1")], [("clk", "1")], [("clk", "1")], [("clk", "1")],
+                          setup="Warning: There are 2 unconstrained endpoints.\n  in_sync[0]/D\n")
+    with pytest.raises(FlowReportError, match="unconstrained endpoints"):
+        flow.setup_check(text)
+
+
+def test_missing_setup_check_fails():
+    text = corners_report([("clk", "1")], [("clk", "1")], [("clk", "1")], [("clk", "1")])
+    with pytest.raises(FlowReportError, match="no check"):
+        flow.setup_check(text[text.index("End of setup check") + 20:])
 
 
 def test_worst_of_setup_and_hold_both_orders():
@@ -303,6 +320,16 @@ def test_missing_report_fails(tmp_path, missing):
 def test_missing_power_report_fails(tmp_path):
     args = make_run(tmp_path)
     os.remove(args[1])
+    assert flow.main(args) == 1
+
+
+def test_run_with_unconstrained_endpoint_fails(tmp_path):
+    args = make_run(tmp_path)
+    rpt = os.path.join(args[0], "reports", flow.PLATFORM_PATH, "6_corners.rpt")
+    with open(rpt) as f:
+        text = f.read()
+    with open(rpt, "w") as f:
+        f.write(text.replace("Setup check:\n", "Setup check:\nWarning: There are 1 unconstrained endpoints.\n"))
     assert flow.main(args) == 1
 
 

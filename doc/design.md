@@ -267,8 +267,11 @@ Set-up (`flow/config.mk`):
   line's 22 fF at the slow Liberty), which the footprint-matched sizer cannot replace (notes, F1).
 - ABC's period is given in ps (the stock flow would read the SDC's 31.25 as picoseconds).
 - Per-corner timing: the flow's own final report gives the worst over both corners; `flow/corners.tcl`
-  runs inside that same session (POST_FINAL_REPORT_TCL) and writes each corner's worst slack of every
-  path group, the worst paths in full, and the constraints as the timer then holds them.
+  runs inside that same session (POST_FINAL_REPORT_TCL) and writes the timer's check of the
+  constraints (an unconstrained endpoint, a pin without input or output delay or an unclocked
+  register fails the bench: the slacks would not cover it), each corner's worst slack of every path
+  group, the worst paths in full, and the constraints as the timer then holds them, from which the
+  derate is read back.
 
 Constraints (`flow/constraint.sdc`), all in the flow's SDC and carried through every stage:
 

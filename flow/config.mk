@@ -25,9 +25,10 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Small fixed die: room for the controller as it grows (tracking), pins on all four sides.
-export DIE_AREA  = 0 0 220 220
-export CORE_AREA = 10 10 210 210
+# Small fixed die: room for the controller as it grows (with tracking it is ~22000 um2 of cells,
+# under a third of the core), pins on all four sides.
+export DIE_AREA  = 0 0 300 300
+export CORE_AREA = 10 10 290 290
 # Placement density as the stock gcd example: the platform's default
 export PLACE_DENSITY = 0.60
 

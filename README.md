@@ -61,8 +61,8 @@ curves and the model's figures are not built yet.
 | dac_zero_lsb (printed, 30 seeds at tt) | dac_zero.zero_lsb | -2.19 to +4.47 LSB | | tt only | schematic |
 | suppression_mismatch, model_agreement, doppler_snr | model, agreement | not built | | pending | model |
 | logic_* | logic | not built | | pending | |
-| flow_violations (<= 0), flow_slack_slow, flow_slack_fast (>= 0 ns), flow_derate (>= 5 %) | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns, flow.derate_pct | 0; 0.400 ns (slow); 0.180 ns (fast, at 1.95 V); 5 % | 0.180 ns (fast) | one flow run, no SPICE corner (the bench flow by `signoff sim`, not yet in a CI run; doc/design.md) | routed controller |
-| register_leakage (stretch, printed) | flow.leakage_ua | 5.59 uA (ff 100 C 1.95 V) | | as above | routed controller |
+| flow_violations (<= 0), flow_slack_slow, flow_slack_fast (>= 0 ns), flow_derate (>= 5 %) | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns, flow.derate_pct | 0; 0.340 ns (slow); 0.150 ns (fast, at 1.95 V); 5 % | 0.150 ns (fast) | one flow run, no SPICE corner (the bench flow by `signoff sim`, not yet in a CI run; doc/design.md) | routed controller |
+| register_leakage (stretch, printed) | flow.leakage_ua | 5.64 uA (ff 100 C 1.95 V) | | as above | routed controller |
 
 Printed beside the rows by the same run (system deck): the pilot echo's gain at the acquired codes
 0.94 / 0.85 / 0.96 / 1.00 (the suppression is referred back through it), the held nodes 8-16 mV from

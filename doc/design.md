@@ -260,9 +260,10 @@ Set-up (`flow/config.mk`):
   kit's view). Fast: ff, -40 C, 1.95 V. The kit has no faster view: the channel's 1.98 V maximum is
   30 mV above the fast Liberty, so the fast slack is timed at 1.95 V. Setup and hold are repaired at
   both, hold with 0.1 ns to spare. Synthesis maps at the platform's typical view.
-- A fixed die of 220 x 220 um with a 200 x 200 um core, placement density 0.60 (the platform's
-  default, which the stock gcd example keeps): the controller as it stands fills a quarter of the
-  core, which leaves room for tracking. No file names a cell count.
+- A fixed die of 300 x 300 um with a 280 x 280 um core, placement density 0.60 (the platform's
+  default, which the stock gcd example keeps). The controller without tracking is ~9600 um2 of
+  cells, with tracking ~22000 um2 (57 % of a 200 x 200 um core, which the first die had: too full
+  to leave room for more); under a third of this core. No file names a cell count.
 - Port buffers are buf_2: the stock choice was the delay cell clkdlybuf4s15_1 (0.6 ns into the
   line's 22 fF at the slow Liberty), which the footprint-matched sizer cannot replace (notes, F1).
 - ABC's period is given in ps (the stock flow would read the SDC's 31.25 as picoseconds).
@@ -280,8 +281,8 @@ Constraints (`flow/constraint.sdc`), all in the flow's SDC and carried through e
 | clock clk | 31.25 ns (32 MHz) | the master clock |
 | derate | early 0.95, late 1.05 on every cell and net delay, clock and data | on-chip variation, 5 % |
 | output load | 22 fF on every output | an AFE line buffer's input (buf_1, 2.06-2.16 fF in the kit's ss, tt and ff views) and ~200 um of wire at 0.1 fF/um (the AFE top's estimate) |
-| output delay | max 28.25 ns (lines valid at the macro's edge 3 ns after the clock edge), min 0 | the AFE times its phases in whole clocks; the comparator budget below counts on comp_clk by then |
-| cmp_q input delay | max 9.5 ns, min 0.5 ns | comp_clk out by 3 ns + the AFE's buf_1 on comp_clk 0.55 ns + the StrongARM's 5 ns decision + the latch output back through buf_1 0.55 ns + 0.4 ns of wire RC; earliest: two buffers of 0.15 ns at ff and a 0.2 ns decision (cmp_q only moves after comp_clk rises) |
+| output delay | max 25.0 ns (every line valid at the macro's edge 6.25 ns, 20 % of the period, after the clock edge), min 0 | the AFE has no clock of its own: all lines come from one output register, so a later edge shifts every phase alike (tx_trig too); the one relation that must close within a clock is the comparator loop, and the period is split between the way out (20 %) and the comparator with the logic behind cmp_q (notes, F5) |
+| cmp_q input delay | max 12.75 ns, min 0.5 ns | comp_clk out by 6.25 ns + the AFE's buf_1 on comp_clk 0.55 ns + the StrongARM's 5 ns decision + the latch output back through buf_1 0.55 ns + 0.4 ns of wire RC, leaving 18.5 ns for the logic behind cmp_q; earliest: two buffers of 0.15 ns at ff and a 0.2 ns decision (cmp_q only moves after comp_clk rises) |
 | rst_n, acquire, pd_req | max delay 10 ns from the pin, no hold check | asynchronous levels into two-flop synchronisers: the first flop may go metastable and the second resolves it over a period (a timed reg-to-reg path); the bound keeps the pin's edge within a third of a period of the first flop, so the documented latencies hold from the pin within a clock. rst_n's assertion through the synchroniser's clear arc is not timed (the timer's default): it needs no clock |
 | drivers | buf_4 on clk and the host's levels, buf_1 on cmp_q | the chip's buffers; the AFE's line buffer |
 
@@ -291,15 +292,15 @@ without tracking; routed, extracted parasitics):
 | figure | value | row |
 |---|---|---|
 | flow.violations | 0 (router: 0 DRC; last antenna check: 0 nets) | flow_violations (at most 0): met |
-| flow.slack_slow_ns | 0.400 ns: hold (removal of wake_cnt after rst_sync) 0.40 ns, setup 0.56 ns (lines_q -> buf_rst, the 3 ns output budget) | flow_slack_slow (at least 0): met |
-| flow.slack_fast_ns | 0.180 ns: hold (the same removal) 0.18 ns, setup 2.16 ns; at 1.95 V, 30 mV below the channel's maximum | flow_slack_fast (at least 0): met |
+| flow.slack_slow_ns | 0.340 ns: hold (removal of wake_cnt after rst_sync) 0.34 ns; setup 3.79 ns (lines_q -> lna_rst, the output budget) | flow_slack_slow (at least 0): met |
+| flow.slack_fast_ns | 0.150 ns: hold (removal of in_sync after rst_sync) 0.15 ns; setup 5.41 ns; at 1.95 V, 30 mV below the channel's maximum | flow_slack_fast (at least 0): met |
 | flow.derate_pct | 5 (read from the constraints the timer held in the final report session) | flow_derate (at least 5): met |
-| flow.leakage_ua | 5.59 uA at ff 100 C 1.95 V (flip-flops 3.18 uA, flow.leakage_seq_ua) | register_leakage (stretch, printed) |
-| flow.power_mw | 0.474 mW at tt 1.80 V, vectorless | none (printed beside the analog power) |
+| flow.leakage_ua | 5.64 uA at ff 100 C 1.95 V (flip-flops 3.18 uA, flow.leakage_seq_ua) | register_leakage (stretch, printed) |
+| flow.power_mw | 0.482 mW at tt 1.80 V, vectorless | none (printed beside the analog power) |
 
-The run took 10.5 minutes on one core with the machine's load near 5 (the bench's limit is 40
-minutes). The block: 176 flip-flops and 687 other cells (86 of them repair buffers, 20 clock
-buffers), 9583 um2, 24 % of the core. The routed block, from that run's final report
+The run took 11.1 minutes on one core with the machine's load between 2.5 and 8 (the bench's
+limit is 40 minutes). The block: 176 flip-flops and 689 other cells (90 of them repair buffers, 18
+clock buffers), 10277 um2, 13 % of the core. The routed block, from that run's final report
 (downscaled):
 
 ![routed controller](ctrl_layout.png)

@@ -393,13 +393,25 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   of 0 on those pins, relative to clk, so the 10 ns bound applies (-ignore_clock_latency: counted
   from the pin) and the hold check is cut. Run: a scratch timing session on the first routed
   database with the revised SDC.
-- **F3. The controller's power is above its budget.** Symptom: 0.47 mW at tt 1.80 V (vectorless,
+- **F3. The controller's power is above its budget.** Symptom: 0.47-0.48 mW at tt 1.80 V (vectorless,
   `power_mw`) against the architecture's 0.3 mW; 5.6 uA of leakage at ff 100 C 1.95 V
-  (`leakage_ua`) beside 0.022 uA for the analog blocks in PD. Cause: about 190 flip-flops clocked
-  at 32 MHz on every edge: the clock tree and the flip-flops' clock pins take ~95 % of the power,
+  (`leakage_ua`) beside 0.022 uA for the analog blocks in PD. Cause: 176 flip-flops clocked at
+  32 MHz on every edge: the clock tree and the flip-flops' clock pins take ~95 % of the power,
   the flip-flops ~57 % of the leakage. Not fixed (the RTL is as it stands): gating the clock of the
   eight codes, which change only at a commit, is the obvious cut. Run: the bench flow.
 - **F4. Figures printed under the bench's name were not read.** Symptom: signoff printed "no line
   'name = number' was printed" for a run that had printed flow.violations = 0 and the rest. Cause:
   signoff reads NAME = number and names the figure BENCH.NAME itself. Fix: the reader prints
   violations = 0 and so on. Run: the bench flow, first run.
+- **F5. An output budget with no requirement behind it.** Symptom: with the controller's tracking
+  RTL the slow corner's setup slack after the clock tree was 0.14 ns, on every line against a
+  3 ns output budget (clock tree 1.36 ns, a set flip-flop's 1.17 ns, the port buffer 0.33 ns);
+  repair held to the cells' footprints could not upsize the flip-flops. Cause: the first SDC gave
+  the lines 3 ns "so that the AFE's phases line up with the clock", but the AFE has no clock of its
+  own: every line leaves the one output register, so a later edge shifts every phase alike, and the
+  only relation that must close within a clock is the comparator loop (comp_clk out, decision,
+  cmp_q back into the decision registers). Fix: the period is split for that loop, 20 % to the way
+  out (output delay 25.0 ns) and the rest to the comparator (cmp_q input delay 12.75 ns = 6.25 +
+  0.55 + 5 + 0.55 + 0.4) and the logic behind it. The skew between lines at one corner (flip-flop
+  types and tree, a few hundred ps) is not a timing check of the flow. Runs: a scratch copy of the
+  project with the tracking RTL through flow/run.sh (the 220 um die, then the 300 um die).

@@ -39,7 +39,7 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # Per-corner timing of the routed design, inside the flow's final report session
 export POST_FINAL_REPORT_TCL = $(SIRDOP_ROOT)/flow/corners.tcl
 
-# Hold repaired with 100 ps to spare at the fast Liberty (the flow's last slack may differ
-# from a fresh timing run by some tens of ps)
+# Hold repaired with 100 ps to spare at the fast Liberty: a margin for what routing and
+# extraction change after the last repair
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100

@@ -21,7 +21,7 @@ TYP_LIB=$LIBS/sky130_fd_sc_hd__tt_025C_1v80.lib
 rm -rf "$WORK"
 mkdir -p "$WORK"
 
-# One core unless told otherwise: the machine's cores are shared with the simulations.
+# One core unless FLOW_CORES says otherwise: the machine's cores are shared with the simulations.
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" \
      NUM_CORES="${FLOW_CORES:-1}" finish > "$OUT/flow.log" 2>&1; then
   echo "flow: the stock flow stopped; the end of $OUT/flow.log:" >&2

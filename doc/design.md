@@ -298,12 +298,18 @@ without tracking; routed, extracted parasitics):
 | flow.leakage_ua | 5.64 uA at ff 100 C 1.95 V (flip-flops 3.18 uA, flow.leakage_seq_ua) | register_leakage (stretch, printed) |
 | flow.power_mw | 0.482 mW at tt 1.80 V, vectorless | none (printed beside the analog power) |
 
-The run took 11.1 minutes on one core with the machine's load between 2.5 and 8 (the bench's
-limit is 40 minutes). The block: 176 flip-flops and 689 other cells (90 of them repair buffers, 18
+The run took 11.1 minutes on one core with the machine's load between 2.5 and 8. The block: 176 flip-flops and 689 other cells (90 of them repair buffers, 18
 clock buffers), 10277 um2, 13 % of the core. The routed block, from that run's final report
 (downscaled):
 
 ![routed controller](ctrl_layout.png)
+
+The controller with tracking between ensembles (rtl/sirdop_ctrl.sv of commit 510a803, three more
+outputs) went through the same script and settings in a scratch copy of the project: violations 0,
+slack_slow_ns 0.380 (hold; setup 3.53 ns), slack_fast_ns 0.180 (hold; setup 5.30 ns), derate_pct 5,
+leakage_ua 12.9 (flip-flops 6.0), power_mw 0.99; 330 flip-flops, 24806 um2 of cells, 32 % of the
+core. It took 31.2 minutes on one core (detailed routing 23 of them), so the bench's limit is 75
+minutes; `FLOW_CORES=N` gives the flow N threads where the machine has them.
 
 The leakage is the controller's whole library leakage at ff, 100 C, 1.95 V (the kit's fast-hot
 view; 100 C is 30 C above the channel's range, so the figure is high): it is reported beside the

@@ -398,7 +398,8 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   (`leakage_ua`) beside 0.022 uA for the analog blocks in PD. Cause: 176 flip-flops clocked at
   32 MHz on every edge: the clock tree and the flip-flops' clock pins take ~95 % of the power,
   the flip-flops ~57 % of the leakage. Not fixed (the RTL is as it stands): gating the clock of the
-  eight codes, which change only at a commit, is the obvious cut. Run: the bench flow.
+  eight codes, which change only at a commit, is the obvious cut. With tracking (330 flip-flops)
+  the figures are 0.99 mW and 12.9 uA. Runs: the bench flow; a scratch copy with the tracking RTL.
 - **F4. Figures printed under the bench's name were not read.** Symptom: signoff printed "no line
   'name = number' was printed" for a run that had printed flow.violations = 0 and the rest. Cause:
   signoff reads NAME = number and names the figure BENCH.NAME itself. Fix: the reader prints
@@ -415,3 +416,11 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   0.55 + 5 + 0.55 + 0.4) and the logic behind it. The skew between lines at one corner (flip-flop
   types and tree, a few hundred ps) is not a timing check of the flow. Runs: a scratch copy of the
   project with the tracking RTL through flow/run.sh (the 220 um die, then the 300 um die).
+- **F6. Detailed routing dominates the flow's time.** Symptom: the controller with tracking took
+  31.2 minutes on one core, 23 of them in detailed routing (1639 violations after the first pass,
+  about 4.5 minutes a pass until they fall, and 4.5 minutes of pin access in each of global and
+  detailed routing), against 11 minutes for the controller without tracking. Cause: the router's
+  passes run on one thread; global congestion is low (met1 45 %, no overflow), so the violations
+  are local, at the cells' pins at the placement density of 0.60. Not changed: the bench's limit is
+  75 minutes, and FLOW_CORES gives the flow more threads where the machine has them. Run: the
+  scratch copy with the tracking RTL.

@@ -420,7 +420,7 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   31.2 minutes on one core, 23 of them in detailed routing (1639 violations after the first pass,
   about 4.5 minutes a pass until they fall, and 4.5 minutes of pin access in each of global and
   detailed routing), against 11 minutes for the controller without tracking. Cause: the router's
-  passes run on one thread; global congestion is low (met1 45 %, no overflow), so the violations
+  passes run on one thread; global congestion is low (met1 22 %, no overflow), so the violations
   are local, at the cells' pins at the placement density of 0.60. Not changed: the bench's limit is
   75 minutes, and FLOW_CORES gives the flow more threads where the machine has them. Run: the
   scratch copy with the tracking RTL.

@@ -4,8 +4,8 @@
 #   make test      pytest and the controller's self-checking Icarus bench
 #   make signoff   signoff run on every configuration in signoff/ (last line decides)
 #   make system    the whole channel at tt (system deck, one thread)
-#   make flow      the controller through the kit's stock OpenROAD flow (flow/run.sh, one core,
-#                  about 12 minutes; files under build/flow)
+#   make flow      the controller through the kit's stock OpenROAD flow (flow/run.sh, one core
+#                  unless FLOW_CORES=N: 11 minutes without tracking, 31 with; files under build/flow)
 # Records too long for CI (outside signoff/, results written into doc/ by hand, failures too):
 #   make crossed   every block's shortest bench at the crossed corners of records/crossed.toml
 #   make -j4 records   the system deck at tt under three fixed mismatch seeds, the no-clutter and

@@ -86,7 +86,7 @@ end), the sky130A kit under `$PDK_ROOT` and `signoff`:
 make build         # the controller for the co-simulation, the drawn LNA and its extraction
 make test          # the controller's self-checking Icarus bench and the pytest cases
 make system        # the whole channel at tt (system deck, one thread)
-make flow          # the controller through the stock OpenROAD flow (one core, ~11 minutes)
+make flow          # the controller through the stock OpenROAD flow (one core: 11-31 minutes)
 make crossed       # records: every block's shortest bench at the crossed corners
 make -j4 records   # records: system deck under three seeds, no-clutter and zero-charge acquisitions
 ```

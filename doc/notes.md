@@ -399,3 +399,50 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   Cause: sirdop/doppler.py set the tone against the noise of the whole band (all 63 bins), which is
   the per-cycle SNR, not the ensemble's. Fix: tone against one bin's noise, so the ensemble's
   coherent gain (x 64) counts, as the plan's estimate does (tests/test_doppler.py holds both).
+
+## Controller flow (flow/, sirdop/flow.py)
+
+- **F1. A delay cell as every port's buffer.** Symptom: the slow corner's worst setup slack was
+  0.28 ns, on the output path lines_q -> buf_rst, where 0.60 ns sat in one cell. Cause: the stock
+  flow's port buffering picked sky130_fd_sc_hd__clkdlybuf4s15_1 for all 54 ports, and the sizer,
+  held to the cell's footprint, cannot turn it into a buffer. Fix: BUFFER_PORTS_ARGS =
+  -buffer_cell sky130_fd_sc_hd__buf_2 (0.33 ns on the same path; slack 0.56 ns). Runs: `flow/run.sh`
+  by hand, then the bench flow (`signoff sim`).
+- **F2. A bound from a pin with no clock times nothing into a D input.** Symptom: with only
+  set_max_delay -from rst_n acquire pd_req, check_setup listed in_sync[0] and in_sync[2] (acquire's
+  and pd_req's first flops) as unconstrained endpoints; only rst_n's path to its flops' reset pins
+  was timed. Cause: the timer starts no path at a pin that has no input delay. Fix: an input delay
+  of 0 on those pins, relative to clk, so the 10 ns bound applies (-ignore_clock_latency: counted
+  from the pin) and the hold check is cut. Run: a scratch timing session on the first routed
+  database with the revised SDC.
+- **F3. The controller's power is above its budget.** Symptom: 0.47-0.48 mW at tt 1.80 V (vectorless,
+  `power_mw`) against the architecture's 0.3 mW; 5.6 uA of leakage at ff 100 C 1.95 V
+  (`leakage_ua`) beside 0.022 uA for the analog blocks in PD. Cause: 176 flip-flops clocked at
+  32 MHz on every edge: the clock tree and the flip-flops' clock pins take ~95 % of the power,
+  the flip-flops ~57 % of the leakage. Not fixed (the RTL is as it stands): gating the clock of the
+  eight codes, which change only at a commit, is the obvious cut. With tracking (330 flip-flops)
+  the figures are 0.99 mW and 12.9 uA. Runs: the bench flow; a scratch copy with the tracking RTL.
+- **F4. Figures printed under the bench's name were not read.** Symptom: signoff printed "no line
+  'name = number' was printed" for a run that had printed flow.violations = 0 and the rest. Cause:
+  signoff reads NAME = number and names the figure BENCH.NAME itself. Fix: the reader prints
+  violations = 0 and so on. Run: the bench flow, first run.
+- **F5. An output budget with no requirement behind it.** Symptom: with the controller's tracking
+  RTL the slow corner's setup slack after the clock tree was 0.14 ns, on every line against a
+  3 ns output budget (clock tree 1.36 ns, a set flip-flop's 1.17 ns, the port buffer 0.33 ns);
+  repair held to the cells' footprints could not upsize the flip-flops. Cause: the first SDC gave
+  the lines 3 ns "so that the AFE's phases line up with the clock", but the AFE has no clock of its
+  own: every line leaves the one output register, so a later edge shifts every phase alike, and the
+  only relation that must close within a clock is the comparator loop (comp_clk out, decision,
+  cmp_q back into the decision registers). Fix: the period is split for that loop, 20 % to the way
+  out (output delay 25.0 ns) and the rest to the comparator (cmp_q input delay 12.75 ns = 6.25 +
+  0.55 + 5 + 0.55 + 0.4) and the logic behind it. The skew between lines at one corner (flip-flop
+  types and tree, a few hundred ps) is not a timing check of the flow. Runs: a scratch copy of the
+  project with the tracking RTL through flow/run.sh (the 220 um die, then the 300 um die).
+- **F6. Detailed routing dominates the flow's time.** Symptom: the controller with tracking took
+  31.2 minutes on one core, 23 of them in detailed routing (1639 violations after the first pass,
+  about 4.5 minutes a pass until they fall, and 4.5 minutes of pin access in each of global and
+  detailed routing), against 11 minutes for the controller without tracking. Cause: the router's
+  passes run on one thread; global congestion is low (met1 22 %, no overflow), so the violations
+  are local, at the cells' pins at the placement density of 0.60. Not changed: the bench's limit is
+  75 minutes, and FLOW_CORES gives the flow more threads where the machine has them. Run: the
+  scratch copy with the tracking RTL.

@@ -114,10 +114,19 @@ list, which is not a sign-off.
 - `rtl/` the controller (`sirdop_ctrl.sv`), its co-simulation wrapper and its Icarus bench.
 - `flow/` the controller's OpenROAD flow on sky130hd: `config.mk`, `constraint.sdc`, `run.sh` (the
   bench flow), the per-corner and power reports (`corners.tcl`, `power.tcl`); `sirdop/flow.py` reads them.
+- `model/` the channel's real-number model (`sirdop_rnm.sv`), the bench that closes the loop around
+  it with the controller RTL (`tb_rnm.sv`, also the recorder of the controller's lines) and the
+  open-loop replay bench (`tb_replay.sv`).
 - `benches/` plain ngspice decks (`channel.inc`: the channel with its controller, for the
-  whole-channel decks); `sirdop/` the measurements (suppression and wake-up, noise, DNL, loop
-  margins, the no-clutter residue) with their tests in `tests/`; `tests/faults/` the planted faults.
+  whole-channel decks; `chain.sp`: the AFE on the controller's recorded lines; `tracking.sp`: a
+  static clutter through three short ensembles) and the logic bench (`logic.sh`); `sirdop/` the
+  measurements and the model and agreement benches (suppression and wake-up, noise, DNL, loop
+  margins, the chain's gain and threshold steps, the Doppler SNR, the flow's figures) with their
+  tests in `tests/`; `tests/faults/` the planted faults.
 - `signoff/` the configurations (the channel, the drawn LNA), the locked rows (unchanged copies) and
-  the pending list; `records/` the crossed-corner configuration, run outside CI.
-- `doc/` `design.md` (each block's design and each bench), `interfaces.md` (ports, signs, timing),
-  `design_review.rst` (the reviews' table), `notes.md` (failures met), `corners.md`, `records.md`.
+  the pending list; `records/` the crossed-corner configuration and the records' configuration
+  (chain deck alone, tracking, the model's sweeps, the no-clutter residue), run outside CI.
+- `doc/` `datasheet.md` (the release's user guide) with its plots and their generators (`plots.py`,
+  `datasheet_table.py`), `design.md` (each block's design and each bench), `interfaces.md` (ports,
+  signs, timing), `design_review.rst` (the reviews' table), `notes.md` (failures met), `corners.md`,
+  `records.md`.

@@ -449,8 +449,8 @@ The step in LSB at RES is R_th x Cin / chain gain x Cx / C(ref_hold): VDD cancel
 holds, and what remains moves with the resistor and the chain gain: the chain bench read the step
 in LSB 23 % under tt at ff_hot and 23 % over it at ss_cold (the plan expected -17 % and +31 %). s is
 0.5 LSB at tt, so the two ends sit equally far from the half LSB (0.39 and 0.62 LSB); t stays at or
-above 0.55 LSB at ff_hot (review R4-1). The chain bench prints both steps in LSB at every corner
-(row threshold_track).
+above 0.55 LSB at ff_hot (review R4-1). The chain deck prints both steps in LSB; in CI it runs as the
+model bench's block run at every corner (row threshold_track on model.step_track_lsb).
 
 What centring buys, and what one clutter phase shows: with a threshold at -s, a window's residue
 lies in [-s, 1 - s) LSB. The system deck's clutter gives two independent window charges, q and -q
@@ -461,7 +461,7 @@ by where the phase puts its two charges; at ff_hot one pair falls in the band (+
 quantiser's centre itself is the model bench's residue_mean_lsb, the mean over 96 windows at 12
 phases under each mismatch sample (row model_residue_centre).
 
-## The chain bench (benches/chain.sp, sirdop/chain.py, sirdop/lines.py)
+## The chain deck (benches/chain.sp, sirdop/chain.py, sirdop/lines.py)
 The model needs the chain's gain per window, its offsets and the two threshold steps from
 transistors, with the AFE driven by what the controller really emits. `make build` runs the
 controller RTL (N_WAIT = 0) in Icarus under a scripted comparator (model/tb_rnm.sv) that makes it

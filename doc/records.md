@@ -78,3 +78,26 @@ set by the quantiser (a fraction of an LSB), so a smaller clutter gives a propor
 figure; at 20 mVpk it reads 31-40 dB (below the 40 dB of the specification's row, which is stated
 for the 200 mVpk clutter). A tone off the gate's grid but restarted at every transmit is as static
 from cycle to cycle as the locked one, and is cancelled as well.
+
+## A static clutter through three ensembles, on transistors, every corner
+
+`signoff sim records/records.toml tracking --corner C --samples 0` (`make records-tracking`;
+benches/tracking.sp, sirdop/tracking.py): the whole channel as the system deck runs it, the
+controller built with N_ENS = 4 (the product's 64 shortened in this deck only), the system deck's
+clutter at 200 mVpk and its phase, static from the cold start; cold start, four blanked cycles, the
+search, then three whole ensembles and the first cycle after them (90 us). Codes read off the DAC
+lines at the start of each ensemble and at the cycle after the third; run on 2026-12-20 with the
+final cells (XCts 2.44 um, XCtt 3.07 um).
+
+| corner | codes at lock (samples 0-7) | after ensemble 1 | after 2 | after 3 | codes changed inside an ensemble |
+|---|---|---|---|---|---|
+| tt | 864 547 161 478 864 547 161 478 | same | same | same | 0 |
+| ss_cold | 994 573 29 448 993 573 29 448 | sample 0: 993 | same | same | 0 |
+| ss_hot | 1013 579 14 449 1013 578 14 449 | same | same | same | 0 |
+| ff_hot | 766 531 260 496 766 531 260 496 | same | same | same | 0 |
+
+At tt, ss_hot and ff_hot every code held through the three ensembles. At ss_cold sample 0 took one
+step after the first ensemble (994 to 993, towards sample 4's code for the same charge) and then
+held: its residue after the search was beyond t (0.94 LSB there), which the chain's slow settling
+after the cold start at ss_cold explains (the search ran from 12 us after the release; doc/notes.md,
+S3); one step, in the direction of the other window with the same charge, and no step back.

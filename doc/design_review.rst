@@ -24,7 +24,8 @@ and stands in ``signoff/pending`` until then.
      - Range +-284 mV-equivalent at tt: R_th 18 kOhm, Cfo/Cfi 12/33 pF (cells/sirdop_dac.spice,
        cells/sirdop_dacbuf.spice); codes saturate at 0 and 1023.
      - ``system.suppression_db`` at ss_hot and ss_cold (row ``suppression``, window 0 on the zero
-       crossing); ``dac.range_mv`` at every corner. Model phase sweep: not built yet (model).
+       crossing); ``dac.range_mv`` at every corner; the model's phase sweep 0-350 deg at every
+       corner (``make records-sweep``, doc/records.md: worst 50.8 dB, ff_hot).
    * - DR-2
      - Buffer swing budgeted for the converged state only: two neighbouring samples push the same way
        in a trial, the buffer clips and a bit is dropped (suppression 6.7 dB at 72-75 deg, tt).
@@ -32,7 +33,8 @@ and stands in ``signoff/pending`` until then.
      - Cfo 12 pF / Cfi 33 pF, and (from R2-1) the LNA and buffer integrators are reset at the start of
        every sample, so a sample's excursion is set by its own 7 clocks only.
      - ``system.buf_peak_v`` and ``system.lna_peak_v`` (peak excursion during the search) at every
-       corner. Model phase sweep with the buffer's clip level: not built yet (model).
+       corner; the model's phase sweep at every corner with the buffer's clip level
+       (``make records-sweep``, doc/records.md: no phase under 50.8 dB).
    * - DR-3
      - Sampled noise far above the in-band figure: a window's charge is a difference of two instants,
        so the LNA's noise up to its closed-loop bandwidth folds in (~65 dB sampled against ~77 dB).
@@ -40,7 +42,8 @@ and stands in ``signoff/pending`` until then.
      - The noise bench prints ``dr_sampled_db`` beside ``dr_db`` (sirdop/noise.py: .noise to 200 MHz
        weighted by abs(2 sin(pi f W))^2 plus reset kT/C, in-band half after folding).
      - ``noise.dr_db`` and ``noise.dr_sampled_db`` at every corner; tests/test_noise.py. Model's
-       per-window noise and ``model.doppler_snr_db``: not built yet (model).
+       per-window noise (from ``dr_sampled``) and ``model.doppler_snr_db`` (22 dB at tt, model
+       bench; the stretch row's 30 dB is not met, as the review foresaw).
    * - DR-4
      - No valid operating point in the small-signal benches: the buffer's VG carries the DAC's DC
        current and a GOhm path drives it to a rail.
@@ -55,8 +58,13 @@ and stands in ``signoff/pending`` until then.
      - The agreement compares a figure set by fractions of a LSB: one gate gives two independent
        window charges, so the model/transistor error exceeds 3 dB by chance.
      - breaks model_agreement
-     - Pool >= 32 independent window charges per corner, model noise off.
-     - Not built yet (agreement bench).
+     - Pool 32 window charges per corner (four clutter phases with a slow envelope that makes the
+       eight windows differ), model noise off; the transistors run at the codes the model acquired
+       (sirdop/agreement.py); the clutter path's scale and delay are fitted first on a separate
+       transistor run.
+     - ``agreement.error_db`` at every corner (row ``model_agreement``); the bench also prints the
+       review's sensitivity run (``agreement.scale_sensitivity_db``: the model alone acquiring
+       with kc moved +-0.3 %: 1.7 dB at tt, above the 1 dB the review expected from pooling).
    * - DR-6
      - Decisions taken before the chain is alive: after reset or a PD release bits 9-7 are decided
        while bias and references start.
@@ -79,23 +87,25 @@ and stands in ``signoff/pending`` until then.
      - degrades margin
      - GUARD is an RTL parameter (2-4 clocks); the reset of both integrators at j = 0 of every sample
        also clears what a sample leaves behind.
-     - ``system.suppression_db`` at ss_hot. Spill measured per window for the model: not built yet
-       (model).
+     - ``system.suppression_db`` at ss_hot. The model has no spill term: the agreement bench
+       (transistors at the model's codes, residues compared window by window, rms difference
+       printed) is where a spill would show.
    * - DR-9
      - Small inconsistencies: wake target 9 us impossible (up to 14 us); CI aim 40 min; controller
        power not in the transistor figure.
      - wording
      - Wake within 20 us with a 5 us bias wait; CI aims at 30 min; ``system.power_mw`` is the
        transistors' figure (the controller draws nothing in d_cosim).
-     - ``system.wake_us``; CI wall time printed by .ci/run. Flow power report: not built yet (flow).
+     - ``system.wake_us``; CI wall time printed by .ci/run; ``flow.power_mw`` (the controller's
+       vectorless power from the flow, printed).
    * - R2-1
      - Search trials add up over the gate: with windows 1, 3, 5, 7 holding no net charge, trial 2
        puts four like codes in a row; a running sum reaches 0.76 V (1.05 V at ff_hot) and clips.
      - breaks suppression
      - Held for the plan. The LNA and buffer integrators are reset at j = 0 of every sample (the
        boxcar cell that integrates next absorbs the step), so no trial sums over samples.
-     - ``system.buf_peak_v``/``lna_peak_v`` at every corner. Zero-charge and no-clutter acquisitions
-       on transistors: not built yet (system deck variants).
+     - ``system.buf_peak_v``/``lna_peak_v`` at every corner; zero-charge and no-clutter
+       acquisitions on transistors (``make records``, doc/records.md).
    * - R2-2
      - Wake-up takes a whole T/R cycle in real use (N_TR = 6400): the first reset part samples the
        references before the bias is up; the next comes 200 us later.

@@ -399,6 +399,21 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   Cause: sirdop/doppler.py set the tone against the noise of the whole band (all 63 bins), which is
   the per-cycle SNR, not the ensemble's. Fix: tone against one bin's noise, so the ensemble's
   coherent gain (x 64) counts, as the plan's estimate does (tests/test_doppler.py holds both).
+- **T5. The agreement's first calibration ended on its search limit.** Symptom: agreement at tt fitted
+  tau at the grid's end (-1.5 ns) and kc 1.04, with the calibration windows at up to 35 LSB and RES
+  clipped. Cause: the chain delays the clutter's window charge by about 14 ns (the LNA's closed-loop
+  lag and the boxcar's input: a ramp such as the DAC's does not see a delay, a sine does), so the
+  windows centred on VIN's extremes carry ~19 mV of charge the model gave them none of; the grid
+  stopped at -1.5 ns; and the model could not look back in time (a negative tau read VIN at the
+  present). Fix: the grid spans -30..+5 ns and leaves windows past the chain's swing out; the model
+  keeps 320 ns of transducer states; its default kc and tau are the tt fit. Runs: agreement at tt
+  (kc 1.045, tau -15.4 ns, fit rms 0.15 LSB; error 1.66 dB).
+- **T6. The flow took 31 minutes with tracking.** Symptom: the controller with the tracking RTL
+  (330 flip-flops) took 31.2 minutes on one core, 23 of them in detailed routing. Cause: in notes F6.
+  Fix: the bench gives the flow three threads: 14.7 minutes (28.4 of CPU), every flow row met (a
+  scratch copy, 2026-12-20: violations 0, slow slack 0.38 ns, fast 0.18 ns, leakage 12.9 uA). A
+  placement density of 0.35 instead of 0.60 left 1400 violations after the router's first pass
+  against 1639: not the cause.
 
 ## Controller flow (flow/, sirdop/flow.py)
 

@@ -13,9 +13,12 @@ The channel powers down between scans and keeps its codes through power-down.
 
 Status of this release: every analog block is on transistors; the LNA is drawn (DRC and LVS clean)
 and every figure below that involves it comes from its extraction; the DAC, DAC buffer, boxcar,
-comparator and bias are schematics with estimated wire loads. Not built yet (signoff/pending): the
-real-number model and its agreement with the transistors, tracking between ensembles with the
-threshold-shift lines, the logic bench around the model and the OpenROAD flow of the controller.
+comparator and bias are schematics with estimated wire loads. The controller tracks the clutter
+between Doppler ensembles and centres the residue with two threshold-shift lines; it passes its
+self-checking bench around the channel's real-number model and the kit's stock OpenROAD flow. The
+real-number model (model/sirdop_rnm.sv) takes its DAC table, gains, offsets, threshold steps and
+noise from block runs at each corner and agrees with the transistors within the figure of
+section 5.
 
 ## 2. Block diagram
 
@@ -59,6 +62,7 @@ ref_hold; a DAC code above 512 cancels a rising VIN (doc/interfaces.md, "Sign co
 | rst_sh | in | output amplifier auto-zero |
 | rst_a, rst_b | in | boxcar cell A / B auto-zero and discharge |
 | comp_clk | in | comparator clock (decision on its rising edge) |
+| thr_s, thr_t | in | threshold-shift lines: each steps ref_hold through a small MIM capacitor (13.3 and 20.2 fF) when it moves between az and the decision |
 | pd | in | power-down, high = down: no static current, every bias and reference node driven to a rail |
 | VDD, VSS | supply | 1.62-1.98 V, 0 V |
 
@@ -78,16 +82,15 @@ asserted. The controller drives all of them; the user drives none directly.
 | t[14:0], b[5:0], lna_rst, buf_rst, ref_smp, int_a, int_b, xfer_a, xfer_b, az, rst_sh, rst_a, rst_b, comp_clk, pd | out | to sirdop_afe (above) |
 | code[9:0], code_idx[2:0], code_valid | out | each gate sample's code and index, valid for one clock at j = 0 of the sample; 0 otherwise (for reconstruction) |
 | locked | out | 1 once the 10 search cycles have committed; 0 in PD, shows the kept state again from wake |
-| thr_s | out | threshold-shift line of the search: steps ref_hold so that a trial bit stays while the residue is above -0.5 LSB (centred residue: "Sirdop: architecture and budgets", section 10) |
-| thr_t | out | threshold-shift line of tracking: +-t around the held code, chosen per cycle |
+| thr_s | out | threshold-shift line of the search: steps ref_hold so that a trial bit stays while the residue is above -s (s ~ 0.5 LSB: the code rounds) |
+| thr_t | out | threshold-shift line of tracking: +t or -t on the cycles the LFSR picks |
 | ens_first | out | ensemble marker: high during the tx_trig clock of each 64-cycle ensemble's first cycle |
 
-thr_s, thr_t and ens_first, with tracking and the threshold-shift capacitors at ref_hold that they
-drive, are on the pending list (signoff/pending, "tracking"); the controller of this release holds
-its codes frozen after a search until the next acquisition, and no figure below depends on them.
+thr_s and thr_t drive the two threshold-shift capacitors at ref_hold through sirdop_afe's pins of
+the same names (line buffers as the other lines); they move only at j = 1 and j = 4 of a sample.
 
 Parameters (benches use the defaults): N_TR = 96 clocks a T/R cycle, GATE_DELAY = 0, GUARD = 3,
-N_WAIT = 4 blanked cycles, N_WAKE = 160 clocks.
+N_WAIT = 4 blanked cycles, N_WAKE = 160 clocks, N_ENS = 64 cycles an ensemble.
 
 ## 4. Operating conditions
 
@@ -179,9 +182,17 @@ All from doc/interfaces.md ("Controller timing"), checked by rtl/tb_sirdop_ctrl.
   after a wake comes exactly N_WAKE clocks after pd falls; acquire is seen two clocks after the edge
   that samples it and served at the next cycle start.
 - **Ensembles.** Codes stay frozen through each 64-cycle Doppler ensemble; a user records the gate
-  samples (RES through the system ADC, with code and code_idx) of 64 cycles. Tracking between
-  ensembles (a one-LSB step where the votes agree) and the ensemble marker ens_first are not in this
-  release's controller (pending): after a search the codes hold until the next acquisition.
+  samples (RES through the system ADC, with code and code_idx) of 64 cycles from a tx_trig with
+  ens_first high. An ensemble starts on the first cycle after blanking and on the first cycle after
+  an acquisition's last commit. Between ensembles a code steps by one LSB where at least 17 of the 32
+  decisions against +t (residue above it) or against -t (below it) agree; +t and -t alternate in an
+  LFSR-chosen order inside each pair of cycles; a step that reverses the last one needs two
+  ensembles in a row; codes saturate at 0 and 1023. The step lands at the commit after the
+  ensemble's last cycle, before the next gate; a pd_req seen in that tail waits for it (at most 8
+  clocks). The count and the votes clear at PD and at acquire.
+- **Threshold shift.** In a search trial the comparator decides against -s (thr_s; s = 0.5 LSB at
+  tt, 0.38-0.67 LSB over the corners), so the code rounds; in tracking against +-t (thr_t; t = 0.76
+  LSB at tt, 0.59-1.01 LSB).
 
 ## 7. Power modes
 
@@ -191,8 +202,8 @@ All from doc/interfaces.md ("Controller timing"), checked by rtl/tb_sirdop_ctrl.
 | power-down (PD) | pd_req high (two clocks), or rst_n low | bias off, DAC and VCM paths open, every bias and reference node at a rail; the codes and the locked state are kept in the controller | 0.022 uA at ff_hot, 70 C (row at ff_hot), analog blocks |
 | wake | pd_req falls | N_WAKE clocks (5 us) of bias and reference start-up, then 4 blanked cycles; the kept codes are used as they are (no re-acquisition) | 40 dB suppression reached 8.30 us (tt, ss_hot, ff_hot) to 11.30 us (ss_cold) after the release: the end of the first cycle after the release whose residue passes |
 
-The registers' library leakage (beside the analog PD current) comes from the OpenROAD flow, which is
-not built yet.
+The controller stays powered in PD: its registers' library leakage at ff 100 C 1.95 V is
+REGLEAK uA (flow bench, the routed block), beside the analog blocks' PDCUR uA.
 
 ## 8. Curves
 

@@ -175,9 +175,11 @@ def main(argv=None):
         params = os.path.join(cwd, "rnm_params.txt")
         # 1. run 1: the chain's sequence (as benches/chain.sp) and three cycles of the system deck's
         # clutter at the codes a first model acquires (this DAC table; the plan's gain, no offsets,
-        # the model's default kc and tau)
+        # the model's default kc and the delay of the noise deck's .ac run at 1 MHz as tau)
+        m.window_noise(cwd)                              # its .ac run: the chain's delay
+        tau0 = -m.lna_delay_ns(cwd)
         nominal = os.path.join(cwd, "nominal_params.txt")
-        m.write_params(nominal, D, [42.0] * 8, [0.0] * 8, 0.0113, 0.0178, cmp_off, 0.0, cin_cfo)
+        m.write_params(nominal, D, [42.0] * 8, [0.0] * 8, 0.0113, 0.0178, cmp_off, 0.0, cin_cfo, tau0)
         codes0 = acquire(vvp, cwd, nominal, "cal_acq", 0.0)
         sets = [[512] * 8, [512 + chain_mod.DELTA] * 8, [512 - chain_mod.DELTA] * 8, codes0]
         run1, seq1, starts1 = record(cwd, vvp0, sets, "run1",

@@ -9,7 +9,8 @@ with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (this corner's models and this sample'
           -> per window the gain G[k] = 16 LSB of RES / (D[520] - D[504]) and the offset off[k]
              (the residue at code 512); the threshold steps of thr_s and thr_t
   comp    benches/comp_offset.sp: the comparator's input offset
-  noise   benches/noise.sp (sirdop/noise.py): the per-window noise at VIN, the sampled estimate
+  noise   benches/noise.sp (sirdop/noise.py): the per-window noise at VIN, the sampled estimate,
+          and from its .ac run the chain's delay of the clutter at 1 MHz (the model's tau)
 
 It writes rnm_params.txt and runs model/tb_rnm.sv (the controller RTL around model/sirdop_rnm.sv)
 in Icarus twice:
@@ -122,11 +123,32 @@ def window_noise(cwd):
     return 1e-6 * r["window_noise_uv"]
 
 
-def write_params(path, D, gains, offs, step_s, step_t, cmp_off, noise_eq, cin_cfo):
+def lna_delay_ns(cwd, f_hz=1e6):
+    """The chain's delay of the clutter at f_hz, from the noise deck's .ac run (ac_inband.raw: the
+    LNA output over VIN, an inverting integrator of gain Cin/Cri, so its phase is 180 deg less the
+    closed loop's lag): the model's tau is minus this (the boxcar's input adds ~1 ns more, which the
+    agreement bench's fit finds)."""
+    r = noise_mod.read_raw(os.path.join(cwd, "ac_inband.raw"))
+    names = list(r)
+    f, h = np.real(r[names[0]]), r.get("h")
+    if h is None:
+        raise ModelError("ac_inband.raw holds no transfer h")
+    i = int(np.argmin(np.abs(f - f_hz)))
+    if abs(f[i] - f_hz) > 0.05 * f_hz:
+        raise ModelError(f"no .ac point near {f_hz:g} Hz")
+    lag = 180.0 - float(np.degrees(np.angle(h[i]))) % 360.0
+    if not 0.0 < lag < 45.0:
+        raise ModelError(f"the LNA's transfer at {f_hz:g} Hz lags {lag:.1f} deg: not an integrator's")
+    return lag / 360.0 / f_hz * 1e9
+
+
+def write_params(path, D, gains, offs, step_s, step_t, cmp_off, noise_eq, cin_cfo, tau_ns=None):
     with open(path, "w") as fh:
         fh.write("# Sirdop real-number model parameters (written by sirdop/model.py from block runs)\n")
         for k in ("step_s", "step_t", "cmp_off", "noise_eq", "cin_cfo"):
             fh.write(f"{k} {dict(step_s=step_s, step_t=step_t, cmp_off=cmp_off, noise_eq=noise_eq, cin_cfo=cin_cfo)[k]:.9e}\n")
+        if tau_ns is not None:
+            fh.write(f"tau_ns {tau_ns:.6f}\n")
         for k in range(8):
             fh.write(f"gain {k} {gains[k]:.9e}\noff {k} {offs[k]:.9e}\n")
         for c in range(1024):
@@ -224,8 +246,9 @@ def main(argv=None):
         step_s, step_t = 1e-3 * ch["step_search_mv"], 1e-3 * ch["step_track_mv"]
         cmp_off = comp_offset(cwd)
         noise_eq = window_noise(cwd)
+        tau = -lna_delay_ns(cwd)
         params = os.path.join(cwd, "rnm_params.txt")
-        write_params(params, D, gains, offs, step_s, step_t, cmp_off, noise_eq, cin_cfo)
+        write_params(params, D, gains, offs, step_s, step_t, cmp_off, noise_eq, cin_cfo, tau)
         vvp = build_tb(cwd)
         # 1. suppression, noiseless, the system deck's clutter and phase
         cyc = N_WAIT + SEARCH_CYCLES + MEASURE_CYCLES + 2
@@ -261,7 +284,7 @@ def main(argv=None):
         return 1
     print("model: gains (V/V) " + " ".join(f"{g:.2f}" for g in gains))
     print(f"model: cmp_off {1e3 * cmp_off:.3f} mV, noise {1e6 * noise_eq:.1f} uV_eq per window, "
-          f"LSB {1e3 * lsb_veq:.4f} mV_eq")
+          f"LSB {1e3 * lsb_veq:.4f} mV_eq, tau {tau:.2f} ns")
     print(f"suppression_db = {sup:.3f}")
     print(f"doppler_snr_db = {snr:.3f}")
     print(f"residue_mean_lsb = {mean_veq / lsb_veq:.4f}")

@@ -32,51 +32,67 @@ timing.
 
 ## Results
 
-Figures come from one `bash .ci/run` on a clean clone beside the specification's folder (8 cores,
-the four corners side by side: `signoff run signoff/lna.toml`, then `signoff run
-signoff/sirdop.toml`), at the corners of `signoff/sirdop.limits.toml`: tt 1.8 V 27 C; ss_cold
-1.62 V 0 C; ss_hot 1.62 V 70 C; ff_hot 1.98 V 70 C (res and cap high at the slow corners, low at
-ff_hot). The LNA is drawn (`layout/`) and every bench simulates its extraction (capacitance, with
-each transistor's parallel fingers merged); the other blocks are schematics with estimated wire
-loads. `signoff run signoff/lna.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the LNA's row and
-the layout fault); `signoff run signoff/sirdop.toml` ended SIGNOFF OPEN, open only for the parts not
-built yet (model, agreement, logic bench, OpenROAD flow: `signoff/pending`). The model's figures
-are not built yet. The datasheet, `doc/datasheet.md`, sets these figures out as min / typ / max with
-the pins, operating conditions, interface timing, power modes and the main curves
-(`doc/plots.py`; its table generator `doc/datasheet_table.py` reads a run's `spec/values.csv`).
+Figures come from one `bash .ci/run` on a clean clone beside the specification's folder (8 cores;
+`signoff run signoff/lna.toml` and `signoff run signoff/sirdop.toml` side by side; 2394 s, exit 0),
+at the corners of `signoff/sirdop.limits.toml`: tt 1.8 V 27 C; ss_cold 1.62 V 0 C; ss_hot 1.62 V
+70 C; ff_hot 1.98 V 70 C (res and cap high at the slow corners, low at ff_hot). The LNA is drawn
+(`layout/`) and every bench simulates its extraction (capacitance, with each transistor's parallel
+fingers merged); the other blocks are schematics with estimated wire loads; "model" rows come from
+the real-number model fed by that corner's (or mismatch sample's) block runs; "configured" rows are
+RTL runs (logic bench, OpenROAD flow) that no SPICE corner bears on. `signoff run
+signoff/lna.toml` ended SIGNOFF PASS (DRC, LVS, extraction, the LNA's row and the layout fault);
+`signoff run signoff/sirdop.toml` ended SIGNOFF OPEN: every row met but model_agreement at the slow
+corners (10.7 dB at ss_cold, 8.3 dB at ss_hot against 3 dB; `signoff/pending` holds the row with
+its attempts), and the three planted faults caught. The datasheet, `doc/datasheet.md`, sets these
+figures out with the pins, operating conditions, interface timing, power modes and the main curves
+(`doc/plots.py`; the table below is `doc/datasheet_table.py` on that run's `spec/values.csv`).
 
-| row (limit) | figure | worst (corner) | margin at the worst | all four corners (tt / ss_cold / ss_hot / ff_hot) | netlist |
-|---|---|---|---|---|---|
-| suppression (>= 40 dB) | system.suppression_db | 50.2 dB (tt) | 10.2 dB | 50.2 / 55.8 / 55.2 / 50.7 | extracted LNA |
-| suppression_tt (>= 40 dB) | system.suppression_db | 50.2 dB (tt) | 10.2 dB | tt only | extracted LNA |
-| dynamic_range (>= 74 dB) | noise.dr_db | 75.36 dB (ss_hot) | 1.36 dB | 75.98 / 76.15 / 75.36 / 75.56 | extracted LNA |
-| dnl (<= 0.5 LSB, 30 fixed seeds at tt) | dac.dnl_max_lsb | 0.180 LSB (sample 22) | 0.32 LSB | tt only | schematic |
-| lna_phase_margin (>= 50 deg) | lna_loop.pm_deg | 73.7 deg (ff_hot) | 23.7 deg | 81.4 / 84.8 / 81.5 / 73.7 | extracted LNA |
-| wake_up (<= 20 us) | system.wake_us | 11.30 us (ss_cold) | 8.7 us | 8.30 / 11.30 / 8.30 / 8.30 | extracted LNA |
-| active_power (<= 3.6 mW, tt) | system.power_mw | 2.55 mW | 1.05 mW | tt only (1.77 / 2.13 / 3.87 at the others, printed) | extracted LNA |
-| pd_current (<= 2 uA, ff_hot) | system.pd_current_ua | 0.022 uA | 1.98 uA | ff_hot only | extracted LNA |
-| dacbuf_phase_margin (>= 50 deg) | dacbuf_loop.pm_deg | 92.6 deg (ff_hot) | 42.6 deg | 94.1 / 94.1 / 94.9 / 92.6 | extracted LNA |
-| boxcar_phase_margin (>= 50 deg) | boxcar_loop.pm_deg | 69.7 deg (tt) | 19.7 deg | 69.7 / 70.2 / 70.2 / 69.7 | extracted LNA |
-| bias_startup (<= 5 us) | bias.startup_us | 3.40 us (ss_cold) | 1.60 us | 2.29 / 3.40 / 2.81 / 1.48 | schematic |
-| dynamic_range_80 (stretch) | noise.dr_db | 75.36 dB (ss_hot) | unmet | as dynamic_range | extracted LNA |
-| comp_offset_lsb (printed, 30 seeds at tt) | comp_offset.offset_lsb | -0.23 to +0.19 LSB | | tt only | schematic |
-| dac_zero_lsb (printed, 30 seeds at tt) | dac_zero.zero_lsb | -2.19 to +4.47 LSB | | tt only | schematic |
-| suppression_mismatch, model_agreement, doppler_snr | model, agreement | not built | | pending | model |
-| logic_* | logic | not built | | pending | |
-| flow_violations (<= 0), flow_slack_slow, flow_slack_fast (>= 0 ns), flow_derate (>= 5 %) | flow.violations, flow.slack_slow_ns, flow.slack_fast_ns, flow.derate_pct | 0; 0.340 ns (slow); 0.150 ns (fast, at 1.95 V); 5 % | 0.150 ns (fast) | one flow run, no SPICE corner (the bench flow by `signoff sim`, not yet in a CI run; doc/design.md) | routed controller |
-| register_leakage (stretch, printed) | flow.leakage_ua | 5.64 uA (ff 100 C 1.95 V) | | as above | routed controller |
+| row | figure | limit | min | typ (tt) | max | unit | source | run |
+|---|---|---|---|---|---|---|---|---|
+| suppression | system.suppression_db | >= 40 | 53.614 (ff_hot) | 60.234 | 65.451 (ss_hot) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| dynamic_range | noise.dr_db | >= 74 | 75.358 (ss_hot) | 75.978 | 76.146 (ss_cold) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| dnl | dac.dnl_max_lsb | <= 0.5 | 0.0647 (tt sample 5) | 0.1145 (median of 30) | 0.1795 (tt sample 22) | LSB | schematic | CI run 2 |
+| lna_phase_margin | lna_loop.pm_deg | >= 50 | 73.74 (ff_hot) | 81.401 | 84.833 (ss_cold) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| wake_up | system.wake_us | <= 20 | 8.298 (tt) | 8.298 | 11.298 (ss_cold) | us | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| active_power | system.power_mw | <= 3.6 | 2.55185 (tt) | 2.55185 | 2.55185 (tt) | mW | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| pd_current | system.pd_current_ua | <= 2 | 0.0227174 (ff_hot) | - | 0.0227174 (ff_hot) | uA | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| doppler_snr | model.doppler_snr_db | >= 30 (stretch) | 21.022 (ff_hot) | 22.152 | 22.934 (ss_cold) | dB | model | CI run 2 |
+| dynamic_range_80 | noise.dr_db | >= 80 (stretch) | 75.358 (ss_hot) | 75.978 | 76.146 (ss_cold) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| register_leakage | flow.leakage_ua | printed | 12.923 (tt) | 12.923 | 12.923 (tt) | uA | configured | CI run 2 |
+| suppression_tt | system.suppression_db | >= 40 | 60.234 (tt) | 60.234 | 60.234 (tt) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| suppression_mismatch | model.suppression_db | >= 40 | 56.458 (tt sample 8) | 58.44 (median of 10) | 66.932 (tt sample 9) | dB | model | CI run 2 |
+| dacbuf_phase_margin | dacbuf_loop.pm_deg | >= 50 | 92.577 (ff_hot) | 94.112 | 94.876 (ss_hot) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| boxcar_phase_margin | boxcar_loop.pm_deg | >= 50 | 69.691 (tt) | 69.691 | 70.234 (ss_hot) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| bias_startup | bias.startup_us | <= 5 | 1.4803154557 (ff_hot) | 2.2944559143 | 3.4013413269 (ss_cold) | us | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| model_agreement | agreement.error_db | <= 3 | 0.929 (ff_hot) | 1.662 | 10.725 (ss_cold) | dB | model | CI run 2 |
+| logic_bench | logic.failures | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
+| logic_checks | logic.checks | >= 100 | 15317.0 (tt) | 15317.0 | 15317.0 (tt) |  | configured | CI run 2 |
+| logic_reset | logic.reset_unknowns | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
+| flow_violations | flow.violations | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
+| flow_slack_slow | flow.slack_slow_ns | >= 0 | 0.38 (tt) | 0.38 | 0.38 (tt) | ns | configured | CI run 2 |
+| flow_slack_fast | flow.slack_fast_ns | >= 0 | 0.18 (tt) | 0.18 | 0.18 (tt) | ns | configured | CI run 2 |
+| flow_derate | flow.derate_pct | >= 5 | 5.0 (tt) | 5.0 | 5.0 (tt) | % | configured | CI run 2 |
+| comp_offset_lsb | comp_offset.offset_lsb | printed | -0.2269391304 (tt sample 21) | 0.02492 (median of 30) | 0.1913826087 (tt sample 23) | LSB | schematic | CI run 2 |
+| dac_zero_lsb | dac_zero.zero_lsb | printed | -2.515880913 (tt sample 3) | 0.6114 (median of 30) | 3.2744574092 (tt sample 29) | LSB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| threshold_track | model.step_track_lsb | >= 0.55 | 0.5913 (ff_hot) | 0.7627 | 1.0063 (ss_hot) | LSB | model | CI run 2 |
+| residue_centre | system.residue_mean_lsb | >= -0.25, <= 0.25 | -0.143945 (ss_cold) | 0.013985 | 0.247226 (ff_hot) | LSB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| model_residue_centre | model.residue_mean_lsb | >= -0.25, <= 0.25 | -0.1434 (tt sample 9) | -0.0597 (median of 10) | 0.0898 (tt sample 2) | LSB | model | CI run 2 |
+| model_suppression_tt | model.suppression_db | >= 40 | 59.776 (tt) | 59.776 | 59.776 (tt) | dB | model | CI run 2 |
 
-Printed beside the rows by the same run (system deck): the pilot echo's gain at the acquired codes
-0.94 / 0.85 / 0.96 / 1.00 (the suppression is referred back through it), the held nodes 8-16 mV from
-their rails at the end of PD, the peak excursion during the search 0.26 V at the LNA and 0.26-0.29 V
-at the buffer (budget 0.45 V); the LNA's common-mode step overshoots 0-10 % (lna_loop). In-band noise
-at VIN 22.0-24.1 nV/rtHz; sampled dynamic range 64.7-66.7 dB (noise bench, the estimate of the
-plan's section 5). The drawn LNA is 108000 um2.
+Printed beside the rows by the same run: agreement (transistors / model suppression at the model's
+codes, 32 window charges pooled) 53.6 / 55.3 dB at tt, 47.6 / 58.3 at ss_cold, 50.3 / 58.5 at
+ss_hot, 51.0 / 52.0 at ff_hot; the system deck's pilot gain 1.02 / 0.85 / 0.93 / 0.99 (tt /
+ss_cold / ss_hot / ff_hot), its peak excursions during the search 0.26 V (LNA) and 0.26-0.29 V
+(buffer); the chain's LSB at RES 23.4 / 17.4 / 16.3 / 31.3 mV; active power 1.77-3.87 mW over the
+corners (row at tt); the controller's vectorless power from the flow 0.99 mW at tt (not in the
+transistor figure). In-band noise at VIN 22.0-24.1 nV/rtHz; sampled dynamic range 64.7-66.7 dB
+(noise bench, the plan's section 5 estimate). The drawn LNA is 108000 um2.
 
-Outside CI (recorded, failures too): every block's shortest bench at seven crossed corners,
-`doc/corners.md` (nothing failed); the system deck at tt under three fixed mismatch seeds and the
-no-clutter and zero-charge acquisitions, `doc/records.md`; the channel's residue with no clutter
-over 30 seeds, `doc/records.md`.
+Outside CI (recorded, failures too, `doc/records.md`): the model over clutter phase (0-350 deg, no
+phase under 50.8 dB at any corner), amplitude and an unlocked tone; a static clutter through three
+ensembles on transistors at every corner (every code held; at ss_cold one step after the first
+ensemble, then held); the system deck under three mismatch seeds; the no-clutter and zero-charge
+acquisitions; every block's shortest bench at seven crossed corners (`doc/corners.md`).
 
 ## Set-up
 
@@ -85,18 +101,21 @@ KLayout, Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` (OpenROAD, Yosys with 
 end), the sky130A kit under `$PDK_ROOT` and `signoff`:
 
 ```
-make build         # the controller for the co-simulation, the drawn LNA and its extraction
+make build         # the controller's co-simulation libraries, its recorded lines, the drawn LNA
 make test          # the controller's self-checking Icarus bench and the pytest cases
 make system        # the whole channel at tt (system deck, one thread)
-make flow          # the controller through the stock OpenROAD flow (one core: 11-31 minutes)
+make flow          # the controller through the stock OpenROAD flow (three threads: ~15 minutes)
 make crossed       # records: every block's shortest bench at the crossed corners
 make -j4 records   # records: system deck under three seeds, no-clutter and zero-charge acquisitions
+make records-sweep     # records: the model over clutter phase, amplitude and an unlocked tone
+make records-tracking  # records: a static clutter through three ensembles, every corner
 ```
 
-The system deck (82.8 us of the channel with its controller) took 12.8-14.1 minutes a corner in
-two CI runs like the one above, the four corners beside each other and the other benches on 8 cores; 646 s of
-CPU at tt in a scratch run beside one or two other runs; doc/notes.md (S1) has where its time goes. `.ci/run` took
-1029 s and 1035 s (the same figures both times).
+Run times in the CI run above (8 cores, everything side by side): the system deck (82.8 us of the
+channel with its controller) 13.8-14.7 minutes a corner, the agreement bench 11.7-13.8 minutes a
+corner, the model bench 3.8-5.1 minutes a run (14 runs: four corners, ten mismatch samples), the
+flow 20.5 minutes on three threads. `.ci/run` took 2394 s: over the specification's 30-minute aim, with the
+CPU (about 215 core-minutes of simulation and flow) the limit on 8 cores, not any one bench.
 
 `bash .ci/run` is the whole check: it installs what it uses, builds, runs the tests, then
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.

@@ -108,49 +108,74 @@ N_WAIT = 4 blanked cycles, N_WAKE = 160 clocks, N_ENS = 64 cycles an ensemble.
 
 ## 5. Electrical characteristics
 
-Figures from the CI run of README.md's results (`bash .ci/run` on a clean clone: `signoff run
-signoff/lna.toml`, SIGNOFF PASS; `signoff run signoff/sirdop.toml`, SIGNOFF OPEN, open only for the
-parts not built), at the four corners of section 4; "extracted LNA" means the drawn LNA's extraction
-(capacitance, parallel fingers merged) with the other blocks schematic. Min and max are over the
-four corners (or the mismatch samples), with where; typ is tt. `python3 doc/datasheet_table.py
---run LABEL VALUES` prints the rows' figures in this form from the spec/values.csv that signoff
-leaves (after `signoff run`, build/signoff/sirdop/spec/values.csv; so far tried on `signoff sim`
-folders and typed-in files, not on a whole run's), for the next CI run's figures to be pasted in.
+Figures from one CI run (`bash .ci/run` on a clean clone, 2026-12-20, 2394 s: `signoff run
+signoff/lna.toml` SIGNOFF PASS; `signoff run signoff/sirdop.toml` SIGNOFF OPEN, open only for
+model_agreement at the slow corners), at the four corners of section 4. "extracted sirdop_lna"
+means the drawn LNA's extraction (capacitance, parallel fingers merged) with the other blocks
+schematic; "model" means the real-number model fed by that corner's or sample's block runs;
+"configured" means an RTL run (logic bench, flow). Min and max are over the corners or the mismatch
+samples, with where; typ is tt. The table is `python3 doc/datasheet_table.py --run "CI run 2"
+build/signoff/sirdop/spec/values.csv` on that run.
 
-| parameter | min | typ | max | unit | limit | source | run |
-|---|---|---|---|---|---|---|---|
-| static clutter suppression after acquisition | 50.2 (tt) | 50.2 | 55.8 (ss_cold) | dB | >= 40 | extracted LNA | CI, system |
-| dynamic range, 0.5-1.5 MHz (.noise estimate) | 75.36 (ss_hot) | 75.98 | 76.15 (ss_cold) | dB | >= 74 (80 stretch: unmet) | extracted LNA | CI, noise |
-| input-referred noise at VIN, in band, flat equivalent | 22.0 | 22.5 (curves' run) | 24.1 | nV/rtHz | | extracted LNA | CI, noise (printed) |
-| sampled dynamic range (per-window noise folded at 4 MS/s, estimate) | 64.7 | 65.9 (curves' run) | 66.7 | dB | | extracted LNA | CI, noise (printed) |
-| DAC \|DNL\|, untrimmed, mismatch (30 fixed seeds at tt) | 0.0647 (sample 5) | 0.1145 (median of 30); 0.028 without mismatch | 0.180 (sample 22) | LSB | <= 0.5 | schematic | CI, dac; min and median: curves' run |
-| DAC range at the LNA input, code 512 to 1023 (each side of mid-code) | | 284.85 (curves' run) | | mV-equivalent | | schematic | dac |
-| LNA loop phase margin | 73.7 (ff_hot) | 81.4 | 84.8 (ss_cold) | deg | >= 50 | extracted LNA | CI, lna_loop |
-| DAC buffer loop phase margin | 92.6 (ff_hot) | 94.1 | 94.9 (ss_hot) | deg | >= 50 | extracted LNA | CI, dacbuf_loop |
-| boxcar loop phase margin (worst of all phases) | 69.7 (tt, ff_hot) | 69.7 | 70.2 (ss_cold, ss_hot) | deg | >= 50 | extracted LNA | CI, boxcar_loop |
-| bias start-up after PD release | 1.48 (ff_hot) | 2.29 | 3.40 (ss_cold) | us | <= 5 | schematic | CI, bias |
-| wake-up from PD to 40 dB suppression | 8.30 (tt, ss_hot, ff_hot) | 8.30 | 11.30 (ss_cold) | us | <= 20 | extracted LNA | CI, system |
-| active power (analog, transistors) | 1.77 (ss_cold) | 2.55 | 3.87 (ff_hot) | mW | <= 3.6 at tt | extracted LNA | CI, system |
-| power-down current (analog) | | 0.013 (curves' run) | 0.022 (ff_hot) | uA | <= 2 at ff_hot | extracted LNA | CI, system |
-| comparator offset at RES (30 fixed seeds at tt) | -0.23 | | +0.19 | LSB | printed | schematic | CI, comp_offset |
-| DAC zero at mid-code (30 fixed seeds at tt) | -2.19 | | +4.47 | LSB | printed | schematic | CI, dac_zero |
-| pilot echo gain at the acquired codes | 0.85 (ss_cold) | 0.94 | 1.00 (ff_hot) | | | extracted LNA | CI, system (printed) |
-| peak LNA / buffer excursion during the search | | | 0.26 / 0.29 | V | budget 0.45 | extracted LNA | CI, system (printed) |
-| LNA common-mode step overshoot | 0 | | 10 | % | | extracted LNA | CI, lna_loop (printed) |
-| clutter suppression under mismatch (10 samples) | | | | dB | >= 40 | model | to come from the model bench |
-| model against transistors, suppression | | | | dB | <= 3 | model | to come from the agreement bench |
-| Doppler SNR, 64-cycle ensemble | | | | dB | >= 30 (stretch) | model | to come from the model bench |
-| drawn LNA area | | 108000 | | um2 | | layout | layout/sirdop_lna.py |
+| row | figure | limit | min | typ (tt) | max | unit | source | run |
+|---|---|---|---|---|---|---|---|---|
+| suppression | system.suppression_db | >= 40 | 53.614 (ff_hot) | 60.234 | 65.451 (ss_hot) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| dynamic_range | noise.dr_db | >= 74 | 75.358 (ss_hot) | 75.978 | 76.146 (ss_cold) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| dnl | dac.dnl_max_lsb | <= 0.5 | 0.0647 (tt sample 5) | 0.1145 (median of 30) | 0.1795 (tt sample 22) | LSB | schematic | CI run 2 |
+| lna_phase_margin | lna_loop.pm_deg | >= 50 | 73.74 (ff_hot) | 81.401 | 84.833 (ss_cold) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| wake_up | system.wake_us | <= 20 | 8.298 (tt) | 8.298 | 11.298 (ss_cold) | us | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| active_power | system.power_mw | <= 3.6 | 2.55185 (tt) | 2.55185 | 2.55185 (tt) | mW | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| pd_current | system.pd_current_ua | <= 2 | 0.0227174 (ff_hot) | - | 0.0227174 (ff_hot) | uA | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| doppler_snr | model.doppler_snr_db | >= 30 (stretch) | 21.022 (ff_hot) | 22.152 | 22.934 (ss_cold) | dB | model | CI run 2 |
+| dynamic_range_80 | noise.dr_db | >= 80 (stretch) | 75.358 (ss_hot) | 75.978 | 76.146 (ss_cold) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| register_leakage | flow.leakage_ua | printed | 12.923 (tt) | 12.923 | 12.923 (tt) | uA | configured | CI run 2 |
+| suppression_tt | system.suppression_db | >= 40 | 60.234 (tt) | 60.234 | 60.234 (tt) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| suppression_mismatch | model.suppression_db | >= 40 | 56.458 (tt sample 8) | 58.44 (median of 10) | 66.932 (tt sample 9) | dB | model | CI run 2 |
+| dacbuf_phase_margin | dacbuf_loop.pm_deg | >= 50 | 92.577 (ff_hot) | 94.112 | 94.876 (ss_hot) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| boxcar_phase_margin | boxcar_loop.pm_deg | >= 50 | 69.691 (tt) | 69.691 | 70.234 (ss_hot) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| bias_startup | bias.startup_us | <= 5 | 1.4803154557 (ff_hot) | 2.2944559143 | 3.4013413269 (ss_cold) | us | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| model_agreement | agreement.error_db | <= 3 | 0.929 (ff_hot) | 1.662 | 10.725 (ss_cold) | dB | model | CI run 2 |
+| logic_bench | logic.failures | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
+| logic_checks | logic.checks | >= 100 | 15317.0 (tt) | 15317.0 | 15317.0 (tt) |  | configured | CI run 2 |
+| logic_reset | logic.reset_unknowns | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
+| flow_violations | flow.violations | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
+| flow_slack_slow | flow.slack_slow_ns | >= 0 | 0.38 (tt) | 0.38 | 0.38 (tt) | ns | configured | CI run 2 |
+| flow_slack_fast | flow.slack_fast_ns | >= 0 | 0.18 (tt) | 0.18 | 0.18 (tt) | ns | configured | CI run 2 |
+| flow_derate | flow.derate_pct | >= 5 | 5.0 (tt) | 5.0 | 5.0 (tt) | % | configured | CI run 2 |
+| comp_offset_lsb | comp_offset.offset_lsb | printed | -0.2269391304 (tt sample 21) | 0.02492 (median of 30) | 0.1913826087 (tt sample 23) | LSB | schematic | CI run 2 |
+| dac_zero_lsb | dac_zero.zero_lsb | printed | -2.515880913 (tt sample 3) | 0.6114 (median of 30) | 3.2744574092 (tt sample 29) | LSB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| threshold_track | model.step_track_lsb | >= 0.55 | 0.5913 (ff_hot) | 0.7627 | 1.0063 (ss_hot) | LSB | model | CI run 2 |
+| residue_centre | system.residue_mean_lsb | >= -0.25, <= 0.25 | -0.143945 (ss_cold) | 0.013985 | 0.247226 (ff_hot) | LSB | extracted sirdop_lna, other blocks schematic | CI run 2 |
+| model_residue_centre | model.residue_mean_lsb | >= -0.25, <= 0.25 | -0.1434 (tt sample 9) | -0.0597 (median of 10) | 0.0898 (tt sample 2) | LSB | model | CI run 2 |
+| model_suppression_tt | model.suppression_db | >= 40 | 59.776 (tt) | 59.776 | 59.776 (tt) | dB | model | CI run 2 |
+
+Printed by the same run, beside the rows:
+
+| parameter | tt | ss_cold | ss_hot | ff_hot | unit | source |
+|---|---|---|---|---|---|---|
+| active power (analog, transistors; row at tt) | 2.55 | 1.77 | 2.14 | 3.87 | mW | system |
+| chain's LSB at RES | 23.4 | 17.4 | 16.3 | 31.3 | mV | system |
+| acquired residue rms | 0.25 | 0.48 | 0.18 | 0.37 | LSB | system |
+| pilot echo gain at the acquired codes | 1.02 | 0.85 | 0.93 | 0.99 | | system |
+| search threshold s / tracking threshold t | 0.50 / 0.76 | 0.62 / 0.94 | 0.67 / 1.01 | 0.38 / 0.59 | LSB | model (chain block run) |
+| the chain's delay of the clutter (tau) | -14.3 | -18.7 | -18.7 | -10.2 | ns | model (noise block run, .ac) |
+| agreement: transistors / model at the model's codes | 53.6 / 55.3 | 47.6 / 58.3 | 50.3 / 58.5 | 51.0 / 52.0 | dB | agreement |
+| agreement: rms of the residues' difference | 0.23 | 0.96 | 0.70 | 0.08 | LSB | agreement |
+| controller power (vectorless, flow) | 0.99 | | | | mW | configured |
 
 Active power at ff_hot (3.87 mW) is above 3.6 mW; the specification holds active power at the
-typical corner only. The DAC range and LSB scale with the supply, the resistors and the capacitors
-(the plan's estimate, "Sirdop: architecture and budgets", section 5: 199 mV at ss_hot to 393 mV at
-ff_hot; the dac bench at tt gives 284.85 mV, 0.56 mV-equivalent a code).
+typical corner only. The controller's 0.99 mW (330 flip-flops clocked at 32 MHz, ~95 % clock tree
+and clock pins) is not in the transistor figure and is above the plan's 0.3 mW budget
+(doc/notes.md, F3). The DAC's range and LSB scale with the supply, the resistors and the
+capacitors (the plan's estimate, "Sirdop: architecture and budgets", section 5); at tt the dac bench
+gives 284.85 mV-equivalent for 512 codes, 0.56 mV-equivalent a code.
 
-The "curves' run" figures are from `signoff sim signoff/sirdop.toml BENCH --corner tt --samples 0
--j 1 --out build/sheet/BENCH` at this release's sources, the runs that made the curves of section 8
-(the README's CI run printed the in-band noise and the sampled dynamic range as ranges over the four
-corners only).
+The agreement is unmet at the slow corners (signoff/pending): there the transistors' residues drift
+by about one LSB from cycle to cycle in the first 30 us after a cold start, which the model, holding
+the chain's offsets from earlier cycles, does not follow; at tt and ff_hot the model matches within
+1.7 dB. The residue_centre row reads the mean of one clutter phase's eight windows, which a
+threshold away from half an LSB moves by steps of about a quarter LSB (doc/design.md, "Centred
+residue"); model_residue_centre, the mean over twelve phases, is the quantiser's centre.
 
 ## 6. Timing of the control interface
 
@@ -202,16 +227,17 @@ All from doc/interfaces.md ("Controller timing"), checked by rtl/tb_sirdop_ctrl.
 | power-down (PD) | pd_req high (two clocks), or rst_n low | bias off, DAC and VCM paths open, every bias and reference node at a rail; the codes and the locked state are kept in the controller | 0.022 uA at ff_hot, 70 C (row at ff_hot), analog blocks |
 | wake | pd_req falls | N_WAKE clocks (5 us) of bias and reference start-up, then 4 blanked cycles; the kept codes are used as they are (no re-acquisition) | 40 dB suppression reached 8.30 us (tt, ss_hot, ff_hot) to 11.30 us (ss_cold) after the release: the end of the first cycle after the release whose residue passes |
 
-The controller stays powered in PD: its registers' library leakage at ff 100 C 1.95 V is
-REGLEAK uA (flow bench, the routed block), beside the analog blocks' PDCUR uA.
+The controller stays powered in PD: its cells' library leakage at ff 100 C 1.95 V is 12.9 uA (6.0
+uA of it the flip-flops; flow bench, the routed block, CI run), beside the analog blocks' 0.023 uA at
+ff_hot. The specification's 2 uA row is the analog blocks'; the registers' figure is printed beside
+it (register_leakage) and is above it.
 
 ## 8. Curves
 
-Each picture is made by `python3 doc/plots.py build/sheet doc dac noise lna_loop residue` from the
-runs named under it (`signoff sim signoff/sirdop.toml BENCH --corner tt --samples 0 -j 1 --out
-build/sheet/BENCH`, tt, one ngspice thread, on this release's sources), and carries its run folder
-in its lower right corner. Without a plot name the command also asks for the model bench's run and
-fails until that bench exists.
+Made by `python3 doc/plots.py RUNS doc [NAME ...]`, each picture from the run folder printed in
+its lower right corner: the noise, LNA loop, residue and Doppler curves from the CI run of section 5
+(RUNS = its build/signoff/sirdop), the DNL and INL from `signoff sim signoff/sirdop.toml dac --corner
+tt` runs on these cells (the DAC is unchanged since; RUNS = build/sheet).
 
 ### DAC DNL and INL
 ![DNL and INL of the 1024 DAC levels at tt](dac_dnl_inl.png)
@@ -243,23 +269,26 @@ in the reset state and in the window state; the markers are the phase at each 0 
 ### Residue cycle by cycle
 ![Residue of each window at its decision, cycle by cycle](residue.png)
 
-Run: system bench at tt (the whole channel on transistors with the controller in co-simulation,
-extracted LNA). Each window's RES - ref_hold just before its decision, in the chain's LSB at RES
-at tt (23 mV), cycle by cycle: the blanked cycles (the chain's start, the linear run at 1/100
-clutter, no clutter), the ten search cycles, the two measured cycles, PD (shaded) and the cycles
-after the wake. The band of +-1 LSB is shaded; the axis is linear inside it and logarithmic
-outside. The first search trials drive RES to its limits (about -30 and +48 LSB); the measured
-cycles and
-those after the wake carry the bench's pilot echo (0.5 % of the clutter, its sign flipped every
-cycle: 1.20 LSB rms in the two measured cycles), so consecutive cycles alternate about their
-mean, the residue (0.74 LSB rms, 16.99 mV).
-The same run printed suppression_db = 50.206, wake_us = 8.298, power_mw = 2.5507, pd_current_ua =
-0.01298 and pilot_gain = 0.9419: the CI run's tt figures, where it has them.
+Run: system bench at tt in the CI run (the whole channel on transistors with the controller in
+co-simulation, extracted LNA). Each window's RES less ref_hold as az left it (before the threshold
+lines move), in the chain's LSB at RES at tt (23 mV), cycle by cycle: the blanked cycles (the
+chain's start, the linear run at 1/100 clutter, no clutter), the ten search cycles, the two
+measured cycles, PD (shaded) and the cycles after the wake. The band of +-1 LSB is shaded; the axis
+is linear inside it and logarithmic outside. The first search trials drive RES to its limits; the
+measured cycles and those after the wake carry the bench's pilot echo (0.5 % of the clutter, its
+sign flipped every cycle), so consecutive cycles alternate about their mean, the residue (5.86 mV,
+0.25 LSB rms; mean +0.014 LSB). The same run printed suppression_db = 60.234, wake_us = 8.298,
+power_mw = 2.552 and pilot_gain = 1.024 at tt.
 
 ### Doppler spectrum
-The slow-time spectrum of one gate sample over a 64-cycle ensemble comes from the model bench
-(`doppler_spectrum.csv`), which is not built yet: `python3 doc/plots.py RUNS doc doppler` draws it
-(doc/doppler.png) once that bench has run.
+![Slow-time Doppler spectrum of one gate sample over a 64-cycle ensemble](doppler.png)
+
+Run: model bench at tt in the CI run: the model with its noise on (101.7 uV at VIN per window, the
+noise bench's sampled estimate) and a 1 MHz echo 57 dB under the 200 mVpk clutter whose phase steps
+360 x 13/64 deg a cycle, window 0's residue over the first whole ensemble after lock (the codes
+frozen), one-sided, relative to the largest non-DC bin. doppler_snr_db = 22.15 (tone against one
+bin's noise, DC and the tone's neighbours excluded): the stretch row's 30 dB is not met, as the
+plan's estimate foresaw (section 5 of "Sirdop: architecture and budgets": the folded noise).
 
 ### Layout of the LNA
 ![The drawn LNA](lna_layout.png)
@@ -271,5 +300,7 @@ GDS that `make layout` draws.
 
 `make test` (pytest and the controller's Icarus bench), `signoff run signoff/lna.toml` (DRC, LVS,
 extraction, the LNA's row, the layout fault) and `signoff run signoff/sirdop.toml` (every row at
-every corner, the circuit fault); records outside CI in doc/corners.md and doc/records.md; the
-design in doc/design.md, its failures in doc/notes.md, the reviews in doc/design_review.rst.
+every corner and over the mismatch samples, the model and agreement benches, the logic bench, the
+OpenROAD flow, the circuit and logic faults); records outside CI in doc/corners.md and
+doc/records.md; the design in doc/design.md, its failures in doc/notes.md, the reviews in
+doc/design_review.rst.

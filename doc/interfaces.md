@@ -34,7 +34,7 @@ This page fixes what the blocks and the controller agree on. Where it refines th
 | sirdop_lna | vin vg vgi vref_in vlna iout rst pd ib VDD VSS |
 | sirdop_dac | t14 t13 ... t0 b5 b4 ... b0 iout pd VDD VSS |
 | sirdop_dacbuf | iin vref_in out_fo rst pd ib out odrv VDD VSS |
-| sirdop_boxcar | iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b pd ib o_a od_a o_b od_b od_res VDD VSS |
+| sirdop_boxcar | iin res ref_hold int_a int_b xfer_a xfer_b az rst_sh rst_a rst_b thr_s thr_t pd ib o_a od_a o_b od_b od_res VDD VSS |
 | sirdop_comp | inp inn clk q qb VDD VSS |
 | sirdop_bias | pd vcm ref_smp vref_lna vref_buf ib_lna ib_buf ib_box VDD VSS |
 
@@ -44,6 +44,10 @@ sirdop_lna vg / vgi (summing node / the OTA's inverting gates), sirdop_dacbuf ou
 output devices' drains), sirdop_boxcar o_a / od_a and o_b / od_b (each cell's output node / its OTA's
 drain) and res / od_res (the output amplifier's output / its drain). No cell holds a 0 V probe, so a
 drawn cell's LVS sees only its devices.
+
+sirdop_boxcar's thr_s and thr_t drive the threshold-shift capacitors into ref_hold (13.3 and 20.2 fF);
+sirdop_afe and sirdop_afe_open take them after comp_clk (`... comp_clk thr_s thr_t pd ...`), each
+through a sky130_fd_sc_hd__buf_1 like the other lines.
 
 sirdop_boxcar adds rst_a and rst_b to the plan's ports: the cells are reset (auto-zeroed) both in the
 guard and after the transfer (correlated double sampling, below), which no other line can express.

@@ -494,19 +494,31 @@ parameter file and runs the model twice: noiseless, the system deck's clutter an
 suppression_db (the system deck's definition, referred through G); and with noise and a 1 MHz echo
 57 dB under the clutter whose phase steps 360 x 13/64 deg per cycle, for the Doppler SNR of window 0
 over the first whole ensemble after lock (sirdop/doppler.py: tone bins against the others, DC and
-the tone's neighbours excluded). kc = 1 and tau = 0.3 ns in the model bench (they move the clutter's
-scale and phase, not the loop's quantisation); the agreement bench fits them.
+the tone's neighbours excluded). tau, the chain's delay of the clutter (the LNA's closed-loop lag:
+a sine's window charge sees it, the DAC's ramp does not), is the phase of the noise deck's .ac
+transfer at 1 MHz (14.3 ns at tt, 18.7 ns at the slow corners, 10.2 ns at ff_hot); kc, the clutter
+charge against the DAC's, is 1.044 (the agreement bench's fit at tt; 1.039-1.054 over the corners).
+Neither moves the loop's quantisation, which sets the model's suppression.
 
 ## Agreement (sirdop/agreement.py)
 Suppression set by fractions of an LSB cannot be compared on one gate (review DR-5), so the bench
 pools 32 window charges at four clutter phases with a slow envelope (0.4 to 1.0 over each T/R cycle,
 so all eight windows differ), noise off. Run 1 on transistors replays the chain sequence and three
-cycles of the system deck's clutter at codes a first model acquired; G, off and the steps come from
-its chain part, and kc and tau are fitted to the 16 residues of its last two clutter cycles. The
-calibrated model then acquires at the four phases; the controller is recorded acquiring those codes
-and run 2 replays two cycles of each (the first settles the transducer after the phase switch) on
-transistors and, from the same file, into the model (model/tb_replay.sv) with the same EMF.
-error_db = |S_transistors - S_model|, S = 20 log10(rms qc / rms r/G) over the compared cycles.
+cycles of the system deck's clutter at codes a first model acquired (tau from the noise deck's .ac
+delay); G, off and the steps come from its chain part, and kc and tau are fitted to the 16 residues
+of its last two clutter cycles (windows past the chain's swing left out). The calibrated model then
+acquires at the four phases; the controller is recorded acquiring those codes and run 2 replays two
+cycles of each (the first settles the transducer after the phase switch) on transistors and, from
+the same file, into the model (model/tb_replay.sv) with the same EMF. error_db = |S_transistors -
+S_model|, S = 20 log10(rms qc / rms r/G) over the compared cycles.
+
+Measured (CI run of README.md): 1.66 dB at tt and 0.93 dB at ff_hot (residues within 0.23 and 0.08
+LSB rms of the model's); 10.7 dB at ss_cold and 8.3 dB at ss_hot, where the transistors' residues
+differ from the model's by 0.96 and 0.70 LSB rms. At ss_cold the difference's mean moves from cycle
+to cycle (-0.9, +0.3, +0.5, +0.6 LSB over the four compared cycles, the first CI run): the chain is
+still settling 10-30 us after the cold start there (as the system deck's note S3 found for its
+first cycles), and the model holds the offsets read 5-17 us after it. The row stays pending with
+this record (signoff/pending).
 
 ## Benches
 

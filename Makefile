@@ -1,7 +1,8 @@
 # Sirdop receive channel: build, tests and sign-off.
 #   make build     the controller for the co-simulation (Verilator libraries for ngspice d_cosim,
-#                  N_ENS = 64 and 4: make cosim), the drawn LNA (build/gds/sirdop_lna.gds) and its
-#                  extraction with merged fingers
+#                  N_ENS = 64 and 4: make cosim), the controller's recorded lines for the chain
+#                  deck (make lines), the drawn LNA (build/gds/sirdop_lna.gds) and its extraction
+#                  with merged fingers
 #   make test      pytest and the controller's self-checking Icarus bench
 #   make signoff   signoff run on every configuration in signoff/ (last line decides)
 #   make system    the whole channel at tt (system deck, one thread)
@@ -12,6 +13,8 @@
 #   make -j4 records   the system deck at tt under three fixed mismatch seeds, the no-clutter and
 #                  zero-charge acquisitions at tt and ff_hot, and the channel's no-clutter residue
 #                  (chain_zero) over 30 fixed mismatch seeds at tt
+#   make records-sweep     the model over clutter phase, amplitude and an unlocked tone, every corner
+#   make records-tracking  a static clutter through three short ensembles on transistors, every corner
 
 PYTHON ?= python3
 include rtl/Makefile.inc

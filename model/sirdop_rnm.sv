@@ -122,6 +122,7 @@ module sirdop_rnm #(
 
   // ---- transducer: EMF and the BVD state, RK4 in 5 ns steps (the fastest mode is ~1e7 rad/s: 0.05
   // rad a step, local error ~3e-9); vin_at() steps a copy of the state to any later time ----
+  int  k_win = 0;                    // windows started in this cycle
   real t_ref = -1.0;                 // window 0 centre of the first cycle (or of this cycle), ns
   real t_first_tx = -1.0, t_last_tx = -1.0;
   real ph_drift = 0.0, amp_drift = 0.0, echo_ph = 0.0;
@@ -148,13 +149,13 @@ module sirdop_rnm #(
   endfunction
 
   function automatic real emf_at(input real tn);
-    real tr, a, p, e, env;
-    if (tref_ns >= 0.0) t_ref = tref_ns;
-    if (t_ref < 0.0) return 0.0;
-    tr = (restart_at_tx ? (t_last_tx + 37.5 * 31.25) : t_ref);
+    real t0, tr, a, p, e, env;
+    t0 = (tref_ns >= 0.0) ? tref_ns : t_ref;      // a bench's reference, else the first cycle's
+    if (t0 < 0.0) return 0.0;
+    tr = (restart_at_tx ? (t_last_tx + 37.5 * 31.25) : t0);
     if (restart_at_tx && tn < t_last_tx) return 0.0;
     a = (clutter_vpk + amp_drift) / emf_amp;
-    env = 1.0 - env_depth * (1.0 + $cos(2.0 * PI * (tn - t_ref) / 3000.0)) / 2.0;
+    env = 1.0 - env_depth * (1.0 + $cos(2.0 * PI * (tn - t0) / 3000.0)) / 2.0;
     p = 2.0 * PI * clutter_hz * (tn - tr) * 1e-9 - emf_ph + (clutter_deg + ph_drift) * PI / 180.0;
     if (nseg > 0) begin
       e = 0.0;
@@ -234,6 +235,7 @@ module sirdop_rnm #(
       t_ref = t_first_tx + 37.5 * 31.25;
     end
     t_last_tx = $realtime;
+    k_win     = 0;                   // windows are counted from each cycle's tx_trig
     ph_drift  += drift_deg_per_cycle;
     amp_drift += drift_vpk_per_cycle;
     echo_ph   += echo_step_deg;
@@ -254,8 +256,6 @@ module sirdop_rnm #(
   real t_brst = 0.0;                 // buf_rst's last fall
   always @(negedge buf_rst) t_brst = $realtime;
 
-  int  k_win = 0;                    // windows started in this cycle
-  always @(posedge tx_trig) k_win = 0;
 
   real last_r = 0.0;                 // residue of the last completed window, V (noise included)
   bit  have_r = 1'b0;

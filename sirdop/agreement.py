@@ -90,10 +90,7 @@ def record(cwd, vvp0, code_sets, tag, build):
                        f"+ctrl_log={tag}.ctrl", "+cycles=400"], tag)
     rows = lines_mod.read_dump(os.path.join(cwd, f"{tag}.dump"))
     log = lines_mod.read_ctrl_log(os.path.join(cwd, f"{tag}.ctrl"))
-    acquired = []
-    for c in log:
-        if c[2] == 1 and c[4] not in acquired:
-            acquired.append(c[4])
+    acquired = lines_mod.acquired_sets(log)
     if [list(s) for s in code_sets] != acquired:
         raise m.ModelError(f"{tag}: the controller acquired {acquired}, not {code_sets}")
     seq = build(rows, log)
@@ -189,8 +186,7 @@ def main(argv=None):
         emf1 = emf_deck(tref, [(t_on, tran_end(seq1) + 1e-6, 0.0)], 0.0)
         tr1 = ngspice_replay(cwd, "run1_tr", run1, seq1, emf1)
         ch = chain_mod.figures([r for r in tr1 if r["cycle"] <= 3])
-        dD = D[512 + chain_mod.DELTA] - D[512 - chain_mod.DELTA]
-        gains = ch["lsb_k"] * 2 * chain_mod.DELTA / dD
+        gains = m.chain_gains(ch, D)
         offs = ch["off_k"]
         m.write_params(params, D, gains, offs, 1e-3 * ch["step_search_mv"],
                        1e-3 * ch["step_track_mv"], cmp_off, 0.0, cin_cfo)

@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from sirdop.lines import CLOCK_NS, REPLAYED
+from sirdop.lines import CLOCK_NS, REPLAYED, LinesError, code_of_levels
 from sirdop.system import read_wrdata
 
 COLUMNS = ["res", "ref_hold", "comp_clk", "az", "trig"]
@@ -54,10 +54,11 @@ def read_dsource(path):
 
 
 def code_of(st):
-    n = sum(st[f"t{i}"] for i in range(15))
-    if any(st[f"t{i}"] != (1 if i < n else 0) for i in range(15)):
-        raise ChainDataError("the t lines are not a thermometer code")
-    return 64 * n + sum(st[f"b{i}"] << i for i in range(6))
+    """The DAC code of a replayed row's line states."""
+    try:
+        return code_of_levels(st.__getitem__)
+    except LinesError as exc:
+        raise ChainDataError(str(exc)) from exc
 
 
 def decisions(rows):

@@ -53,12 +53,18 @@ def bit(vec, name):
     return (vec >> BIT[name]) & 1
 
 
-def code(vec):
-    """The DAC code on the t and b lines (a thermometer that is not a run of ones raises)."""
-    n = sum(bit(vec, f"t{i}") for i in range(15))
-    if any(bit(vec, f"t{i}") != (1 if i < n else 0) for i in range(15)):
+def code_of_levels(level):
+    """The DAC code from level(name) -> 0/1 of the t and b lines (a thermometer that is not a run of
+    ones raises)."""
+    n = sum(level(f"t{i}") for i in range(15))
+    if any(level(f"t{i}") != (1 if i < n else 0) for i in range(15)):
         raise LinesError("the t lines are not a thermometer code")
-    return 64 * n + sum(bit(vec, f"b{i}") << i for i in range(6))
+    return 64 * n + sum(level(f"b{i}") << i for i in range(6))
+
+
+def code(vec):
+    """The DAC code on the t and b lines of an output-register vector."""
+    return code_of_levels(lambda name: bit(vec, name))
 
 
 def cycle_starts(rows):
@@ -126,6 +132,15 @@ def cycle_piece(rows, t_ns, n_clocks=96):
     return (i, i + n_clocks)
 
 
+def acquired_sets(log):
+    """The code sets the controller locked on, in the order it first held each."""
+    sets = []
+    for c in log:
+        if c[2] == 1 and c[4] not in sets:
+            sets.append(c[4])
+    return sets
+
+
 def locked_cycles(log, codes):
     """The locked cycles whose gate carries exactly these 8 codes, in order."""
     return [c for c in log if c[2] == 1 and c[4] == list(codes)]
@@ -136,10 +151,7 @@ def chain_sequence(rows, log, extra=0):
     first code set (the bit 0 trial: thr_s steps), the first two cycles of the second set's first
     ensemble (thr_t at +t and -t: an LFSR-balanced pair), the first locked cycle of the third, and
     its tail."""
-    sets = []
-    for c in log:
-        if c[2] == 1 and c[4] not in sets:
-            sets.append(c[4])
+    sets = acquired_sets(log)
     if len(sets) != 3 + (1 if extra else 0):
         raise LinesError(f"the controller log holds {len(sets)} acquired code sets, not {3 + (1 if extra else 0)}")
     first = locked_cycles(log, sets[0])
@@ -177,10 +189,7 @@ def first_search(log):
 def sets_sequence(rows, log, per_set=2):
     """Start-up through the blanked cycles, then the first per_set locked cycles of each acquired
     code set in turn (the agreement bench's replays), and the last one's tail."""
-    sets = []
-    for c in log:
-        if c[2] == 1 and c[4] not in sets:
-            sets.append(c[4])
+    sets = acquired_sets(log)
     if not sets:
         raise LinesError("the controller log holds no acquired code set")
     pieces = [(0, clock_index(rows, log[first_search(log)][1]))]

@@ -110,6 +110,15 @@ def chain_params(cwd, lines):
     return chain_mod.figures(chain_mod.measure(data, chain_mod.read_dsource(lines)))
 
 
+def chain_gains(ch, D):
+    """G[k]: RES volts per volt at VIN, from the chain's LSB at RES per window (sirdop/chain.py) and
+    the DAC table's step between the chain's two code sets."""
+    dD = D[512 + chain_mod.DELTA] - D[512 - chain_mod.DELTA]
+    if dD <= 0:
+        raise ModelError("the DAC table does not rise over the chain's code sets")
+    return ch["lsb_k"] * 2 * chain_mod.DELTA / dD
+
+
 def comp_offset(cwd):
     text = run_deck("comp", deck_body(os.path.join(root(), "benches/comp_offset.sp")), cwd)
     return 1e-3 * figure(text, "offset_mv", "comp")
@@ -145,8 +154,9 @@ def lna_delay_ns(cwd, f_hz=1e6):
 def write_params(path, D, gains, offs, step_s, step_t, cmp_off, noise_eq, cin_cfo, tau_ns=None):
     with open(path, "w") as fh:
         fh.write("# Sirdop real-number model parameters (written by sirdop/model.py from block runs)\n")
-        for k in ("step_s", "step_t", "cmp_off", "noise_eq", "cin_cfo"):
-            fh.write(f"{k} {dict(step_s=step_s, step_t=step_t, cmp_off=cmp_off, noise_eq=noise_eq, cin_cfo=cin_cfo)[k]:.9e}\n")
+        for key, value in (("step_s", step_s), ("step_t", step_t), ("cmp_off", cmp_off),
+                           ("noise_eq", noise_eq), ("cin_cfo", cin_cfo)):
+            fh.write(f"{key} {value:.9e}\n")
         if tau_ns is not None:
             fh.write(f"tau_ns {tau_ns:.6f}\n")
         for k in range(8):
@@ -238,10 +248,7 @@ def main(argv=None):
         shutil.copyfile(os.path.join(root(), "build", "lines", "chain.lines"), lines)
         D, cin_cfo = dac_levels(cwd)
         ch = chain_params(cwd, lines)
-        dD = D[512 + chain_mod.DELTA] - D[512 - chain_mod.DELTA]
-        if dD <= 0:
-            raise ModelError("the DAC table does not rise over the chain's code sets")
-        gains = ch["lsb_k"] * 2 * chain_mod.DELTA / dD
+        gains = chain_gains(ch, D)
         offs = ch["off_k"]
         step_s, step_t = 1e-3 * ch["step_search_mv"], 1e-3 * ch["step_track_mv"]
         cmp_off = comp_offset(cwd)

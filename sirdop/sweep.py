@@ -41,7 +41,7 @@ def main(argv=None):
         shutil.copyfile(os.path.join(m.root(), "build", "lines", "chain.lines"), lines)
         D, cin_cfo = m.dac_levels(cwd)
         ch = m.chain_params(cwd, lines)
-        gains = ch["lsb_k"] * 2 * chain_mod.DELTA / (D[512 + chain_mod.DELTA] - D[512 - chain_mod.DELTA])
+        gains = m.chain_gains(ch, D)
         params = os.path.join(cwd, "rnm_params.txt")
         m.write_params(params, D, gains, ch["off_k"], 1e-3 * ch["step_search_mv"],
                        1e-3 * ch["step_track_mv"], m.comp_offset(cwd), 0.0, cin_cfo)

@@ -144,7 +144,7 @@ def lsb_fit(r_rows, code_rows, span=15):
     """The chain's LSB at RES from residues at nearby codes: R[n][k] = a[k] - L code[n][k], one L for
     all windows, fitted over the rows whose code lies within span of each window's last code."""
     r_rows, code_rows = np.asarray(r_rows, float), np.asarray(code_rows, float)
-    x, y, g = [], [], []
+    x, y = [], []
     for k in range(r_rows.shape[1]):
         sel = np.abs(code_rows[:, k] - code_rows[-1, k]) <= span
         if np.unique(code_rows[sel, k]).size < 2:
@@ -306,7 +306,7 @@ def figures(data):
     codes = {k: dac_code(data, pre_full[CYC_MEAS[0] - 1] + (GATE + 8 * k + 5.5) * TCLK, half)
              for k in range(8)}
     # the chain's LSB at RES from the last search trials and the measured cycles; the residue's mean
-    fit_cycles = [c for c in range(max(CYC_ACQ) - 3, max(CYC_MEAS) + 1)]
+    fit_cycles = range(max(CYC_ACQ) - 3, max(CYC_MEAS) + 1)
     code_rows = [[dac_code(data, pre_full[c - 1] + (GATE + 8 * k + 5.5) * TCLK, half) for k in range(8)]
                  for c in fit_cycles]
     lsb_res = lsb_fit([r_pre[c - 1] for c in fit_cycles], code_rows)

@@ -111,8 +111,9 @@ make records-sweep     # records: the model over clutter phase, amplitude and an
 make records-tracking  # records: a static clutter through three ensembles, every corner
 ```
 
-Run times in the CI run above (8 cores, everything side by side): the system deck (82.8 us of the
-channel with its controller) 13.8-14.7 minutes a corner, the agreement bench 11.7-13.8 minutes a
+Run times in the CI run above (8 cores, everything side by side; a repeat on the same sources took
+2452 s with the same figures, the system deck up to 17.7 minutes, which set its time-out to 40): the
+system deck (82.8 us of the channel with its controller) 13.8-14.7 minutes a corner, the agreement bench 11.7-13.8 minutes a
 corner, the model bench 3.8-5.1 minutes a run (14 runs: four corners, ten mismatch samples), the
 flow 20.5 minutes on three threads. `.ci/run` took 2394 s: over the specification's 30-minute aim, with the
 CPU (about 215 core-minutes of simulation and flow) the limit on 8 cores, not any one bench.

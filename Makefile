@@ -115,7 +115,7 @@ extract: layout
 	signoff extract layout/extract.toml sirdop_lna > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/sirdop_lna.spice build/extracted/sirdop_lna.merged.spice
 
-# The controller's lines for the chain bench (benches/chain.sp): the RTL with N_WAIT = 0 under
+# The controller's lines for the chain bench (benches/chain.sp): the RTL with the product's N_WAIT (4) under
 # model/tb_rnm.sv's scripted comparator acquires the code sets of benches/chain.codes, and
 # sirdop/lines.py cuts whole cycles out of its recording into an ngspice d_source file.
 .PHONY: lines
@@ -123,9 +123,9 @@ LINES_DEPS := model/tb_rnm.sv model/sirdop_rnm.sv $(RTL_SRC) benches/chain.codes
 lines: build/lines/chain.lines
 build/lines/chain.lines: $(LINES_DEPS)
 	mkdir -p build/lines
-	iverilog -g2012 -P tb_rnm.N_WAIT=0 -s tb_rnm -o build/lines/tb_rnm_w0.vvp model/tb_rnm.sv \
+	iverilog -g2012 -P tb_rnm.N_WAIT=4 -s tb_rnm -o build/lines/tb_rnm_w4.vvp model/tb_rnm.sv \
 	    model/sirdop_rnm.sv $(RTL_SRC)
-	cd build/lines && vvp -N tb_rnm_w0.vvp +script=../../benches/chain.codes +hold=3 \
+	cd build/lines && vvp -N tb_rnm_w4.vvp +script=../../benches/chain.codes +hold=3 \
 	    +lines=chain.dump +ctrl_log=chain.ctrl +cycles=200 > tb_rnm.log
 	$(PYTHON) -m sirdop.lines chain build/lines/chain.dump build/lines/chain.ctrl $@.tmp
 	mv $@.tmp $@

@@ -1,6 +1,6 @@
 * chain: the channel's gain, offsets and comparator-threshold steps per window, on transistors
 * The AFE (top/sirdop_afe.spice) driven by the controller's own lines, recorded from the RTL and
-* replayed (build/lines/chain.lines, made by `make build`: rtl/sirdop_ctrl.sv with N_WAIT = 1 under
+* replayed (build/lines/chain.lines, made by `make build`: rtl/sirdop_ctrl.sv with its N_WAIT = 4 under
 * model/tb_rnm.sv's scripted comparator, cut into whole cycles by sirdop/lines.py). Sequence and
 * measurement: doc/design.md, "The chain bench". Post: sirdop/chain.py.
 
@@ -41,7 +41,7 @@ option bypass=1
 option trtol=14
 set xtrtol=14
 save v(res) v(xafe.xc.ref_hold) v(comp_clk) v(az) v(trig)
-tran 0.5n 17.9u 0 10n uic
+tran 0.5n 29.9u 0 10n uic
 wrdata chain.dat v(res) v(xafe.xc.ref_hold) v(comp_clk) v(az) v(trig)
 .endc
 .end

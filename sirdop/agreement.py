@@ -8,7 +8,7 @@ acquired. In $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (this corne
  1. block runs as the model bench's (sirdop/model.py): the DAC table, the chain (gain, offsets,
     threshold steps), the comparator's offset;
  2. calibration of the clutter path: the model acquires at the system deck's phase (0 deg); the
-    controller (RTL, N_WAIT = 1) is recorded acquiring those codes under a scripted comparator
+    controller (RTL, the product's N_WAIT) is recorded acquiring those codes under a scripted comparator
     and the AFE replays two locked cycles with that clutter (benches/chain.sp, EMF on). The clutter
     charge scale kc and the window's time offset tau are fitted to those 16 residues
     (the odd windows, centred on VIN's extremes, set tau; the even ones, on zero crossings, kc);
@@ -79,14 +79,15 @@ def pooled_model_db(vvp, cwd, params, gains, tag):
     return 20 * math.log10(float(np.sqrt(np.mean(np.square(qc)))) / float(np.sqrt(np.mean(np.square(res)))))
 
 
-def record(cwd, vvp0, code_sets, tag, build):
-    """The controller (N_WAIT = 0) acquiring each set in turn under the scripted comparator; build
-    cuts the replay out of its recording (sirdop/lines.py); the d_source file and its cycle starts."""
+def record(cwd, vvp, code_sets, tag, build):
+    """The controller (the product's N_WAIT) acquiring each set in turn under the scripted
+    comparator; build cuts the replay out of its recording (sirdop/lines.py); the d_source file and
+    the starts of its cycles after the blanked ones, and the number of blanked cycles."""
     script = os.path.join(cwd, f"{tag}.codes")
     with open(script, "w") as fh:
         for s in code_sets:
             fh.write("codes " + " ".join(str(c) for c in s) + "\n")
-    run_tb(vvp0, cwd, [f"+script={script}", "+hold=3", f"+lines={tag}.dump",
+    run_tb(vvp, cwd, [f"+script={script}", "+hold=3", f"+lines={tag}.dump",
                        f"+ctrl_log={tag}.ctrl", "+cycles=400"], tag)
     rows = lines_mod.read_dump(os.path.join(cwd, f"{tag}.dump"))
     log = lines_mod.read_ctrl_log(os.path.join(cwd, f"{tag}.ctrl"))
@@ -96,23 +97,26 @@ def record(cwd, vvp0, code_sets, tag, build):
     seq = build(rows, log)
     path = os.path.join(cwd, f"{tag}.lines")
     lines_mod.write_dsource(seq, path)
+    n_blank = lines_mod.first_search(log)
     starts = [t for t, v in seq if lines_mod.bit(v, "tx_trig")]
-    return path, seq, starts
+    if len(starts) < n_blank + 1:
+        raise m.ModelError(f"{tag}: {len(starts)} cycles in the replay, fewer than its {n_blank} blanked ones")
+    return path, seq, starts[n_blank:], n_blank
 
 
 def tran_end(seq):
     return (seq[-1][0] + CLOCK_NS) * 1e-9
 
 
-def ngspice_replay(cwd, tag, lines_path, seq, emf_lines):
+def ngspice_replay(cwd, tag, lines_path, seq, emf_lines, n_blank):
     body = m.deck_body(os.path.join(m.root(), "benches/chain.sp"),
                        {f"{m.root()}/build/lines/chain.lines": lines_path,
                         "Vemf emf 0 0": emf_lines,
-                        "tran 0.5n 17.9u 0 10n uic": f"tran 0.5n {tran_end(seq) * 1e6:.4f}u 0 10n uic",
+                        "tran 0.5n 29.9u 0 10n uic": f"tran 0.5n {tran_end(seq) * 1e6:.4f}u 0 10n uic",
                         "wrdata chain.dat": f"wrdata {tag}.dat"})
     m.run_deck(tag, body, cwd)
     data = read_wrdata(os.path.join(cwd, f"{tag}.dat"), chain_mod.COLUMNS, m.ModelError, tag)
-    return chain_mod.measure(data, chain_mod.read_dsource(lines_path))
+    return chain_mod.after_startup(chain_mod.measure(data, chain_mod.read_dsource(lines_path)), n_blank)
 
 
 def vin(t, tref, deg, tau=0.0):
@@ -165,26 +169,25 @@ def main(argv=None):
         return 2
     os.makedirs(cwd, exist_ok=True)
     try:
-        D, cin_cfo = m.dac_levels(cwd)
-        cmp_off = m.comp_offset(cwd)
+        # the DAC table, the comparator and the noise deck (its .ac run: the chain's delay), side by side
+        (D, cin_cfo), cmp_off, _ = m.concurrently(
+            lambda: m.dac_levels(cwd), lambda: m.comp_offset(cwd), lambda: m.window_noise(cwd))
         vvp = m.build_tb(cwd)
-        vvp0 = m.build_tb(cwd, n_wait=0)
         params = os.path.join(cwd, "rnm_params.txt")
         # 1. run 1: the chain's sequence (as benches/chain.sp) and three cycles of the system deck's
         # clutter at the codes a first model acquires (this DAC table; the plan's gain, no offsets,
         # the model's default kc and the delay of the noise deck's .ac run at 1 MHz as tau)
-        m.window_noise(cwd)                              # its .ac run: the chain's delay
         tau0 = -m.lna_delay_ns(cwd)
         nominal = os.path.join(cwd, "nominal_params.txt")
         m.write_params(nominal, D, [42.0] * 8, [0.0] * 8, 0.0113, 0.0178, cmp_off, 0.0, cin_cfo, tau0)
         codes0 = acquire(vvp, cwd, nominal, "cal_acq", 0.0)
         sets = [[512] * 8, [512 + chain_mod.DELTA] * 8, [512 - chain_mod.DELTA] * 8, codes0]
-        run1, seq1, starts1 = record(cwd, vvp0, sets, "run1",
+        run1, seq1, starts1, nb1 = record(cwd, vvp, sets, "run1",
                                      lambda rows, log: lines_mod.chain_sequence(rows, log, extra=3))
         tref = (starts1[0] + 37.5 * CLOCK_NS) * 1e-9
         t_on = (starts1[4] + 8 * CLOCK_NS) * 1e-9            # reset part of the first clutter cycle
         emf1 = emf_deck(tref, [(t_on, tran_end(seq1) + 1e-6, 0.0)], 0.0)
-        tr1 = ngspice_replay(cwd, "run1_tr", run1, seq1, emf1)
+        tr1 = ngspice_replay(cwd, "run1_tr", run1, seq1, emf1, nb1)
         ch = chain_mod.figures([r for r in tr1 if r["cycle"] <= 3])
         gains = m.chain_gains(ch, D)
         offs = ch["off_k"]
@@ -199,7 +202,7 @@ def main(argv=None):
         # 2. run 2: the calibrated model's codes at four phases, each held two cycles (the first
         # settles the transducer after the phase switch; the second is compared)
         sets = [acquire(vvp, cwd, params, f"acq{i}", deg, ENV_DEPTH) for i, deg in enumerate(PHASES)]
-        run2, seq2, starts = record(cwd, vvp0, sets, "run2",
+        run2, seq2, starts, n_blank = record(cwd, vvp, sets, "run2",
                                     lambda rows, log: lines_mod.sets_sequence(rows, log, per_set=2)[0])
         tref = (starts[0] + 37.5 * CLOCK_NS) * 1e-9
         segs = []
@@ -209,7 +212,7 @@ def main(argv=None):
                 if 2 * i + 2 < len(starts) else tran_end(seq2) + 1e-6
             segs.append((on, off, deg))
         compared = {2 * i + 1 for i in range(len(PHASES))}
-        tr = [r for r in ngspice_replay(cwd, "run2_tr", run2, seq2, emf_deck(tref, segs, ENV_DEPTH))
+        tr = [r for r in ngspice_replay(cwd, "run2_tr", run2, seq2, emf_deck(tref, segs, ENV_DEPTH), n_blank)
               if r["cycle"] in compared]
         sched = os.path.join(cwd, "cmp.sched")
         with open(sched, "w") as fh:
@@ -233,7 +236,7 @@ def main(argv=None):
             r_model[tag] = m.read_windows(os.path.join(cwd, f"{tag}.win"))
         rows = []
         for r in tr:
-            key = (r["cycle"], r["k"])
+            key = (r["cycle"] + n_blank, r["k"])         # the model's log counts the blanked cycles
             if key not in r_model["cmp_model"]:
                 raise m.ModelError(f"the model has no window {key}")
             wm = r_model["cmp_model"][key]

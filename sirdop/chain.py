@@ -24,7 +24,7 @@ import sys
 
 import numpy as np
 
-from sirdop.lines import CLOCK_NS, REPLAYED, LinesError, code_of_levels
+from sirdop.lines import CLOCK_NS, REPLAYED, LinesError, code_of_levels, first_search, read_ctrl_log
 from sirdop.system import read_wrdata
 
 COLUMNS = ["res", "ref_hold", "comp_clk", "az", "trig"]
@@ -112,6 +112,19 @@ def measure(data, rows):
     return out
 
 
+def after_startup(readings, n_blank):
+    """The readings from cycle n_blank on, renumbered from 0 there. The replays start with the
+    product's blanked cycles (the chain settling after its release, n_blank = the controller's
+    N_WAIT, read from its log by sirdop.lines.first_search); the decisions in them are the chain's
+    start-up, not its operation."""
+    if n_blank < 0:
+        raise ChainDataError(f"a negative number of blanked cycles: {n_blank}")
+    out = [dict(x, cycle=x["cycle"] - n_blank) for x in readings if x["cycle"] >= n_blank]
+    if not out:
+        raise ChainDataError(f"no decision after the {n_blank} blanked cycles")
+    return out
+
+
 def figures(readings):
     by = lambda f: [x for x in readings if f(x)]
     base = by(lambda x: x["dthr_s"] == 0 and x["dthr_t"] == 0)
@@ -152,10 +165,12 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     run = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     lines = argv[1] if len(argv) > 1 else os.path.join("build", "lines", "chain.lines")
+    ctrl = argv[2] if len(argv) > 2 else os.path.join("build", "lines", "chain.ctrl")
     try:
         data = read_wrdata(os.path.join(run, "chain.dat"), COLUMNS, ChainDataError, "chain")
-        f = figures(measure(data, read_dsource(lines)))
-    except ChainDataError as exc:
+        f = figures(after_startup(measure(data, read_dsource(lines)),
+                                  first_search(read_ctrl_log(ctrl))))
+    except (ChainDataError, LinesError) as exc:
         print(f"chain: error: {exc}", file=sys.stderr)
         return 1
     print("chain: LSB at RES per window (mV): " + " ".join(f"{1e3 * v:.2f}" for v in f["lsb_k"]))

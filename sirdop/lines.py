@@ -147,8 +147,9 @@ def locked_cycles(log, codes):
 
 
 def chain_sequence(rows, log, extra=0):
-    """The chain bench's replay (recorded with N_WAIT = 0): start-up, the last search cycle of the
-    first code set (the bit 0 trial: thr_s steps), the first two cycles of the second set's first
+    """The chain bench's replay (recorded with the product's N_WAIT): start-up through the blanked
+    cycles (the chain settles there, as in the product before its search), the last search cycle of
+    the first code set (the bit 0 trial: thr_s steps), the first two cycles of the second set's first
     ensemble (thr_t at +t and -t: an LFSR-balanced pair), the first locked cycle of the third, and
     its tail."""
     sets = acquired_sets(log)
@@ -163,7 +164,7 @@ def chain_sequence(rows, log, extra=0):
     if not ens or ens[0] + 1 >= len(second):
         raise LinesError("no whole first pair of an ensemble among the second set's locked cycles")
     e = ens[0]
-    pieces = [(0, clock_index(rows, log[0][1])), cycle_piece(rows, log[i_first - 1][1]),
+    pieces = [(0, clock_index(rows, log[first_search(log)][1])), cycle_piece(rows, log[i_first - 1][1]),
               cycle_piece(rows, second[e][1]), cycle_piece(rows, second[e + 1][1]),
               cycle_piece(rows, locked_cycles(log, sets[2])[0][1])]
     if extra:                                          # the first `extra` locked cycles of a fourth set

@@ -28,6 +28,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -35,7 +36,7 @@ from sirdop import chain as chain_mod
 from sirdop import doppler
 from sirdop import noise as noise_mod
 from sirdop.dnl import read_levels
-from sirdop.lines import CLOCK_NS
+from sirdop.lines import CLOCK_NS, LinesError, first_search, read_ctrl_log
 from sirdop.system import read_wrdata
 
 W = 5 * CLOCK_NS * 1e-9
@@ -93,6 +94,18 @@ def figure(text, name, run):
     return float(m.group(1))
 
 
+def concurrently(*calls):
+    """Run the calls (block runs: one ngspice process each) side by side; their results in the
+    calls' order. Every call ends before the first failure, if any, is raised."""
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(c) for c in calls]
+        errors = [f.exception() for f in futures]
+    for e in errors:
+        if e is not None:
+            raise e
+    return [f.result() for f in futures]
+
+
 def dac_levels(cwd):
     text = run_deck("dac", deck_body(os.path.join(root(), "benches/dac.sp")), cwd)
     m = re.search(r"dac: Cfi ([-+0-9.eE]+) F, Cfo ([-+0-9.eE]+) F, Cin ([-+0-9.eE]+) F", text)
@@ -103,11 +116,21 @@ def dac_levels(cwd):
     return (cfo / cfi) * np.asarray(current) * W / cin, cin / cfo
 
 
-def chain_params(cwd, lines):
+def chain_block(cwd):
+    """The chain block run on the controller's recorded lines (build/lines, copied into the run
+    folder), with the blanked cycles its replay starts with read from the recording's log."""
+    lines = os.path.join(cwd, "chain.lines")
+    shutil.copyfile(os.path.join(root(), "build", "lines", "chain.lines"), lines)
+    n_blank = first_search(read_ctrl(os.path.join(root(), "build", "lines", "chain.ctrl")))
+    return chain_params(cwd, lines, n_blank)
+
+
+def chain_params(cwd, lines, n_blank):
     run_deck("chain", deck_body(os.path.join(root(), "benches/chain.sp"),
                                 {f"{root()}/build/lines/chain.lines": lines}), cwd)
     data = read_wrdata(os.path.join(cwd, "chain.dat"), chain_mod.COLUMNS, ModelError, "chain")
-    return chain_mod.figures(chain_mod.measure(data, chain_mod.read_dsource(lines)))
+    return chain_mod.figures(chain_mod.after_startup(chain_mod.measure(data, chain_mod.read_dsource(lines)),
+                                                     n_blank))
 
 
 def chain_gains(ch, D):
@@ -205,7 +228,6 @@ def read_windows(path):
 
 
 def read_ctrl(path):
-    from sirdop.lines import read_ctrl_log, LinesError
     try:
         return read_ctrl_log(path)
     except LinesError as exc:
@@ -244,15 +266,13 @@ def main(argv=None):
         return 2
     os.makedirs(cwd, exist_ok=True)
     try:
-        lines = os.path.join(cwd, "chain.lines")
-        shutil.copyfile(os.path.join(root(), "build", "lines", "chain.lines"), lines)
-        D, cin_cfo = dac_levels(cwd)
-        ch = chain_params(cwd, lines)
+        # the four block runs are independent: side by side
+        (D, cin_cfo), ch, cmp_off, noise_eq = concurrently(
+            lambda: dac_levels(cwd), lambda: chain_block(cwd), lambda: comp_offset(cwd),
+            lambda: window_noise(cwd))
         gains = chain_gains(ch, D)
         offs = ch["off_k"]
         step_s, step_t = 1e-3 * ch["step_search_mv"], 1e-3 * ch["step_track_mv"]
-        cmp_off = comp_offset(cwd)
-        noise_eq = window_noise(cwd)
         tau = -lna_delay_ns(cwd)
         params = os.path.join(cwd, "rnm_params.txt")
         write_params(params, D, gains, offs, step_s, step_t, cmp_off, noise_eq, cin_cfo, tau)
@@ -286,7 +306,8 @@ def main(argv=None):
             raise ModelError(f"the ensemble holds {len(seq)} of {N_ENS} cycles")
         snr, spec = doppler.snr_db(np.array(seq), round(ECHO_STEP_DEG / 360 * N_ENS))
         doppler.write_spectrum(os.path.join(cwd, "doppler_spectrum.csv"), spec, 1 / (96 * CLOCK_NS * 1e-9))
-    except (ModelError, chain_mod.ChainDataError, noise_mod.NoiseDataError, OSError, ValueError) as exc:
+    except (ModelError, chain_mod.ChainDataError, noise_mod.NoiseDataError, LinesError, OSError,
+            ValueError) as exc:
         print(f"model: error: {exc}", file=sys.stderr)
         return 1
     print("model: gains (V/V) " + " ".join(f"{g:.2f}" for g in gains))

@@ -10,7 +10,6 @@ Each line of sweep.txt in the run folder: case, value, suppression in dB, the bu
 made it. Failures are printed as they are: nothing is dropped.
 """
 import os
-import shutil
 import sys
 
 import numpy as np
@@ -37,10 +36,8 @@ def main(argv=None):
         print("sweep: error: no run folder", file=sys.stderr)
         return 2
     try:
-        lines = os.path.join(cwd, "chain.lines")
-        shutil.copyfile(os.path.join(m.root(), "build", "lines", "chain.lines"), lines)
         D, cin_cfo = m.dac_levels(cwd)
-        ch = m.chain_params(cwd, lines)
+        ch = m.chain_block(cwd)
         gains = m.chain_gains(ch, D)
         params = os.path.join(cwd, "rnm_params.txt")
         m.write_params(params, D, gains, ch["off_k"], 1e-3 * ch["step_search_mv"],

@@ -52,3 +52,30 @@ def test_missing_set_fails():
     r = [x for x in readings() if x["dthr_s"] == 0]
     with pytest.raises(chain.ChainDataError):    # no search step
         chain.figures(r)
+
+
+def test_after_startup_drops_the_blanked_cycles():
+    r = readings()
+    # two unsettled blanked cycles before: large residues and droop that must not reach the figures;
+    # the last one's window 7 is decided at the search's threshold (the next cycle's first clocks)
+    blank = [dict(cycle=c, k=k, code=512, r=0.5, dref=0.01, dthr_s=0, dthr_t=0)
+             for c in (0, 1) for k in range(8)]
+    blank[15]["dthr_s"] = -1
+    r = blank + [dict(x, cycle=x["cycle"] + 2) for x in r]
+    kept = chain.after_startup(r, 2)
+    assert min(x["cycle"] for x in kept) == 0
+    assert [x for x in kept if x["r"] == 0.5] == []
+    assert {x["code"] for x in kept if x["cycle"] == 1} == {513}
+    f = chain.figures(kept)
+    assert f["step_search_mv"] == pytest.approx(11.0, rel=1e-9)
+    assert f["base_mv"] == pytest.approx(0.2, rel=1e-9)
+    # one cycle too few dropped: the blanked droop reaches the base and moves the steps
+    f1 = chain.figures(chain.after_startup(r, 1))
+    assert f1["base_mv"] > 1.0
+
+
+def test_after_startup_without_readings_left_fails():
+    with pytest.raises(chain.ChainDataError):
+        chain.after_startup(readings(), 6)
+    with pytest.raises(chain.ChainDataError):
+        chain.after_startup(readings(), -1)

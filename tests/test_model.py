@@ -69,3 +69,27 @@ def test_clutter_fit_leaves_clipped_windows_out_and_fails_on_too_few():
             for k in range(8)]
     with pytest.raises(ValueError):
         agreement.fit_clutter(rows, np.full(8, 43.0), np.zeros(8), D, tref)
+
+
+def test_concurrently_keeps_the_calls_order():
+    import time
+    slow = lambda: (time.sleep(0.2), "first")[1]
+    fast = lambda: "second"
+    assert model.concurrently(slow, fast) == ["first", "second"]
+
+
+def test_concurrently_raises_a_failure_after_all_ended():
+    import time
+    done = []
+
+    def fails():
+        raise model.ModelError("block run dac failed")
+
+    def late():
+        time.sleep(0.2)
+        done.append(1)
+        return 1
+
+    with pytest.raises(model.ModelError):
+        model.concurrently(fails, late)
+    assert done == [1]

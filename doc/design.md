@@ -464,15 +464,18 @@ phases under each mismatch sample (row model_residue_centre).
 ## The chain deck (benches/chain.sp, sirdop/chain.py, sirdop/lines.py)
 The model needs the chain's gain per window, its offsets and the two threshold steps from
 transistors, with the AFE driven by what the controller really emits. `make build` runs the
-controller RTL (N_WAIT = 0) in Icarus under a scripted comparator (model/tb_rnm.sv) that makes it
-acquire three code sets in turn (benches/chain.codes: 512, 520, 504) and records its output register
-every clock; sirdop/lines.py cuts whole cycles out of that recording (start-up, the last search cycle
-of the first set, the first two cycles of an ensemble at 520, one cycle at 504) and writes an ngspice
-d_source file. The deck replays it through 0.2 ns bridges into the AFE's line buffers, with the
+controller RTL (the product's N_WAIT = 4) in Icarus under a scripted comparator (model/tb_rnm.sv)
+that makes it acquire three code sets in turn (benches/chain.codes: 512, 520, 504) and records its
+output register every clock; sirdop/lines.py cuts whole cycles out of that recording (start-up with
+the four blanked cycles, the last search cycle of the first set, the first two cycles of an ensemble
+at 520, one cycle at 504) and writes an ngspice d_source file. The blanked cycles are there for the
+chain to settle as it does in the product before its search: read 6.5 us after the release, at
+ss_cold the residue at one code still moved by 16 mV (0.7 LSB) from one cycle to the next
+(doc/notes.md, T7). Decisions are read from the first cycle in which a threshold line moves. The deck replays it through 0.2 ns bridges into the AFE's line buffers, with the
 transducer connected and its EMF at rest. Every line level the post reads comes from that file.
 For each decision the residue is RES less ref_hold as az left it (before the lines move), and the
 step is ref_hold's move from then to the decision. The LSB at RES is the residue's difference
-between codes 504 and 520 over 16; the offset at mid-code is their mean. 17.9 us of channel.
+between codes 504 and 520 over 16; the offset at mid-code is their mean. 29.9 us of channel.
 
 ## Real-number model (model/sirdop_rnm.sv, model/tb_rnm.sv, sirdop/model.py)
 The model is the channel from the transducer's EMF to the comparator's decision, driven by the
@@ -512,13 +515,15 @@ cycles of each (the first settles the transducer after the phase switch) on tran
 the same file, into the model (model/tb_replay.sv) with the same EMF. error_db = |S_transistors -
 S_model|, S = 20 log10(rms qc / rms r/G) over the compared cycles.
 
-Measured (CI run of README.md): 1.66 dB at tt and 0.93 dB at ff_hot (residues within 0.23 and 0.08
-LSB rms of the model's); 10.7 dB at ss_cold and 8.3 dB at ss_hot, where the transistors' residues
-differ from the model's by 0.96 and 0.70 LSB rms. At ss_cold the difference's mean moves from cycle
-to cycle (-0.9, +0.3, +0.5, +0.6 LSB over the four compared cycles, the first CI run): the chain is
-still settling 10-30 us after the cold start there (as the system deck's note S3 found for its
-first cycles), and the model holds the offsets read 5-17 us after it. The row stays pending with
-this record (signoff/pending).
+Both transistor runs start with the product's four blanked cycles after the release, as the chain
+deck does, and are read from the first cycle after them: read earlier, the slow corners' chain was
+still settling (doc/notes.md, T7). Measured (`signoff sim signoff/sirdop.toml agreement --corner C`,
+2026-12-20): 1.83 dB at tt and 0.06 dB at ff_hot (residues within 0.23 and 0.06 LSB rms of the
+model's); 8.95 dB at ss_cold and 6.72 dB at ss_hot (0.81 and 0.64 LSB rms). What is left at the slow
+corners is not drift: two cycles at one code agree within 2 mV there. It has a per-window part that
+is alike at both slow corners and a part that follows the clutter charge of the two windows before,
+a memory between windows that the model does not have (doc/notes.md, T8); it shrinks at tt and is
+gone at ff_hot. The row stays pending with this record (signoff/pending).
 
 ## Benches
 

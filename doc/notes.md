@@ -414,6 +414,35 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   scratch copy, 2026-12-20: violations 0, slow slack 0.38 ns, fast 0.18 ns, leakage 12.9 uA). A
   placement density of 0.35 instead of 0.60 left 1400 violations after the router's first pass
   against 1639: not the cause.
+- **T7. The chain was read before it settled.** Symptom: model_agreement 10.7 dB at ss_cold and
+  8.3 dB at ss_hot (CI run), with the transistors' residues moving by about 1 LSB from one compared
+  cycle to the next. Cause: the chain and agreement replays were recorded with N_WAIT = 0, so their
+  first cycle ran 6.5 us after the PD release, where the product still blanks four cycles. At
+  ss_cold the residue at code 512 read -46, -29, -20 and -17 mV in cycles starting 9.5 to 18.5 us
+  after the start (0.7 LSB from the first to the second), and the two cycles at 520 that gave the
+  model its offsets differed by 16 mV; from 21 us on, two cycles at one code agree within 2 mV.
+  Fix: the replays are recorded with the product's N_WAIT = 4 and keep its blanked cycles
+  (sirdop/lines.py), and the decisions are read from the first cycle after them
+  (sirdop/chain.py, after_startup). The chain deck is 29.9 us instead of 17.9 us; the blanked
+  cycles cost as much simulation as the others (about 740 time points a microsecond). Runs:
+  `signoff sim signoff/sirdop.toml agreement --corner C` at ss_cold 8.95 dB (0.81 LSB rms between
+  the two sides' residues) and ss_hot 6.72 dB (0.64 LSB rms); the model at tt 61.87 dB, step_track
+  0.770 LSB, residue_mean -0.034 LSB; at ss_cold 61.73 dB, 0.992 LSB, -0.077 LSB. This was the third
+  attempt at the slow corners' agreement (signoff/pending).
+- **T8. What the model still misses at the slow corners.** Symptom: after T7, the residues of the
+  32 compared windows differ from the model's by 0.81 LSB rms at ss_cold and 0.64 LSB at ss_hot.
+  Analysis (scratch fits over the compared windows of those runs; no fix made): the difference
+  has a per-window part that is alike at both corners (windows 2 and 4 at about +0.6 and -0.7 LSB,
+  window 7 at -0.6 to -1.0) and a part that follows the clutter charge of the two windows before
+  (about -0.15 % of window k-1's and +0.18 % of window k-2's); fitting those two terms leaves 0.61
+  and 0.47 LSB rms. A scale error (0.11-0.13 % of the window's own charge) leaves 0.73 and 0.56
+  LSB; the LNA's lag as a first-order pole in place of a pure delay (same phase at 1 MHz) moves
+  the windows by 0.43-0.45 LSB rms but leaves 0.73 and 0.54. The model has no memory between windows
+  (a cell's incomplete reset, the LNA's input impedance changing the transducer's load between
+  reset and integration); a block run that measures it (alternating codes in the chain deck, or
+  the clutter cycles) and the terms in the model are the next attempt. The same fits on the tt
+  run (1.83 dB): 0.23 LSB rms, the per-window part within +-0.17 LSB, the k-2 term +0.08 %; at ff_hot
+  the residues are within 0.06 LSB rms of the model's.
 
 ## Controller flow (flow/, sirdop/flow.py)
 

@@ -8,13 +8,15 @@
 #   make system    the whole channel at tt (system deck, one thread)
 #   make flow      the controller through the kit's stock OpenROAD flow (flow/run.sh, one core
 #                  unless FLOW_CORES=N: 11 minutes without tracking, 31 with; files under build/flow)
-# Records too long for CI (outside signoff/, results written into doc/ by hand, failures too):
+# Records too long for CI (outside signoff/; their results are copied into doc/records.md, failures
+# too):
 #   make crossed   every block's shortest bench at the crossed corners of records/crossed.toml
 #   make -j4 records   the system deck at tt under three fixed mismatch seeds, the no-clutter and
 #                  zero-charge acquisitions at tt and ff_hot, and the channel's no-clutter residue
 #                  (chain_zero) over 30 fixed mismatch seeds at tt
 #   make records-sweep     the model over clutter phase, amplitude and an unlocked tone, every corner
 #   make records-tracking  a static clutter through three short ensembles on transistors, every corner
+#   make records-samples   the model at tt under 30 fixed mismatch samples (residue centre, suppression)
 
 PYTHON ?= python3
 include rtl/Makefile.inc
@@ -129,6 +131,14 @@ build/lines/chain.lines: $(LINES_DEPS)
 	    +lines=chain.dump +ctrl_log=chain.ctrl +cycles=200 > tb_rnm.log
 	$(PYTHON) -m sirdop.lines chain build/lines/chain.dump build/lines/chain.ctrl $@.tmp
 	mv $@.tmp $@
+
+# the model at tt under 30 fixed mismatch samples: the acquired residue's centre (review R4-3) and
+# the suppression (rows model_residue_centre and suppression_mismatch, which CI runs with 10)
+.PHONY: records-samples
+records-samples: build
+	@mkdir -p build/records
+	signoff sim signoff/sirdop.toml model --corner tt --samples 30 -j 5 --out build/records/samples \
+	  > build/records/samples.log 2>&1; grep -E "^model|^row" build/records/samples.log
 
 # a static clutter through three ensembles of four cycles at every corner (benches/tracking.sp)
 .PHONY: records-tracking

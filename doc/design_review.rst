@@ -62,9 +62,11 @@ and stands in ``signoff/pending`` until then.
        eight windows differ), model noise off; the transistors run at the codes the model acquired
        (sirdop/agreement.py); the clutter path's scale and delay are fitted first on a separate
        transistor run.
-     - ``agreement.error_db`` at every corner (row ``model_agreement``); the bench also prints the
-       review's sensitivity run (``agreement.scale_sensitivity_db``: the model alone acquiring
-       with kc moved +-0.3 %: 1.7 dB at tt, above the 1 dB the review expected from pooling).
+     - ``agreement.error_db`` at every corner (row ``model_agreement``, pending at the slow
+       corners: doc/notes.md, T7 and T8); the bench also prints the review's sensitivity run
+       (``agreement.scale_sensitivity_db``: the model alone acquiring with kc moved +-0.3 %: 0.7 to
+       1.7 dB over the corners, ``signoff sim`` of the agreement bench, 2026-12-20; above the 1 dB
+       the review expected from pooling at tt, ss_hot and ff_hot).
    * - DR-6
      - Decisions taken before the chain is alive: after reset or a PD release bits 9-7 are decided
        while bias and references start.
@@ -89,7 +91,10 @@ and stands in ``signoff/pending`` until then.
        also clears what a sample leaves behind.
      - ``system.suppression_db`` at ss_hot. The model has no spill term: the agreement bench
        (transistors at the model's codes, residues compared window by window, rms difference
-       printed) is where a spill would show.
+       printed) is where a spill would show, and it does at the slow corners: the transistors'
+       residues follow the clutter charge of the two windows before by about -0.15 % and +0.18 %
+       (scratch fits over the agreement runs at ss_cold and ss_hot, doc/notes.md, T8), part of
+       the 0.64-0.81 LSB rms that keeps ``model_agreement`` pending there.
    * - DR-9
      - Small inconsistencies: wake target 9 us impossible (up to 14 us); CI aim 40 min; controller
        power not in the transistor figure.
@@ -254,8 +259,12 @@ and stands in ``signoff/pending`` until then.
      - The comparator's offset is 0.1 LSB sigma at tt (30 samples, -0.23 to +0.19 LSB); the boxcar's
        correlated double sampling offset is inside the residue the comparator reads, so the loop
        centres it.
-     - ``comp_offset.offset_lsb`` (30 samples); ``model.residue_mean_lsb`` (10 samples, model fed
-       by each sample's block runs).
+     - ``comp_offset.offset_lsb`` (30 samples); ``model.residue_mean_lsb`` (10 samples in CI, model
+       fed by each sample's block runs). Outside CI, ``make records-samples`` (30 samples,
+       doc/records.md): 29 within +-0.25 LSB, sample 21 at -0.299 LSB with a comparator offset of
+       -5.2 mV (-0.22 LSB). Not mended: a lower-offset or auto-zeroed comparator, or a trim in the
+       blanked cycles, would be the fix (the 12 um input pair that halves the offset moved the
+       chain's offset by 1.2 mV at ff_hot through its kickback, doc/design.md, "Comparator").
    * - R4-4
      - A threshold line switching on az's falling edge is partly sampled; 1 fF of wiring to
        ref_hold moves t by 7.6 %.

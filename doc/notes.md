@@ -442,7 +442,13 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   reset and integration); a block run that measures it (alternating codes in the chain deck, or
   the clutter cycles) and the terms in the model are the next attempt. The same fits on the tt
   run (1.83 dB): 0.23 LSB rms, the per-window part within +-0.17 LSB, the k-2 term +0.08 %; at ff_hot
-  the residues are within 0.06 LSB rms of the model's.
+  the residues are within 0.06 LSB rms of the model's. One mechanism tested: a scratch copy whose
+  replays hold every lna_rst and buf_rst pulse one clock longer (the LNA's and the DAC buffer's
+  resets, one clock in the product; the buffer keeps 0.01-0.03 V of the last sample after it,
+  doc/design.md, "DAC buffer") brought the difference to 0.54 LSB rms at ss_cold and 0.57 at ss_hot
+  (`signoff sim` of the agreement bench in that copy; 6.08 and 0.44 dB, the latter only because a
+  window reached code 1023 on both sides): the one-clock resets' spill is part of the memory, not
+  all of it.
 
 ## Controller flow (flow/, sirdop/flow.py)
 

@@ -79,6 +79,24 @@ figure; at 20 mVpk it reads 31-40 dB (below the 40 dB of the specification's row
 for the 200 mVpk clutter). A tone off the gate's grid but restarted at every transmit is as static
 from cycle to cycle as the locked one, and is cancelled as well.
 
+## The model at tt under 30 fixed mismatch samples (review R4-3)
+
+`make records-samples`: `signoff sim signoff/sirdop.toml model --corner tt --samples 30`
+(2026-12-20, the chain deck with the product's four blanked cycles; the first ten samples are those
+CI runs for the rows suppression_mismatch and model_residue_centre). Each sample's model is fed by
+that sample's DAC table, chain, comparator and noise block runs.
+
+| figure | nominal | 30 samples: min | median | max | limit |
+|---|---|---|---|---|---|
+| model.suppression_db | 61.87 | 53.42 (sample 21) | 57.38 | 66.49 (sample 9) | >= 40 |
+| model.residue_mean_lsb | -0.034 | -0.299 (sample 21) | -0.037 | +0.160 (sample 23) | +-0.25 |
+| comparator offset at RES (mV, from the comp block run) | 0.78 | -5.22 (sample 21) | 0.57 | 4.40 (sample 23) | |
+
+29 of the 30 samples keep the residue's centre within +-0.25 LSB; sample 21 does not (-0.299 LSB).
+The centre follows the comparator's offset (about 1/23 LSB per mV, the chain's 23 mV LSB at RES):
+sample 21's -5.2 mV is -0.22 LSB of it, the quantiser's own centre the rest. Not mended in the design
+(doc/design_review.rst, R4-3).
+
 ## A static clutter through three ensembles, on transistors, every corner
 
 `signoff sim records/records.toml tracking --corner C --samples 0` (`make records-tracking`;

@@ -101,8 +101,9 @@ and stands in ``signoff/pending`` until then.
      - wording
      - Wake within 20 us with a 5 us bias wait; CI aims at 30 min; ``system.power_mw`` is the
        transistors' figure (the controller draws nothing in d_cosim).
-     - ``system.wake_us``; CI wall time printed by .ci/run; ``flow.power_mw`` (the controller's
-       vectorless power from the flow, printed).
+     - ``system.wake_us``; CI wall time printed by .ci/run (2586 s in CI run 3 of README.md: the
+       30-minute aim is not met, the CPU on 8 cores being the limit); ``flow.power_mw`` (the
+       controller's vectorless power from the flow, printed).
    * - R2-1
      - Search trials add up over the gate: with windows 1, 3, 5, 7 holding no net charge, trial 2
        puts four like codes in a row; a running sum reaches 0.76 V (1.05 V at ff_hot) and clips.
@@ -242,9 +243,11 @@ and stands in ``signoff/pending`` until then.
      - The threshold in LSB is R_th x Cin / chain gain x step: 0.40 LSB at ff_hot for a nominal 0.5; a
        static +0.5 LSB residue then limit-cycles every ensemble in a noiseless transient.
      - tracking limit-cycles
-     - Tracking threshold t from its own line and capacitor (thr_t, ~0.69 LSB at tt, sized for
-       t >= 0.55 LSB at ff_hot); two majorities of N_ENS/4 + 1; a reversal needs two ensembles.
-     - ``chain.step_track_lsb`` at every corner (row ``threshold_track``, min 0.55 LSB); the
+     - Tracking threshold t from its own line and capacitor (thr_t, 0.77 LSB at tt and 0.59 LSB at
+       ff_hot in CI run 3, sized for t >= 0.55 LSB at ff_hot); two majorities of N_ENS/4 + 1; a
+       reversal needs two ensembles.
+     - ``model.step_track_lsb`` (the chain block run) at every corner (row ``threshold_track``, min
+       0.55 LSB); the
        tracking record (benches/tracking.sp, doc/records.md): a static clutter keeps every code
        through three ensembles; the logic bench's static-clutter case.
    * - R4-2

@@ -108,46 +108,46 @@ N_WAIT = 4 blanked cycles, N_WAKE = 160 clocks, N_ENS = 64 cycles an ensemble.
 
 ## 5. Electrical characteristics
 
-Figures from one CI run (`bash .ci/run` on a clean clone, 2026-12-20, 2394 s: `signoff run
+Figures from one CI run (`bash .ci/run` on a clean clone, 2026-12-20, 2586 s: `signoff run
 signoff/lna.toml` SIGNOFF PASS; `signoff run signoff/sirdop.toml` SIGNOFF OPEN, open only for
 model_agreement at the slow corners), at the four corners of section 4. "extracted sirdop_lna"
 means the drawn LNA's extraction (capacitance, parallel fingers merged) with the other blocks
 schematic; "model" means the real-number model fed by that corner's or sample's block runs;
 "configured" means an RTL run (logic bench, flow). Min and max are over the corners or the mismatch
-samples, with where; typ is tt. The table is `python3 doc/datasheet_table.py --run "CI run 2"
+samples, with where; typ is tt. The table is `python3 doc/datasheet_table.py --run "CI run 3"
 build/signoff/sirdop/spec/values.csv` on that run.
 
 | row | figure | limit | min | typ (tt) | max | unit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| suppression | system.suppression_db | >= 40 | 53.614 (ff_hot) | 60.234 | 65.451 (ss_hot) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| dynamic_range | noise.dr_db | >= 74 | 75.358 (ss_hot) | 75.978 | 76.146 (ss_cold) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| dnl | dac.dnl_max_lsb | <= 0.5 | 0.0647 (tt sample 5) | 0.1145 (median of 30) | 0.1795 (tt sample 22) | LSB | schematic | CI run 2 |
-| lna_phase_margin | lna_loop.pm_deg | >= 50 | 73.74 (ff_hot) | 81.401 | 84.833 (ss_cold) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| wake_up | system.wake_us | <= 20 | 8.298 (tt) | 8.298 | 11.298 (ss_cold) | us | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| active_power | system.power_mw | <= 3.6 | 2.55185 (tt) | 2.55185 | 2.55185 (tt) | mW | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| pd_current | system.pd_current_ua | <= 2 | 0.0227174 (ff_hot) | - | 0.0227174 (ff_hot) | uA | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| doppler_snr | model.doppler_snr_db | >= 30 (stretch) | 21.022 (ff_hot) | 22.152 | 22.934 (ss_cold) | dB | model | CI run 2 |
-| dynamic_range_80 | noise.dr_db | >= 80 (stretch) | 75.358 (ss_hot) | 75.978 | 76.146 (ss_cold) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| register_leakage | flow.leakage_ua | printed | 12.923 (tt) | 12.923 | 12.923 (tt) | uA | configured | CI run 2 |
-| suppression_tt | system.suppression_db | >= 40 | 60.234 (tt) | 60.234 | 60.234 (tt) | dB | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| suppression_mismatch | model.suppression_db | >= 40 | 56.458 (tt sample 8) | 58.44 (median of 10) | 66.932 (tt sample 9) | dB | model | CI run 2 |
-| dacbuf_phase_margin | dacbuf_loop.pm_deg | >= 50 | 92.577 (ff_hot) | 94.112 | 94.876 (ss_hot) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| boxcar_phase_margin | boxcar_loop.pm_deg | >= 50 | 69.691 (tt) | 69.691 | 70.234 (ss_hot) | deg | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| bias_startup | bias.startup_us | <= 5 | 1.4803154557 (ff_hot) | 2.2944559143 | 3.4013413269 (ss_cold) | us | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| model_agreement | agreement.error_db | <= 3 | 0.929 (ff_hot) | 1.662 | 10.725 (ss_cold) | dB | model | CI run 2 |
-| logic_bench | logic.failures | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
-| logic_checks | logic.checks | >= 100 | 15317.0 (tt) | 15317.0 | 15317.0 (tt) |  | configured | CI run 2 |
-| logic_reset | logic.reset_unknowns | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
-| flow_violations | flow.violations | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 2 |
-| flow_slack_slow | flow.slack_slow_ns | >= 0 | 0.38 (tt) | 0.38 | 0.38 (tt) | ns | configured | CI run 2 |
-| flow_slack_fast | flow.slack_fast_ns | >= 0 | 0.18 (tt) | 0.18 | 0.18 (tt) | ns | configured | CI run 2 |
-| flow_derate | flow.derate_pct | >= 5 | 5.0 (tt) | 5.0 | 5.0 (tt) | % | configured | CI run 2 |
-| comp_offset_lsb | comp_offset.offset_lsb | printed | -0.2269391304 (tt sample 21) | 0.02492 (median of 30) | 0.1913826087 (tt sample 23) | LSB | schematic | CI run 2 |
-| dac_zero_lsb | dac_zero.zero_lsb | printed | -2.515880913 (tt sample 3) | 0.6114 (median of 30) | 3.2744574092 (tt sample 29) | LSB | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| threshold_track | model.step_track_lsb | >= 0.55 | 0.5913 (ff_hot) | 0.7627 | 1.0063 (ss_hot) | LSB | model | CI run 2 |
-| residue_centre | system.residue_mean_lsb | >= -0.25, <= 0.25 | -0.143945 (ss_cold) | 0.013985 | 0.247226 (ff_hot) | LSB | extracted sirdop_lna, other blocks schematic | CI run 2 |
-| model_residue_centre | model.residue_mean_lsb | >= -0.25, <= 0.25 | -0.1434 (tt sample 9) | -0.0597 (median of 10) | 0.0898 (tt sample 2) | LSB | model | CI run 2 |
-| model_suppression_tt | model.suppression_db | >= 40 | 59.776 (tt) | 59.776 | 59.776 (tt) | dB | model | CI run 2 |
+| suppression | system.suppression_db | >= 40 | 53.614 (ff_hot) | 60.234 | 65.451 (ss_hot) | dB | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| dynamic_range | noise.dr_db | >= 74 | 75.358 (ss_hot) | 75.978 | 76.146 (ss_cold) | dB | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| dnl | dac.dnl_max_lsb | <= 0.5 | 0.0647 (tt sample 5) | 0.1145 (median of 30) | 0.1795 (tt sample 22) | LSB | schematic | CI run 3 |
+| lna_phase_margin | lna_loop.pm_deg | >= 50 | 73.74 (ff_hot) | 81.401 | 84.833 (ss_cold) | deg | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| wake_up | system.wake_us | <= 20 | 8.298 (tt) | 8.298 | 11.298 (ss_cold) | us | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| active_power | system.power_mw | <= 3.6 | 2.55185 (tt) | 2.55185 | 2.55185 (tt) | mW | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| pd_current | system.pd_current_ua | <= 2 | 0.0227174 (ff_hot) | - | 0.0227174 (ff_hot) | uA | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| doppler_snr | model.doppler_snr_db | >= 30 (stretch) | 21.022 (ff_hot) | 22.152 | 22.934 (ss_cold) | dB | model | CI run 3 |
+| dynamic_range_80 | noise.dr_db | >= 80 (stretch) | 75.358 (ss_hot) | 75.978 | 76.146 (ss_cold) | dB | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| register_leakage | flow.leakage_ua | printed | 12.923 (tt) | 12.923 | 12.923 (tt) | uA | configured | CI run 3 |
+| suppression_tt | system.suppression_db | >= 40 | 60.234 (tt) | 60.234 | 60.234 (tt) | dB | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| suppression_mismatch | model.suppression_db | >= 40 | 56.612 (tt sample 8) | 57.96 (median of 10) | 66.487 (tt sample 9) | dB | model | CI run 3 |
+| dacbuf_phase_margin | dacbuf_loop.pm_deg | >= 50 | 92.577 (ff_hot) | 94.112 | 94.876 (ss_hot) | deg | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| boxcar_phase_margin | boxcar_loop.pm_deg | >= 50 | 69.691 (tt) | 69.691 | 70.234 (ss_hot) | deg | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| bias_startup | bias.startup_us | <= 5 | 1.4803154557 (ff_hot) | 2.2944559143 | 3.4013413269 (ss_cold) | us | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| model_agreement | agreement.error_db | <= 3 | 0.055 (ff_hot) | 1.834 | 8.948 (ss_cold) | dB | model | CI run 3 |
+| logic_bench | logic.failures | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 3 |
+| logic_checks | logic.checks | >= 100 | 15317.0 (tt) | 15317.0 | 15317.0 (tt) |  | configured | CI run 3 |
+| logic_reset | logic.reset_unknowns | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 3 |
+| flow_violations | flow.violations | <= 0 | 0.0 (tt) | 0.0 | 0.0 (tt) |  | configured | CI run 3 |
+| flow_slack_slow | flow.slack_slow_ns | >= 0 | 0.38 (tt) | 0.38 | 0.38 (tt) | ns | configured | CI run 3 |
+| flow_slack_fast | flow.slack_fast_ns | >= 0 | 0.18 (tt) | 0.18 | 0.18 (tt) | ns | configured | CI run 3 |
+| flow_derate | flow.derate_pct | >= 5 | 5.0 (tt) | 5.0 | 5.0 (tt) | % | configured | CI run 3 |
+| comp_offset_lsb | comp_offset.offset_lsb | printed | -0.2269391304 (tt sample 21) | 0.02492 (median of 30) | 0.1913826087 (tt sample 23) | LSB | schematic | CI run 3 |
+| dac_zero_lsb | dac_zero.zero_lsb | printed | -2.515880913 (tt sample 3) | 0.6114 (median of 30) | 3.2744574092 (tt sample 29) | LSB | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| threshold_track | model.step_track_lsb | >= 0.55 | 0.5898 (ff_hot) | 0.77 | 1.0397 (ss_hot) | LSB | model | CI run 3 |
+| residue_centre | system.residue_mean_lsb | >= -0.25, <= 0.25 | -0.143945 (ss_cold) | 0.013985 | 0.247226 (ff_hot) | LSB | extracted sirdop_lna, other blocks schematic | CI run 3 |
+| model_residue_centre | model.residue_mean_lsb | >= -0.25, <= 0.25 | -0.1264 (tt sample 9) | -0.05235 (median of 10) | 0.0805 (tt sample 2) | LSB | model | CI run 3 |
+| model_suppression_tt | model.suppression_db | >= 40 | 61.869 (tt) | 61.869 | 61.869 (tt) | dB | model | CI run 3 |
 
 Printed by the same run, beside the rows:
 
@@ -157,10 +157,11 @@ Printed by the same run, beside the rows:
 | chain's LSB at RES | 23.4 | 17.4 | 16.3 | 31.3 | mV | system |
 | acquired residue rms | 0.25 | 0.48 | 0.18 | 0.37 | LSB | system |
 | pilot echo gain at the acquired codes | 1.02 | 0.85 | 0.93 | 0.99 | | system |
-| search threshold s / tracking threshold t | 0.50 / 0.76 | 0.62 / 0.94 | 0.67 / 1.01 | 0.38 / 0.59 | LSB | model (chain block run) |
+| search threshold s / tracking threshold t | 0.50 / 0.77 | 0.66 / 0.99 | 0.69 / 1.04 | 0.38 / 0.59 | LSB | model (chain block run) |
 | the chain's delay of the clutter (tau) | -14.3 | -18.7 | -18.7 | -10.2 | ns | model (noise block run, .ac) |
-| agreement: transistors / model at the model's codes | 53.6 / 55.3 | 47.6 / 58.3 | 50.3 / 58.5 | 51.0 / 52.0 | dB | agreement |
-| agreement: rms of the residues' difference | 0.23 | 0.96 | 0.70 | 0.08 | LSB | agreement |
+| agreement: transistors / model at the model's codes | 53.9 / 55.8 | 49.3 / 58.3 | 51.5 / 58.3 | 51.8 / 51.9 | dB | agreement |
+| agreement: rms of the residues' difference | 0.23 | 0.81 | 0.64 | 0.06 | LSB | agreement |
+| model's residue centre over 12 clutter phases | -0.03 | -0.08 | -0.24 | +0.04 | LSB | model |
 | controller power (vectorless, flow) | 0.99 | | | | mW | configured |
 
 Active power at ff_hot (3.87 mW) is above 3.6 mW; the specification holds active power at the
@@ -170,10 +171,10 @@ and clock pins) is not in the transistor figure and is above the plan's 0.3 mW b
 capacitors (the plan's estimate, "Sirdop: architecture and budgets", section 5); at tt the dac bench
 gives 284.85 mV-equivalent for 512 codes, 0.56 mV-equivalent a code.
 
-The agreement is unmet at the slow corners (signoff/pending): there the transistors' residues drift
-by about one LSB from cycle to cycle in the first 30 us after a cold start, which the model, holding
-the chain's offsets from earlier cycles, does not follow; at tt and ff_hot the model matches within
-1.7 dB. The residue_centre row reads the mean of one clutter phase's eight windows, which a
+The agreement is unmet at the slow corners (signoff/pending): there the transistors' residues
+follow the two previous windows' clutter charge by a few tenths of a percent and carry a per-window
+part, a memory between windows that the model does not have (doc/notes.md, T8); at tt and ff_hot
+the model matches within 1.9 dB. The residue_centre row reads the mean of one clutter phase's eight windows, which a
 threshold away from half an LSB moves by steps of about a quarter LSB (doc/design.md, "Centred
 residue"); model_residue_centre, the mean over twelve phases, is the quantiser's centre.
 
@@ -216,8 +217,8 @@ All from doc/interfaces.md ("Controller timing"), checked by rtl/tb_sirdop_ctrl.
   ensemble's last cycle, before the next gate; a pd_req seen in that tail waits for it (at most 8
   clocks). The count and the votes clear at PD and at acquire.
 - **Threshold shift.** In a search trial the comparator decides against -s (thr_s; s = 0.5 LSB at
-  tt, 0.38-0.67 LSB over the corners), so the code rounds; in tracking against +-t (thr_t; t = 0.76
-  LSB at tt, 0.59-1.01 LSB).
+  tt, 0.38-0.69 LSB over the corners), so the code rounds; in tracking against +-t (thr_t; t = 0.77
+  LSB at tt, 0.59-1.04 LSB; CI run 3, the model bench's chain block run).
 
 ## 7. Power modes
 

@@ -439,17 +439,17 @@ comparator decides at j = 7; the line returns at j = 1 of the next sample, a clo
 az. Lines never move between an az and its decision (review R4-4).
 
 - thr_s (search): high at rest, low at the decision: the threshold is -s, so a trial bit stays while
-  the residue is above -s and the code rounds. XCts is 2.44 um square (~13.3 fF): s = 0.498 LSB of
-  23.4 mV at tt (model bench's chain run, tt).
+  the residue is above -s and the code rounds. XCts is 2.44 um square (~13.3 fF): s = 0.503 LSB of
+  23.2 mV at tt (model bench's chain run, CI run 3 of README.md).
 - thr_t (tracking): +t (low at rest, high at the decision) or -t (the reverse) on the cycles the
-  controller's LFSR picks. XCtt is 3.07 um square (~20.2 fF): t = 0.763 LSB at tt; at 2.95 um the
-  chain bench read 0.547 LSB at ff_hot (doc/notes.md, T1).
+  controller's LFSR picks. XCtt is 3.07 um square (~20.2 fF): t = 0.770 LSB at tt and 0.590 at
+  ff_hot (CI run 3); at 2.95 um the chain bench read 0.547 LSB at ff_hot (doc/notes.md, T1).
 
 The step in LSB at RES is R_th x Cin / chain gain x Cx / C(ref_hold): VDD cancels, the MIM ratio
 holds, and what remains moves with the resistor and the chain gain: the chain bench read the step
 in LSB 23 % under tt at ff_hot and 23 % over it at ss_cold (the plan expected -17 % and +31 %). s is
-0.5 LSB at tt, so the two ends sit equally far from the half LSB (0.39 and 0.62 LSB); t stays at or
-above 0.55 LSB at ff_hot (review R4-1). The chain deck prints both steps in LSB; in CI it runs as the
+0.5 LSB at tt, so the two ends sit about equally far from the half LSB (0.38 at ff_hot, 0.66 and
+0.69 at the slow corners, CI run 3); t stays at or above 0.55 LSB at ff_hot (review R4-1). The chain deck prints both steps in LSB; in CI it runs as the
 model bench's block run at every corner (row threshold_track on model.step_track_lsb).
 
 What centring buys, and what one clutter phase shows: with a threshold at -s, a window's residue
@@ -459,7 +459,10 @@ fractional part falls in a band of width |1 - 2 s| adds 1/2 LSB to the pair's me
 residue_mean_lsb (row residue_centre, +-0.25 LSB) is coarse: 0, +-1/4 or +-1/2 LSB and a little,
 by where the phase puts its two charges; at ff_hot one pair falls in the band (+0.247 LSB). The
 quantiser's centre itself is the model bench's residue_mean_lsb, the mean over 96 windows at 12
-phases under each mismatch sample (row model_residue_centre).
+phases under each mismatch sample (row model_residue_centre). With no mismatch it is -0.03, -0.08,
+-0.24 and +0.04 LSB at tt, ss_cold, ss_hot and ff_hot (CI run 3): where s is 0.69 LSB (ss_hot)
+the search rounds down by about 0.2 LSB; the comparator's offset moves it under mismatch (30
+samples at tt, doc/records.md).
 
 ## The chain deck (benches/chain.sp, sirdop/chain.py, sirdop/lines.py)
 The model needs the chain's gain per window, its offsets and the two threshold steps from

@@ -440,7 +440,10 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   the windows by 0.43-0.45 LSB rms but leaves 0.73 and 0.54. The model has no memory between windows
   (a cell's incomplete reset, the LNA's input impedance changing the transducer's load between
   reset and integration); a block run that measures it (alternating codes in the chain deck, or
-  the clutter cycles) and the terms in the model are the next attempt. The same fits on the tt
+  the clutter cycles) and the terms in the model are the next attempt. Those fits are in-sample
+  and still leave 0.61 and 0.47 LSB rms, against the 0.23 LSB that gives 1.8 dB at tt: the two
+  memory terms alone would not bring the slow corners under 3 dB; the per-window part (0.59 and
+  0.48 LSB rms left when fitted alone) has to be understood as well. The same fits on the tt
   run (1.83 dB): 0.23 LSB rms, the per-window part within +-0.17 LSB, the k-2 term +0.08 %; at ff_hot
   the residues are within 0.06 LSB rms of the model's. One mechanism tested: a scratch copy whose
   replays hold every lna_rst and buf_rst pulse one clock longer (the LNA's and the DAC buffer's

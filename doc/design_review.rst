@@ -91,10 +91,11 @@ and stands in ``signoff/pending`` until then.
        also clears what a sample leaves behind.
      - ``system.suppression_db`` at ss_hot. The model has no spill term: the agreement bench
        (transistors at the model's codes, residues compared window by window, rms difference
-       printed) is where a spill would show, and it does at the slow corners: the transistors'
-       residues follow the clutter charge of the two windows before by about -0.15 % and +0.18 %
-       (scratch fits over the agreement runs at ss_cold and ss_hot, doc/notes.md, T8), part of
-       the 0.64-0.81 LSB rms that keeps ``model_agreement`` pending there.
+       printed) is where a spill would show, and coupling between windows does at the slow
+       corners: the transistors' residues follow the next window's clutter charge (+0.17 to
+       +0.23 %) and the two before (about -0.15 % and +0.18 %), fits over the agreement runs at
+       ss_cold and ss_hot (doc/notes.md, T8), part of the 0.64-0.81 LSB rms that keeps
+       ``model_agreement`` pending there.
    * - DR-9
      - Small inconsistencies: wake target 9 us impossible (up to 14 us); CI aim 40 min; controller
        power not in the transistor figure.

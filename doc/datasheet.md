@@ -172,9 +172,9 @@ capacitors (the plan's estimate, "Sirdop: architecture and budgets", section 5);
 gives 284.85 mV-equivalent for 512 codes, 0.56 mV-equivalent a code.
 
 The agreement is unmet at the slow corners (signoff/pending): there the transistors' residues
-follow the two previous windows' clutter charge by a few tenths of a percent and carry a per-window
-part, a memory between windows that the model does not have (doc/notes.md, T8); at tt and ff_hot
-the model matches within 1.9 dB. The residue_centre row reads the mean of one clutter phase's eight windows, which a
+follow the neighbouring windows' clutter charge by a few tenths of a percent, coupling between
+windows that the model does not have (doc/notes.md, T8); at tt and ff_hot the model matches within
+1.9 dB. The residue_centre row reads the mean of one clutter phase's eight windows, which a
 threshold away from half an LSB moves by steps of about a quarter LSB (doc/design.md, "Centred
 residue"); model_residue_centre, the mean over twelve phases, is the quantiser's centre.
 

@@ -523,10 +523,11 @@ deck does, and are read from the first cycle after them: read earlier, the slow 
 still settling (doc/notes.md, T7). Measured (`signoff sim signoff/sirdop.toml agreement --corner C`,
 2026-12-20): 1.83 dB at tt and 0.06 dB at ff_hot (residues within 0.23 and 0.06 LSB rms of the
 model's); 8.95 dB at ss_cold and 6.72 dB at ss_hot (0.81 and 0.64 LSB rms). What is left at the slow
-corners is not drift: two cycles at one code agree within 2 mV there. It has a per-window part that
-is alike at both slow corners and a part that follows the clutter charge of the two windows before,
-a memory between windows that the model does not have (doc/notes.md, T8); it shrinks at tt and is
-gone at ff_hot. The row stays pending with this record (signoff/pending).
+corners is not drift: two cycles at one code agree within 2 mV there. It follows the neighbouring
+windows' clutter charge, most of all the next window's (integrating while a window is transferred
+and decided), and window 7 (transferred in the tail) sits below the model: coupling between
+windows that the model does not have (doc/notes.md, T8); it shrinks at tt and is gone at
+ff_hot. The row stays pending with this record (signoff/pending).
 
 ## Benches
 

@@ -430,28 +430,28 @@ scratch runs are copies of a bench or cell under build/ (not committed).
   0.770 LSB, residue_mean -0.034 LSB; at ss_cold 61.73 dB, 0.992 LSB, -0.077 LSB. This was the third
   attempt at the slow corners' agreement (signoff/pending).
 - **T8. What the model still misses at the slow corners.** Symptom: after T7, the residues of the
-  32 compared windows differ from the model's by 0.81 LSB rms at ss_cold and 0.64 LSB at ss_hot.
-  Analysis (scratch fits over the compared windows of those runs; no fix made): the difference
-  has a per-window part that is alike at both corners (windows 2 and 4 at about +0.6 and -0.7 LSB,
-  window 7 at -0.6 to -1.0) and a part that follows the clutter charge of the two windows before
-  (about -0.15 % of window k-1's and +0.18 % of window k-2's); fitting those two terms leaves 0.61
-  and 0.47 LSB rms. A scale error (0.11-0.13 % of the window's own charge) leaves 0.73 and 0.56
-  LSB; the LNA's lag as a first-order pole in place of a pure delay (same phase at 1 MHz) moves
-  the windows by 0.43-0.45 LSB rms but leaves 0.73 and 0.54. The model has no memory between windows
-  (a cell's incomplete reset, the LNA's input impedance changing the transducer's load between
-  reset and integration); a block run that measures it (alternating codes in the chain deck, or
-  the clutter cycles) and the terms in the model are the next attempt. Those fits are in-sample
-  and still leave 0.61 and 0.47 LSB rms, against the 0.23 LSB that gives 1.8 dB at tt: the two
-  memory terms alone would not bring the slow corners under 3 dB; the per-window part (0.59 and
-  0.48 LSB rms left when fitted alone) has to be understood as well. The same fits on the tt
-  run (1.83 dB): 0.23 LSB rms, the per-window part within +-0.17 LSB, the k-2 term +0.08 %; at ff_hot
-  the residues are within 0.06 LSB rms of the model's. One mechanism tested: a scratch copy whose
+  32 compared windows differ from the model's by 0.81 LSB rms at ss_cold and 0.64 LSB at ss_hot
+  (0.23 at tt, 0.06 at ff_hot). Analysis (least-squares fits over the compared windows of those
+  runs, made outside the project; no fix made): the difference follows the neighbouring windows'
+  clutter charge, which the model, with no coupling between windows, lacks. The strongest single
+  term is the next window's charge (+0.23 % of it at ss_cold, +0.17 % at ss_hot, +0.06 % at tt):
+  a window is transferred and decided while the next one integrates. Window 7, transferred in the
+  tail while the clutter current runs through the LNA's reset, sits 0.9 and 0.7 LSB below the
+  model. The two windows before add -0.15 % (k-1) and +0.18 % (k-2). Fitted alone, the next
+  window's term leaves 0.57 and 0.48 LSB rms; with window 7's offset 0.49 and 0.42; all four terms
+  0.45 and 0.33 (0.16 at tt). Those fits are in-sample; even so they stay above the 0.23 LSB that
+  gives 1.8 dB at tt. A scale error (0.11-0.13 % of the window's own charge) leaves 0.73 and 0.56
+  LSB; the LNA's lag as a first-order pole in place of a pure delay (same phase at 1 MHz) moves the
+  windows by 0.43-0.45 LSB rms but leaves 0.73 and 0.54. One mechanism tested: a scratch copy whose
   replays hold every lna_rst and buf_rst pulse one clock longer (the LNA's and the DAC buffer's
   resets, one clock in the product; the buffer keeps 0.01-0.03 V of the last sample after it,
   doc/design.md, "DAC buffer") brought the difference to 0.54 LSB rms at ss_cold and 0.57 at ss_hot
   (`signoff sim` of the agreement bench in that copy; 6.08 and 0.44 dB, the latter only because a
-  window reached code 1023 on both sides): the one-clock resets' spill is part of the memory, not
-  all of it.
+  window reached code 1023 on both sides). Next attempt: a block run that measures the coupling
+  from a window into its neighbours' transfer (codes that differ window by window in the chain
+  deck, or clutter cycles with an envelope: the calibration's steady clutter cannot tell it from
+  kc), and its terms in the model; in the circuit, the transfer's sensitivity to the integrating
+  cell is the place to look.
 
 ## Controller flow (flow/, sirdop/flow.py)
 

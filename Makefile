@@ -117,9 +117,10 @@ extract: layout
 	signoff extract layout/extract.toml sirdop_lna > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/sirdop_lna.spice build/extracted/sirdop_lna.merged.spice
 
-# The controller's lines for the chain bench (benches/chain.sp): the RTL with the product's N_WAIT (4) under
-# model/tb_rnm.sv's scripted comparator acquires the code sets of benches/chain.codes, and
-# sirdop/lines.py cuts whole cycles out of its recording into an ngspice d_source file.
+# The controller's lines for the chain bench (benches/chain.sp): the RTL with the product's
+# N_WAIT (4) under model/tb_rnm.sv's scripted comparator acquires the code sets of
+# benches/chain.codes, and sirdop/lines.py cuts whole cycles out of its recording into an ngspice
+# d_source file.
 .PHONY: lines
 LINES_DEPS := model/tb_rnm.sv model/sirdop_rnm.sv $(RTL_SRC) benches/chain.codes sirdop/lines.py
 lines: build/lines/chain.lines

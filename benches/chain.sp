@@ -1,8 +1,9 @@
 * chain: the channel's gain, offsets and comparator-threshold steps per window, on transistors
 * The AFE (top/sirdop_afe.spice) driven by the controller's own lines, recorded from the RTL and
-* replayed (build/lines/chain.lines, made by `make build`: rtl/sirdop_ctrl.sv with its N_WAIT = 4 under
-* model/tb_rnm.sv's scripted comparator, cut into whole cycles by sirdop/lines.py). Sequence and
-* measurement: doc/design.md, "The chain bench". Post: sirdop/chain.py.
+* replayed (build/lines/chain.lines, made by `make build`: rtl/sirdop_ctrl.sv with its N_WAIT = 4
+* under model/tb_rnm.sv's scripted comparator, cut into whole cycles by sirdop/lines.py), its four
+* blanked cycles first. Sequence and measurement: doc/design.md, "The chain deck". Post:
+* sirdop/chain.py.
 
 .include top/sirdop_afe.spice
 

@@ -8,8 +8,9 @@ acquired. In $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (this corne
  1. block runs as the model bench's (sirdop/model.py): the DAC table, the chain (gain, offsets,
     threshold steps), the comparator's offset;
  2. calibration of the clutter path: the model acquires at the system deck's phase (0 deg); the
-    controller (RTL, the product's N_WAIT) is recorded acquiring those codes under a scripted comparator
-    and the AFE replays two locked cycles with that clutter (benches/chain.sp, EMF on). The clutter
+    controller (RTL, the product's N_WAIT) is recorded acquiring those codes under a scripted
+    comparator and the AFE replays, after the four blanked cycles and the chain's sequence, two
+    locked cycles with that clutter (benches/chain.sp, EMF on). The clutter
     charge scale kc and the window's time offset tau are fitted to those 16 residues
     (the odd windows, centred on VIN's extremes, set tau; the even ones, on zero crossings, kc);
  3. comparison: the calibrated model acquires at PHASES with a slow envelope (ENV_DEPTH, period one
@@ -100,7 +101,8 @@ def record(cwd, vvp, code_sets, tag, build):
     n_blank = lines_mod.first_search(log)
     starts = [t for t, v in seq if lines_mod.bit(v, "tx_trig")]
     if len(starts) < n_blank + 1:
-        raise m.ModelError(f"{tag}: {len(starts)} cycles in the replay, fewer than its {n_blank} blanked ones")
+        raise m.ModelError(f"{tag}: {len(starts)} cycles in the replay, "
+                           f"fewer than its {n_blank} blanked ones")
     return path, seq, starts[n_blank:], n_blank
 
 
@@ -116,7 +118,8 @@ def ngspice_replay(cwd, tag, lines_path, seq, emf_lines, n_blank):
                         "wrdata chain.dat": f"wrdata {tag}.dat"})
     m.run_deck(tag, body, cwd)
     data = read_wrdata(os.path.join(cwd, f"{tag}.dat"), chain_mod.COLUMNS, m.ModelError, tag)
-    return chain_mod.after_startup(chain_mod.measure(data, chain_mod.read_dsource(lines_path)), n_blank)
+    readings = chain_mod.measure(data, chain_mod.read_dsource(lines_path))
+    return chain_mod.after_startup(readings, n_blank)
 
 
 def vin(t, tref, deg, tau=0.0):
@@ -212,8 +215,8 @@ def main(argv=None):
                 if 2 * i + 2 < len(starts) else tran_end(seq2) + 1e-6
             segs.append((on, off, deg))
         compared = {2 * i + 1 for i in range(len(PHASES))}
-        tr = [r for r in ngspice_replay(cwd, "run2_tr", run2, seq2, emf_deck(tref, segs, ENV_DEPTH), n_blank)
-              if r["cycle"] in compared]
+        tr = [r for r in ngspice_replay(cwd, "run2_tr", run2, seq2, emf_deck(tref, segs, ENV_DEPTH),
+                                        n_blank) if r["cycle"] in compared]
         sched = os.path.join(cwd, "cmp.sched")
         with open(sched, "w") as fh:
             for on, off, deg in segs:

@@ -164,7 +164,8 @@ def chain_sequence(rows, log, extra=0):
     if not ens or ens[0] + 1 >= len(second):
         raise LinesError("no whole first pair of an ensemble among the second set's locked cycles")
     e = ens[0]
-    pieces = [(0, clock_index(rows, log[first_search(log)][1])), cycle_piece(rows, log[i_first - 1][1]),
+    pieces = [(0, clock_index(rows, log[first_search(log)][1])),
+              cycle_piece(rows, log[i_first - 1][1]),
               cycle_piece(rows, second[e][1]), cycle_piece(rows, second[e + 1][1]),
               cycle_piece(rows, locked_cycles(log, sets[2])[0][1])]
     if extra:                                          # the first `extra` locked cycles of a fourth set

@@ -129,8 +129,8 @@ def chain_params(cwd, lines, n_blank):
     run_deck("chain", deck_body(os.path.join(root(), "benches/chain.sp"),
                                 {f"{root()}/build/lines/chain.lines": lines}), cwd)
     data = read_wrdata(os.path.join(cwd, "chain.dat"), chain_mod.COLUMNS, ModelError, "chain")
-    return chain_mod.figures(chain_mod.after_startup(chain_mod.measure(data, chain_mod.read_dsource(lines)),
-                                                     n_blank))
+    readings = chain_mod.measure(data, chain_mod.read_dsource(lines))
+    return chain_mod.figures(chain_mod.after_startup(readings, n_blank))
 
 
 def chain_gains(ch, D):

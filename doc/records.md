@@ -63,7 +63,9 @@ constant offset of every sample moves every code alike and costs range, not supp
 at each corner the model bench's block runs (DAC table, chain, comparator; noise off), then
 noiseless model acquisitions with the controller RTL, suppression over the two measured cycles as
 the system deck defines it (model; the model's default kc = 1.044 and tau = -13.65 ns, the
-agreement bench's fit at tt). Run on 2026-12-20 with the final cells.
+agreement bench's fit at tt). Run on 2026-12-20 with the final cells, before the chain block run
+started with the product's four blanked cycles (doc/notes.md, T7); not run again since, so its
+offsets and steps at ss_cold are those of a chain that was still settling.
 
 | corner | phase 0-350 deg (36 runs): worst, at | best | amplitude 20 / 50 / 100 / 150 / 200 mVpk | 1.013 MHz tone restarted at each transmit |
 |---|---|---|---|---|

@@ -94,7 +94,7 @@ transistor figure). In-band noise at VIN 22.0-24.1 nV/rtHz; sampled dynamic rang
 Outside CI (recorded, failures too, `doc/records.md`): the model at tt under 30 mismatch samples
 (suppression 53.4-66.5 dB; the residue's centre within +-0.25 LSB in 29 of them, -0.299 LSB in
 one, with a -5.2 mV comparator offset); the model over clutter phase (0-350 deg, no phase under
-50.8 dB at any corner), amplitude and an unlocked tone; a static clutter through three
+50.5 dB at any corner), amplitude and an unlocked tone; a static clutter through three
 ensembles on transistors at every corner (every code held; at ss_cold one step after the first
 ensemble, then held); the system deck under three mismatch seeds; the no-clutter and zero-charge
 acquisitions; every block's shortest bench at seven crossed corners (`doc/corners.md`).

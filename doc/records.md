@@ -59,27 +59,29 @@ constant offset of every sample moves every code alike and costs range, not supp
 
 ## The model over clutter phase, amplitude and an unlocked tone, every corner
 
-`signoff sim records/records.toml sweep -j 2 --samples 0` (`make records-sweep`; sirdop/sweep.py):
+`signoff sim records/records.toml sweep -j 4 --samples 0` (`make records-sweep`; sirdop/sweep.py):
 at each corner the model bench's block runs (DAC table, chain, comparator; noise off), then
 noiseless model acquisitions with the controller RTL, suppression over the two measured cycles as
 the system deck defines it (model; the model's default kc = 1.044 and tau = -13.65 ns, the
-agreement bench's fit at tt). Run on 2026-12-20 with the final cells, before the chain block run
-started with the product's four blanked cycles (doc/notes.md, T7); not run again since, so its
-offsets and steps at ss_cold are those of a chain that was still settling.
+agreement bench's fit at tt). Run on 2026-12-20 with the final cells and the chain block run that
+starts with the product's four blanked cycles (doc/notes.md, T7).
 
 | corner | phase 0-350 deg (36 runs): worst, at | best | amplitude 20 / 50 / 100 / 150 / 200 mVpk | 1.013 MHz tone restarted at each transmit |
 |---|---|---|---|---|
-| tt | 54.40 dB at 80 deg | 59.12 | 37.68 / 47.47 / 51.97 / 52.55 / 55.57 | 57.29 |
-| ss_cold | 55.84 dB at 210 deg | 68.13 | 40.04 / 48.98 / 50.65 / 59.35 / 62.44 | 61.08 |
-| ss_hot | 55.16 dB at 320 deg | 67.95 | 38.62 / 50.71 / 55.16 / 54.45 / 56.39 | 47.18 |
-| ff_hot | 50.81 dB at 330 deg | 67.81 | 31.05 / 45.96 / 47.94 / 51.19 / 56.21 | 52.44 |
+| tt | 54.31 dB at 350 deg | 60.46 | 36.65 / 46.73 / 50.13 / 52.81 / 56.35 | 57.85 |
+| ss_cold | 55.53 dB at 230 deg | 67.52 | 39.94 / 46.33 / 55.87 / 55.13 / 60.66 | 60.09 |
+| ss_hot | 56.94 dB at 200 deg | 71.57 | 47.20 / 48.27 / 53.71 / 68.46 / 62.63 | 46.09 |
+| ff_hot | 50.50 dB at 330 deg | 65.72 | 30.73 / 45.79 / 49.14 / 51.07 / 56.28 | 52.38 |
 
 Every phase stays above 40 dB at every corner (review DR-1 and DR-2: no phase sticks at a code end or
 clips the buffer in the model). Suppression is the clutter's rms over the residue's: the residue is
 set by the quantiser (a fraction of an LSB), so a smaller clutter gives a proportionally smaller
 figure; at 20 mVpk it reads 31-40 dB (below the 40 dB of the specification's row, which is stated
 for the 200 mVpk clutter). A tone off the gate's grid but restarted at every transmit is as static
-from cycle to cycle as the locked one, and is cancelled as well.
+from cycle to cycle as the locked one, and is cancelled as well; at ss_hot its codes reach 1023 in
+windows 0 and 4 and 1-2 in windows 2 and 6, at the DAC's ends, which leaves 46.1 dB (47.2 dB in the
+earlier run of this record, whose chain was read before it settled; its phases gave 50.8 to
+68.1 dB).
 
 ## The model at tt under 30 fixed mismatch samples (review R4-3)
 

@@ -474,8 +474,10 @@ the four blanked cycles, the last search cycle of the first set, the first two c
 at 520, one cycle at 504) and writes an ngspice d_source file. The blanked cycles are there for the
 chain to settle as it does in the product before its search: read 6.5 us after the release, at
 ss_cold the residue at one code still moved by 16 mV (0.7 LSB) from one cycle to the next
-(doc/notes.md, T7). Decisions are read from the first cycle in which a threshold line moves. The deck replays it through 0.2 ns bridges into the AFE's line buffers, with the
-transducer connected and its EMF at rest. Every line level the post reads comes from that file.
+(doc/notes.md, T7). Decisions are read from the first cycle after the blanked ones, whose number
+the post takes from the recording's controller log (sirdop/chain.py, after_startup). The deck
+replays the file through 0.2 ns bridges into the AFE's line buffers, with the transducer connected
+and its EMF at rest. Every line level the post reads comes from that file.
 For each decision the residue is RES less ref_hold as az left it (before the lines move), and the
 step is ref_hold's move from then to the decision. The LSB at RES is the residue's difference
 between codes 504 and 520 over 16; the offset at mid-code is their mean. 29.9 us of channel.

@@ -38,7 +38,6 @@ from sirdop import chain as chain_mod
 from sirdop import lines as lines_mod
 from sirdop import model as m
 from sirdop.lines import CLOCK_NS
-from sirdop.system import read_wrdata
 
 PHASES = (20.0, 65.0, 110.0, 155.0)     # clutter phases of the comparison, deg
 ENV_DEPTH = 0.6                         # envelope 0.4 .. 1.0 over each T/R cycle
@@ -117,9 +116,8 @@ def ngspice_replay(cwd, tag, lines_path, seq, emf_lines, n_blank):
                         "tran 0.5n 29.9u 0 10n uic": f"tran 0.5n {tran_end(seq) * 1e6:.4f}u 0 10n uic",
                         "wrdata chain.dat": f"wrdata {tag}.dat"})
     m.run_deck(tag, body, cwd)
-    data = read_wrdata(os.path.join(cwd, f"{tag}.dat"), chain_mod.COLUMNS, m.ModelError, tag)
-    readings = chain_mod.measure(data, chain_mod.read_dsource(lines_path))
-    return chain_mod.after_startup(readings, n_blank)
+    return chain_mod.replay_readings(os.path.join(cwd, f"{tag}.dat"), lines_path, n_blank,
+                                     m.ModelError, tag)
 
 
 def vin(t, tref, deg, tau=0.0):

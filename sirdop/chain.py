@@ -125,6 +125,13 @@ def after_startup(readings, n_blank):
     return out
 
 
+def replay_readings(dat_path, lines_path, n_blank, error=ChainDataError, tag="chain"):
+    """The decisions of a chain replay after its blanked cycles: the deck's wrdata file (a missing
+    or garbled one raises error) measured against the d_source file it replayed."""
+    data = read_wrdata(dat_path, COLUMNS, error, tag)
+    return after_startup(measure(data, read_dsource(lines_path)), n_blank)
+
+
 def figures(readings):
     by = lambda f: [x for x in readings if f(x)]
     base = by(lambda x: x["dthr_s"] == 0 and x["dthr_t"] == 0)
@@ -167,9 +174,8 @@ def main(argv=None):
     lines = argv[1] if len(argv) > 1 else os.path.join("build", "lines", "chain.lines")
     ctrl = argv[2] if len(argv) > 2 else os.path.join("build", "lines", "chain.ctrl")
     try:
-        data = read_wrdata(os.path.join(run, "chain.dat"), COLUMNS, ChainDataError, "chain")
-        f = figures(after_startup(measure(data, read_dsource(lines)),
-                                  first_search(read_ctrl_log(ctrl))))
+        f = figures(replay_readings(os.path.join(run, "chain.dat"), lines,
+                                    first_search(read_ctrl_log(ctrl))))
     except (ChainDataError, LinesError) as exc:
         print(f"chain: error: {exc}", file=sys.stderr)
         return 1

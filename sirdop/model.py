@@ -37,7 +37,6 @@ from sirdop import doppler
 from sirdop import noise as noise_mod
 from sirdop.dnl import read_levels
 from sirdop.lines import CLOCK_NS, LinesError, first_search, read_ctrl_log
-from sirdop.system import read_wrdata
 
 W = 5 * CLOCK_NS * 1e-9
 MEASURE_CYCLES = 2
@@ -122,15 +121,10 @@ def chain_block(cwd):
     lines = os.path.join(cwd, "chain.lines")
     shutil.copyfile(os.path.join(root(), "build", "lines", "chain.lines"), lines)
     n_blank = first_search(read_ctrl(os.path.join(root(), "build", "lines", "chain.ctrl")))
-    return chain_params(cwd, lines, n_blank)
-
-
-def chain_params(cwd, lines, n_blank):
     run_deck("chain", deck_body(os.path.join(root(), "benches/chain.sp"),
                                 {f"{root()}/build/lines/chain.lines": lines}), cwd)
-    data = read_wrdata(os.path.join(cwd, "chain.dat"), chain_mod.COLUMNS, ModelError, "chain")
-    readings = chain_mod.measure(data, chain_mod.read_dsource(lines))
-    return chain_mod.figures(chain_mod.after_startup(readings, n_blank))
+    return chain_mod.figures(chain_mod.replay_readings(os.path.join(cwd, "chain.dat"), lines, n_blank,
+                                                       ModelError, "chain"))
 
 
 def chain_gains(ch, D):

@@ -79,3 +79,12 @@ def test_after_startup_without_readings_left_fails():
         chain.after_startup(readings(), 6)
     with pytest.raises(chain.ChainDataError):
         chain.after_startup(readings(), -1)
+
+
+def test_replay_readings_without_its_data_raises_the_callers_error(tmp_path):
+    class CallerError(Exception):
+        pass
+
+    with pytest.raises(CallerError):
+        chain.replay_readings(str(tmp_path / "none.dat"), str(tmp_path / "none.lines"), 4,
+                              CallerError, "run")

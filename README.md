@@ -126,9 +126,10 @@ specification's 30-minute aim: the CPU is the limit on 8 cores (about 270 core-m
 simulation and flow, summed from the runs' wall times: the model's 14 runs 80, the system deck 58,
 the agreement 57, the flow about 30), not any one bench. The blanked cycles that the chain and
 agreement replays now start with (doc/notes.md, T7) added about 25 of them (the model's and the
-agreement's runs) to the run before, which took 2394 s. A repeat on the final sources (line breaks
-and documents changed since) took 2809 s with every row's figure the same (the system deck up to
-17.7 minutes, the agreement 15.1, the model 6.6 a run, the flow 20.5).
+agreement's runs) to the run before, which took 2394 s. Two repeats on later sources (line breaks,
+documents, and one shared reader for the chain replays' decisions) took 2809 s and, on the final
+sources, 2456 s, with every row's figure the same (the system deck up to 17.7 and 14.4 minutes,
+the agreement 15.1 and 14.3, the model 6.6 and 6.1 a run, the flow 20.5 and 18.7).
 
 `bash .ci/run` is the whole check: it installs what it uses, builds, runs the tests, then
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
